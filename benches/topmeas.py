@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+"""Figures of the whole-circuit bench `top`, from the waveforms that benches/top.sp writes.
+
+Run by signoff after each run of top.sp (post = ...), in the project's root, with SIGNOFF_DIR set;
+reads $SIGNOFF_DIR/top.dat (ngspice wrdata with one time column and the named vectors vout, vin,
+ck, cal, p1, ipin (the VIN-pin current), iload (A) and cload_pf (pF), plus optional trim4..trim0
+and cmp for the calibration log) and prints:
+
+  cycles_to_window  CK periods (CK of gb_osc, counted whether or not the pump fires) from the first
+                    CK rising edge to the moment after which the logic has calibrated (CAL has
+                    fallen) and VOUT stays inside 0.90 V +-45 mV to the end of the run.
+  vout_dev_mv       largest |VOUT - 0.90 V| from the first moment after CAL falls at which VOUT is
+                    inside the window, to the end: every later excursion counts.
+  eff_pct           load power over VIN-pin power, over whole pulse-skip periods after the later of
+                    CAL falling and window entry (from one pump cycle's start to a later one's), the
+                    change of the energy on the 100 pF load counted as delivered.
+  iin_ua            average VIN-pin current over the same whole pulse-skip periods.
+
+Anything it cannot decide (a missing file or column, an unparsed number, no CK, no calibration,
+fewer than two pump cycles to measure over) stops it with a non-zero exit and a reason: a figure is
+never made up.
+"""
+import os
+import sys
+
+TARGET = 0.90
+HALF_WINDOW = 0.045
+
+
+class MeasureError(Exception):
+    """The waveforms do not allow the figure to be decided."""
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as f:
+        header = f.readline().split()
+        if not header:
+            raise MeasureError(f"{path} is empty")
+        cols = {name: [] for name in header}
+        for n, line in enumerate(f, start=2):
+            parts = line.split()
+            if len(parts) != len(header):
+                raise MeasureError(f"{path} line {n}: {len(parts)} fields, {len(header)} expected")
+            try:
+                vals = [float(p) for p in parts]
+            except ValueError:
+                raise MeasureError(f"{path} line {n}: a field is not a number")
+            for name, v in zip(header, vals):
+                cols[name].append(v)
+    if len(cols[header[0]]) < 2:
+        raise MeasureError(f"{path} has fewer than two samples")
+    return cols
+
+
+def column(cols, name):
+    for key in cols:
+        if key.lower() == name.lower():
+            return cols[key]
+    raise MeasureError(f"no column {name} in the waveforms")
+
+
+def crossings(t, v, ref, rising):
+    """Times where v crosses ref (a list of the same length, or a number), rising or falling,
+    by linear interpolation between samples."""
+    if len(t) != len(v):
+        raise MeasureError("time and signal lengths differ")
+    refs = ref if isinstance(ref, list) else [ref] * len(v)
+    out = []
+    for i in range(1, len(t)):
+        a = v[i - 1] - refs[i - 1]
+        b = v[i] - refs[i]
+        if (rising and a < 0 <= b) or (not rising and a >= 0 > b):
+            frac = a / (a - b) if a != b else 0.0
+            out.append(t[i - 1] + frac * (t[i] - t[i - 1]))
+    return out
+
+
+def periods_until(edges, t_end):
+    """CK periods counted up to t_end: the rising edges at or before it."""
+    return sum(1 for e in edges if e <= t_end)
+
+
+def window_for_good(t, v, t_from, lo, hi):
+    """The moment at or after t_from after which v stays inside [lo, hi] to the end, or None."""
+    if not (lo <= v[-1] <= hi):
+        return None
+    t_in = None
+    for i in range(len(t) - 1, -1, -1):
+        if not (lo <= v[i] <= hi):
+            # entry between sample i and i+1, by interpolation onto the edge it crossed
+            edge = lo if v[i] < lo else hi
+            frac = (edge - v[i]) / (v[i + 1] - v[i])
+            t_in = t[i] + frac * (t[i + 1] - t[i])
+            break
+    if t_in is None:
+        t_in = t[0]
+    return max(t_in, t_from)
+
+
+def first_inside(t, v, t_from, lo, hi):
+    for ti, vi in zip(t, v):
+        if ti >= t_from and lo <= vi <= hi:
+            return ti
+    return None
+
+
+def max_deviation(t, v, t_from, target):
+    devs = [abs(vi - target) for ti, vi in zip(t, v) if ti >= t_from]
+    if not devs:
+        raise MeasureError("no samples after the start of the deviation measurement")
+    return max(devs)
+
+
+def value_at(t, y, x):
+    """y at time x, by linear interpolation."""
+    if not t[0] <= x <= t[-1]:
+        raise MeasureError("a time beyond the waveforms")
+    for i in range(1, len(t)):
+        if t[i] >= x:
+            f = (x - t[i - 1]) / (t[i] - t[i - 1]) if t[i] != t[i - 1] else 0.0
+            return y[i - 1] + f * (y[i] - y[i - 1])
+    return y[-1]
+
+
+def average(t, y, ta, tb):
+    """Time average of y over [ta, tb], trapezoidal on the samples inside plus the interpolated ends."""
+    if tb <= ta:
+        raise MeasureError("empty averaging interval")
+    at = lambda x: value_at(t, y, x)
+    pts = [(ta, at(ta))] + [(ti, yi) for ti, yi in zip(t, y) if ta < ti < tb] + [(tb, at(tb))]
+    area = sum((pts[k][0] - pts[k - 1][0]) * (pts[k][1] + pts[k - 1][1]) / 2 for k in range(1, len(pts)))
+    return area / (tb - ta)
+
+
+def figures(cols, iload, cload):
+    t = column(cols, "time")
+    vout = column(cols, "vout")
+    vin = column(cols, "vin")
+    ck = column(cols, "ck")
+    cal = column(cols, "cal")
+    p1 = column(cols, "p1")
+    iin = column(cols, "ipin")
+    half_vin = [0.5 * x for x in vin]
+    half_rail = [0.5 * x for x in vout]
+
+    ck_up = crossings(t, ck, half_vin, rising=True)
+    if len(ck_up) < 2:
+        raise MeasureError("CK never ran (fewer than two rising edges)")
+    cal_up = crossings(t, cal, half_rail, rising=True)
+    cal_down = crossings(t, cal, half_rail, rising=False)
+    cal_down = [x for x in cal_down if cal_up and x > cal_up[0]]
+    if not cal_down:
+        raise MeasureError(f"not calibrated: CAL did not rise and fall within {len(ck_up)} CK periods")
+    t_cal = cal_down[0]
+    lo, hi = TARGET - HALF_WINDOW, TARGET + HALF_WINDOW
+
+    t_good = window_for_good(t, vout, t_cal, lo, hi)
+    if t_good is None:
+        cycles = len(ck_up) + 1      # not inside the window at the end of the run
+    else:
+        cycles = periods_until(ck_up, t_good)
+
+    t_first = first_inside(t, vout, t_cal, lo, hi)
+    dev_from = t_first if t_first is not None else t_cal
+    dev_mv = 1000 * max_deviation(t, vout, dev_from, TARGET)
+
+    # whole pulse-skip periods: from one pump cycle's first toggle (P1 falling) to a later one's
+    t_meas = t_good if t_good is not None else t_cal
+    fires = [x for x in crossings(t, p1, half_vin, rising=False) if x >= t_meas]
+    if len(fires) < 2:
+        raise MeasureError(f"fewer than two pump cycles after calibration and window entry ({len(fires)})")
+    ta, tb = fires[0], fires[-1]
+    p_in = average(t, [a * b for a, b in zip(vin, iin)], ta, tb)
+    i_in = average(t, iin, ta, tb)
+    p_load = iload * average(t, vout, ta, tb)
+    va, vb = value_at(t, vout, ta), value_at(t, vout, tb)
+    p_load += 0.5 * cload * (vb * vb - va * va) / (tb - ta)
+    if p_in <= 0:
+        raise MeasureError("VIN-pin power is not positive")
+    return {
+        "cycles_to_window": cycles,
+        "vout_dev_mv": dev_mv,
+        "eff_pct": 100 * p_load / p_in,
+        "iin_ua": 1e6 * i_in,
+        "ck_periods": len(ck_up),
+        "t_cal_us": 1e6 * t_cal,
+        "skip_periods_us": 1e6 * (tb - ta),
+        "pump_cycles": len(fires) - 1,
+    }
+
+
+def calibration_log(cols):
+    """Lines that show the calibration: the decision at each CK falling edge while CAL is high,
+    and the trim code after CAL falls. Only where the bench saved cmp and trim4..trim0."""
+    names = {k.lower() for k in cols}
+    if not {"cmp", "trim4", "trim3", "trim2", "trim1", "trim0"} <= names:
+        return [], None
+    t, ck, vin, vout = column(cols, "time"), column(cols, "ck"), column(cols, "vin"), column(cols, "vout")
+    cal, cmp_ = column(cols, "cal"), column(cols, "cmp")
+    half_vin = [0.5 * x for x in vin]
+    decisions = []
+    for e in crossings(t, ck, half_vin, rising=False):
+        rail = value_at(t, vout, e)
+        if value_at(t, cal, e) > rail / 2:
+            decisions.append(1 if value_at(t, cmp_, e) > rail / 2 else 0)
+    cal_down = crossings(t, cal, [0.5 * x for x in vout], rising=False)
+    code = None
+    if cal_down:
+        te = min(cal_down[-1] + 1e-6, t[-1])
+        rail = value_at(t, vout, te)
+        code = sum((1 << b) for b in range(5) if value_at(t, column(cols, f"trim{b}"), te) > rail / 2)
+    lines = ["topmeas: decisions while CAL was high (settle, then MSB first): "
+             + " ".join(str(d) for d in decisions)]
+    if code is not None:
+        lines.append(f"topmeas: trim after calibration {code:05b}")
+    return lines, code
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        cols = read_wrdata(os.path.join(run_dir, "top.dat"))
+        iload = column(cols, "iload")[-1]      # the bench's load current, A
+        cload = column(cols, "cload_pf")[-1] * 1e-12   # the bench's load capacitance
+        figs = figures(cols, iload, cload)
+        log, code = calibration_log(cols)
+    except MeasureError as e:
+        print(f"topmeas: {e}", file=sys.stderr)
+        print(f"topmeas: {e}")
+        return 1
+    for line in log:
+        print(line)
+    if code is not None:
+        figs["trim_code"] = code
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

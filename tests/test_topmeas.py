@@ -1,0 +1,158 @@
+"""Tests of the top bench's measurement (benches/topmeas.py) on signals with known answers."""
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import topmeas as tm  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+T = 2e-6          # CK period of the synthetic signals
+DT = T / 40       # sample step
+
+
+def synthetic(n_periods=100, t_cal_rise=20.1e-6, t_cal_fall=36.1e-6, vout_of=None, p1_runs=None,
+              vin=0.45, iin=2e-6):
+    """Columns as top.dat has them: CK high in the third quarter, CAL at rail swing, P1 falling at
+    the start of each period in which p1_runs(k) is true."""
+    cols = {k: [] for k in ("time", "vout", "vin", "ck", "cal", "p1", "ipin",
+                            "iload", "cload_pf")}
+    n = int(n_periods * T / DT) + 1
+    for i in range(n):
+        t = i * DT
+        k = int(t // T)
+        vo = vout_of(t) if vout_of else 0.9
+        cols["time"].append(t)
+        cols["vout"].append(vo)
+        cols["vin"].append(vin)
+        cols["ck"].append(vin if 0.5 <= (t % T) / T < 0.75 else 0.0)
+        cols["cal"].append(vo if t_cal_rise <= t < t_cal_fall else 0.0)
+        runs = p1_runs(k) if p1_runs else True
+        cols["p1"].append(0.0 if (runs and (t % T) / T < 0.25) else vin)
+        cols["ipin"].append(iin)
+        cols["iload"].append(1e-7)
+        cols["cload_pf"].append(100.0)
+    return cols
+
+
+class Crossings(unittest.TestCase):
+    def test_rising_and_falling_differ(self):
+        t = [0, 1, 2, 3, 4, 5, 6]
+        v = [0, 1, 1, 1, 0, 0, 1]      # up at 0.5 and 5.5, down at 3.5
+        self.assertEqual(tm.crossings(t, v, 0.5, rising=True), [0.5, 5.5])
+        self.assertEqual(tm.crossings(t, v, 0.5, rising=False), [3.5])
+
+    def test_lengths_must_agree(self):
+        with self.assertRaises(tm.MeasureError):
+            tm.crossings([0, 1, 2], [0, 1], 0.5, rising=True)
+
+
+class CycleCount(unittest.TestCase):
+    def test_counts_ck_periods_to_window(self):
+        # VOUT below the window until 50 us, then inside; CAL falls at 36.1 us
+        vout = lambda t: 0.80 if t < 50e-6 else 0.90
+        f = tm.figures(synthetic(vout_of=vout), 1e-7, 100e-12)
+        # CK rises at 1, 3, 5, ... us: 25 rising edges at or before 50 us
+        self.assertEqual(f["cycles_to_window"], 25)
+        self.assertEqual(f["ck_periods"], 100)
+
+    def test_cal_later_than_window(self):
+        # inside from the start: the count ends where CAL falls (36.1 us -> 18 edges)
+        f = tm.figures(synthetic(), 1e-7, 100e-12)
+        self.assertEqual(f["cycles_to_window"], 18)
+
+    def test_count_ignores_a_gated_p1(self):
+        # DR-6: P1 off for 7 periods, then 3 of every 4: the count is still CK's
+        runs = lambda k: k >= 7 and k % 4 != 3
+        vout = lambda t: 0.80 if t < 50e-6 else 0.90
+        f = tm.figures(synthetic(vout_of=vout, p1_runs=runs), 1e-7, 100e-12)
+        self.assertEqual(f["cycles_to_window"], 25)
+
+    def test_never_in_window(self):
+        # never inside: the count is one more than the periods run, so it cannot pass
+        f = tm.figures(synthetic(vout_of=lambda t: 0.80), 1e-7, 100e-12)
+        self.assertEqual(f["cycles_to_window"], 101)
+        # and with no pump cycle after calibration nothing can be averaged: it fails
+        with self.assertRaises(tm.MeasureError):
+            tm.figures(synthetic(vout_of=lambda t: 0.80, p1_runs=lambda k: False), 1e-7, 100e-12)
+
+    def test_missing_ck_fails(self):
+        cols = synthetic()
+        cols["ck"] = [0.0] * len(cols["time"])
+        with self.assertRaises(tm.MeasureError):
+            tm.figures(cols, 1e-7, 100e-12)
+        del cols["ck"]
+        with self.assertRaises(tm.MeasureError):
+            tm.figures(cols, 1e-7, 100e-12)
+
+    def test_no_calibration_fails(self):
+        with self.assertRaises(tm.MeasureError):
+            tm.figures(synthetic(t_cal_rise=1.0, t_cal_fall=2.0), 1e-7, 100e-12)
+
+
+class Deviation(unittest.TestCase):
+    def test_excursion_after_cal_counts(self):
+        # second review, case 2: inside when CAL falls, three false pulses to 0.958 V, back by 70 us
+        def vout(t):
+            if 40e-6 <= t < 46e-6:
+                return 0.91 + (t - 40e-6) / 6e-6 * 0.048
+            if 46e-6 <= t < 70e-6:
+                return 0.958 - (t - 46e-6) / 24e-6 * 0.048
+            return 0.91
+        f = tm.figures(synthetic(vout_of=vout), 1e-7, 100e-12)
+        self.assertAlmostEqual(f["vout_dev_mv"], 58.0, delta=0.5)
+        # above 0.945 V from 44.4 to 52.5 us: in the window for good after 52.5 us, 26 CK edges
+        self.assertEqual(f["cycles_to_window"], 26)
+
+    def test_worst_in_both_orders(self):
+        t = [0, 1, 2, 3, 4]
+        self.assertAlmostEqual(tm.max_deviation(t, [0.9, 0.93, 0.9, 0.86, 0.9], 0, 0.9), 0.04)
+        self.assertAlmostEqual(tm.max_deviation(t, [0.9, 0.86, 0.9, 0.93, 0.9], 0, 0.9), 0.04)
+        self.assertAlmostEqual(tm.max_deviation(t, [0.9, 0.95, 0.9, 0.88, 0.9], 0, 0.9), 0.05)
+        self.assertAlmostEqual(tm.max_deviation(t, [0.9, 0.88, 0.9, 0.95, 0.9], 0, 0.9), 0.05)
+
+
+class Efficiency(unittest.TestCase):
+    def test_known_efficiency_and_current(self):
+        # 100 nA at 0.9 V from 2 uA at 0.45 V: 10 %
+        f = tm.figures(synthetic(iin=2e-6), 1e-7, 100e-12)
+        self.assertAlmostEqual(f["eff_pct"], 10.0, delta=0.01)
+        self.assertAlmostEqual(f["iin_ua"], 2.0, delta=1e-6)
+
+    def test_charge_on_the_load_counts(self):
+        # VOUT rising 10 mV over the measured periods on 100 pF adds C dV V / dt of output power
+        vout = lambda t: 0.9 + 0.010 * t / 200e-6
+        f = tm.figures(synthetic(vout_of=vout, iin=2e-6), 1e-7, 100e-12)
+        self.assertGreater(f["eff_pct"], 10.5)
+        self.assertLess(f["eff_pct"], 11.5)
+
+
+class Files(unittest.TestCase):
+    def test_missing_file(self):
+        with self.assertRaises(tm.MeasureError):
+            tm.read_wrdata(os.path.join(CASES, "no_such_file.dat"))
+
+    def test_garbled_file(self):
+        with self.assertRaises(tm.MeasureError):
+            tm.read_wrdata(os.path.join(CASES, "top_garbled.dat"))
+
+    def test_short_line(self):
+        with self.assertRaises(tm.MeasureError):
+            tm.read_wrdata(os.path.join(CASES, "top_short_line.dat"))
+
+    def test_good_file(self):
+        cols = tm.read_wrdata(os.path.join(CASES, "top_small.dat"))
+        self.assertEqual(cols["time"], [0.0, 1e-6, 2e-6])
+
+    def test_main_fails_without_waveforms(self):
+        with tempfile.TemporaryDirectory() as d:
+            os.environ["SIGNOFF_DIR"] = d
+            try:
+                self.assertEqual(tm.main(), 1)
+            finally:
+                del os.environ["SIGNOFF_DIR"]
+
+
+if __name__ == "__main__":
+    unittest.main()
