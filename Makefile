@@ -42,7 +42,7 @@ startup: logic
 # ---- tests --------------------------------------------------------------------------------------
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
-	$(PYTHON) -m unittest discover -s benches -p 'test_*.py' -v
+	$(PYTHON) benches/test_offset.py
 
 signoff: check-logic
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \

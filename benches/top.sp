@@ -1,8 +1,13 @@
 * top: the whole gemboost on transistors, the logic as kit cells, from the photodiode model
 * VOUT is preset to 0.80 V on the 100 pF load with {iload}; light comes on from dark in 10 us at
-* t = 1 us, so every block starts from its reset (RSTN is held low until WAKE and RAILOK).
+* t = 1 us, so every block starts from its reset (RSTN is held low until WAKE and RAILOK). The
+* start is an operating point with VOUT held at 0.80 V (.ic), so that the dividers of gb_div and
+* gb_por start in their DC state and every latch in its reset; no uic, whose all-zero start left
+* them wrong.
 * The run is limited to 250 CK periods (counted on gb_osc's CK): it goes on in 20 us steps until
-* 250 rising CK edges have been seen, or 1.6 ms at the very most.
+* 250 rising CK edges have been seen, or until 80 CK periods after CAL has fallen (enough for the
+* deviation and for whole pulse-skip periods of efficiency), or 1 ms at the very most (250 periods
+* at 250 kHz, below the slowest clock of the budget).
 * benches/topmeas.py (post) turns the written waveforms into the figures.
 .include photodiode.inc
 .include ../cells/gb_pump.spice
@@ -30,20 +35,47 @@ Vpcload pcload 0 100
 .control
 set num_threads=1
 stop when time > 20u
-tran 20n 1.6m uic
+tran 20n 1m
 let nck = 0
 let tnow = 0
-while nck < 250
+let nstop = 250
+let calfell = 0
+let tprev = -1
+let stuck = 0
+while nck < nstop
   let tnow = time[length(time)-1]
-  if tnow > 1.59m
+  if tnow > 0.99m
     break
   end
+  if tnow <= tprev
+*   the transient stopped (no time step possible): no waveforms are written, so the run fails
+    let stuck = 1
+    echo "top: the transient stopped at $&tnow s"
+    break
+  end
+  let tprev = tnow
   let up = (v(xtop.ck) gt 0.5*v(vin))
   let nn = length(up)
   let e = up[1,nn-1] * (1 - up[0,nn-2])
   let nck = mean(e) * length(e)
-  echo "top: t = $&tnow s, CK periods so far $&nck"
-  if nck < 250
+  let ch = (v(xtop.cal) gt 0.5*v(vout))
+  let fe = ch[0,nn-2] * (1 - ch[1,nn-1])
+  let nfall = mean(fe) * length(fe)
+  if calfell = 0
+    if nfall > 0
+      let calfell = 1
+      let nstop = nck + 80
+      if nstop > 250
+        let nstop = 250
+      end
+    end
+  end
+  echo "top: t = $&tnow s, CK periods so far $&nck, CAL fallen $&calfell, stop at $&nstop"
+* progress for a look while it runs (not read by the measurement)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata top_part.dat v(vout) v(vin) v(xtop.cal) v(xtop.skip) v(xtop.tap) v(xtop.railok) v(xtop.rstn)
+  if nck < nstop
     let tn = tnow + 20u
     delete all
     stop when time > $&tn
@@ -66,6 +98,8 @@ let trim1 = v(xtop.trim1)
 let trim0 = v(xtop.trim0)
 set wr_singlescale
 set wr_vecnames
+if stuck = 0
 wrdata top.dat vout vin ck cal p1 ipin iload cload_pf cmp trim4 trim3 trim2 trim1 trim0
+end
 .endc
 .end

@@ -13,3 +13,91 @@ or an extracted layout.
   budget is given against the falling edge, where gb_ctrl registers, so it does not depend on the
   waveform (`flow/constraint.sdc`).
 - **Yosys stopped on `soft` and `inside` in the model.** Both are SystemVerilog keywords; renamed.
+
+## Clock generation, level shift and reset (gb_osc, gb_lvl, gb_rstup)
+
+Figures from `signoff sim` of the benches named, on the schematic.
+
+- **The phase pull-down could not run from VIN.** At 0.38 V, ss, 0 C, nfet_01v8_lvt gives 0.5 nA/um
+  at L = 0.15 um and 4-7 nA/um at L = 0.5-1 um, so 8 pF edges of 5% of T would need about 3000 um
+  of gate. Fix: the phase drivers' gates swing to an internal rail v2 of about 2 VIN (6-13 uA/um).
+- **No lvt PMOS works across the corners.** pfet_01v8_lvt on at ss (VSG = 0.38 V) against off at ff
+  (VSG = 0) differs only 1.4-2.7 times (off current 20-130 nA/um at ff). No lvt PMOS can hold a
+  phase low, bias a mirror from VIN, or act as a sleep header at both corners (the architecture's
+  EN header of DR-10 does not set the asleep current by itself). Fix: NMOS-only phase drivers (a
+  pull-down with its gate on v2 and a bootstrapped NMOS follower as pull-up), so that the asleep
+  leakage is that of NMOS that are off: 0.59 nA asleep at 0.20 V, ff, 70 C (a scratch run of gb_osc
+  alone).
+- **The ring is slower at ff than at tt.** With strong switches at ff each starved stage waits for
+  a full input swing; per unit of starving current it is 2.4 times slower than at tt (with an ideal
+  bias: 343, 495 and 242 kHz at ss, tt and ff). Open: a sharpening stage or a retuned bias.
+- **The v2 doubler did not start.** Its cross-coupled precharge NMOS saw only about VIN of gate
+  drive, with body effect, and once v2 fell below VIN the v2-gated stages could not turn their PMOS
+  off. Fix: precharge NMOS with body at VIN, L = 0.15 um and wide; the doubler driven from the VIN
+  domain; v2 held at VIN while EN is low.
+- **A core wholly on v2 deadlocked at start-up.** The whole core on v2 with a MOS-resistor beta
+  multiplier (resistor gated from v2) gave corner-tolerant ring frequencies with v2 forced, but its
+  resistor is off while v2 is near VIN, so the bias never starts. Open: this is the route to the
+  slow and fast corners; gb_osc has for now a fixed bias (a fully-on long lvt PMOS) with no start-up
+  path and no deliberate soft start (the v2 build-up of about 50 us acts as one).
+- **Shorted nodes in a trial netlist.** SPICE node names are case-insensitive (A = a): distinct names.
+- **pfet_01v8 W = 0.42 um, L = 20 um stops BSIM4's parameter check at ss**; and a regular pfet of
+  L >= 0.35 um has |Vth| near 0.9 V, almost off at VSG <= 0.76 V.
+- **gb_lvl's falling output edge is slow** (172 ns at typical): one edge of the level latch waits for
+  the current-limited recharge of its long-L loads; an SR output latch did not help, since both
+  nodes are low at each switch. At slow_cold the loads beat a 0.38 V input and it fails (open).
+
+Status of the first cut: gb_osc works at typical only (335 kHz, `osc` t_start_us 62.9), not at
+slow_cold (its ring runs at about 5 kHz: the fixed bias falls about 100 times) and at fast_hot runs
+at 1.73 MHz, over the 1.5 MHz budget; awake with no pump cycles it takes 151 nA at typical, three
+times its 50 nA budget. gb_lvl works at typical and fast_hot, not at slow_cold. gb_rstup works at
+every corner (t_fall_us 2.2, 5.6 and 2.8 us at typical, slow_cold and fast_hot).
+
+## Pump, divider, wake-up and power-on (gb_stage, gb_pump, gb_div, gb_wake, gb_por)
+
+Figures from `signoff sim` of the benches named, on the schematic.
+
+- **The pump stalled ngspice** (20 us of pump in over 17 minutes). Cause: the kit's p-well to deep
+  n-well diode (and ps2dn) has a series resistance of about 1e-9 Ohm; with both terminals on signal
+  nodes the round-off in that conductance stops Newton's iteration. Fix: only the deep n-well to
+  substrate diode is a kit diode (its anode at VSS); the p-well junction is a 100 fF estimate.
+- **A kit diode came out 0.06 S and 1.35 mF.** The symbol's default area=1e12 is in um2 here. Fix:
+  area=600 perim=100 (um2, um).
+- **The pump's operating point hung** when it started from a DC solution of its floating nodes, which
+  is also the wrong state for leakage (both flying nodes equal). Fix: preset only VOUT with .ic and
+  let real phase toggles set the inner state; pump_hold runs one pump cycle before it holds.
+- **gb_div with pfet_01v8 diodes could not hold its ratio:** a 2/10 um diode carries 3 fA at 0.3 V
+  typical and 0.07 fA at slow_cold, below junction leakage. Fix: pfet_01v8_lvt 4/20 um diodes (19 nA
+  at fast_hot, tap error sigma about 1.2 mV over 20 samples). The architecture's "long-L pfet_01v8"
+  is changed to this.
+- **The pump's current at slow_cold plateaus near 120 nA at 300 kHz** (184 nA at 500 kHz; `stage`
+  iout_na) whatever the switch width: at the end of each transfer the switches' gate drive falls
+  to the stage step (about 0.12 V), so R_on C (9.1% of T there) is not the limit. The architecture
+  expected about 300 nA; the load and the rail's overhead need about 155 nA. Open.
+- **DR-9's trade:** sizes that meet R_on C <= T/10 at slow_cold cost 11% of the typical current and
+  about 28% more reverse charge at fast_hot than a smaller stage (4 x 12 / 2 x 5 um: 406 nA typical,
+  7.8 fC a held period, R_on C 22% of T). The larger stage is kept; R7 at fast_hot judges it.
+- **gb_wake tripped 40-60 mV late at slow_cold** on a 2 ms ramp: picoamp currents against the
+  mirror's gate capacitance. Fix: the bench ramps at 5 mV/ms; the divider taps are made capacitive
+  with MIM; hysteresis comes from a quarter-current mode once awake.
+- **gb_wake's output sat near VIN/2 at VIN 0.1-0.2 V:** lvt PMOS leakage at VSG = 0 beat the NMOS.
+  Fix: long, narrow pull-ups and wide pull-downs in its output inverters (WAKE 0.1-3 mV at 0.2 V).
+- **A DC sweep of gb_wake misleads:** its operating point starts awake; thresholds come only from
+  transients.
+- **gb_wake awake takes 21-24 nA at fast_hot**, over its 20 nA budget (about 4 nA typical). Open.
+- **gb_por's models failed at slow_cold:** nfet_01v8 0.42/20 um failed gmin stepping (fix: L = 10);
+  pfet_01v8_hvt 0.42/20 um stops at a model check (fix: W = 1).
+- **gb_por's OVP never switched** with its NMOS gate at 0.4-0.5 VOUT: near 1 V the hvt PMOS is in
+  moderate inversion and the NMOS gains faster, so the detector was not monotonic. Fix: both gates
+  at VOUT/4.
+- **gb_por's OVP releases late at slow_cold** (at 0.87 V on a 65 mV/ms fall): its sense branch runs on
+  picoamps there. Open; it matters only if OVP fires at slow_cold.
+
+## The whole circuit (top)
+
+- **The transient stopped at 47.7 us (timestep too small at the photodiode's node).** Cause: the
+  photodiode's junction was a behavioural exponential, which ngspice does not limit between Newton
+  steps. Fix: the junction is an ngspice diode with XTI = EG = 0 and the saturation current computed
+  for the run's temperature (`benches/photodiode.inc`).
+- **A stopped transient made the top bench loop for ever** on its stop-and-resume steps. Fix: the
+  deck breaks out when time no longer advances and then writes no waveforms, so the run fails.
