@@ -101,3 +101,32 @@ Figures from `signoff sim` of the benches named, on the schematic.
   for the run's temperature (`benches/photodiode.inc`).
 - **A stopped transient made the top bench loop for ever** on its stop-and-resume steps. Fix: the
   deck breaks out when time no longer advances and then writes no waveforms, so the run fails.
+- **The first top runs started wrong from uic** (`signoff sim ... top --corner typical`, trial): with
+  an all-zero start only VOUT was at 0.80 V, so the capacitive dividers of gb_div and gb_por began
+  at 0 V (TAP 0, RAILOK high at once) and RSTN began released, with the logic's latches unresolved.
+  Fix: the run starts from an operating point with VOUT held at 0.80 V by .ic (gmin stepping
+  converges); TAP then starts at 0.533 V and RSTN low.
+
+### main_typical, attempt 1 (CI run of the first landing, schematic): missed
+
+What ran: `top` at typical, 0 and 100 nA, and at slow_cold and fast_hot, from 0.80 V.
+What was seen, in the waveforms the runs wrote:
+- From light on, VOUT droops from 0.80 to 0.71 V (100 nA) during gb_osc's start (63 us) and soft
+  start, then the pump lifts it back at about 0.85 mV/us (335 kHz, 366 nA of pump current at
+  500 kHz in the stage bench): 0.80 V again only after about 190 us, 60 CK periods.
+- About there, with TAP still 60 mV under VREF, SKIP goes high while CAL never rises, and stays
+  high: the pump is held and VOUT falls to 0.56 V by 380 us. The same happens with no load at
+  0.81 V. RAILOK does not fall at its 0.73 V threshold as VOUT passes it at 0.6-1.5 mV/us.
+- At fast_hot the logic calibrates, more than once, and ends with TRIM = 00000; VOUT 206-249 mV off.
+Likely causes, not yet shown by a run of their own:
+- The logic's state registers disagree after one edge. gb_lvl's falling output edge is slow
+  (172 ns typical, 85 ns fast_hot) and the synthesised logic clocks 14 flops from one clkinv_1, so
+  the registering edge reaches them at different moments; a hold race can leave the one-hot state
+  that Yosys encoded in an illegal code, whose default branch sets SKIP, and RUN never clears it.
+  To try: a sharp, buffered CKR (a Schmitt or a regenerative last stage in gb_lvl), RUN writing
+  CAL = SKIP = 0, and a bench of gb_logic driven by gb_lvl's real edge.
+- gb_por's RAILOK branch runs on picoamps, so it cannot follow a droop of about 1 mV/us (its bench
+  ramps at 65 mV/ms); a faster fall is needed for case 1 of the second review to hold in the
+  whole circuit, not only on the por bench.
+- The pump's net current at typical is low for a 335 kHz clock (gb_osc is below its 500 kHz
+  target), which costs about 60 periods before the first trip.
