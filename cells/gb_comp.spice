@@ -48,7 +48,7 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=2.26 ps=2.26
 .ends gb_comp_inv
 
-* inverters of the strobe path whose output rises on the strobe (n2, n4, n6, CLKT) and EB: a
+* inverters of the strobe path whose output rises on the strobe (n2, n4, n6, n8, CLKT) and EB: a
 * regular-Vt PMOS, since the hvt one is too slow at ss, 0 C, 0.855 V (about 25 ns a stage);
 * L = 0.25, as the L = 0.15 one leaks 1.4 nA at ff, 70 C, 0.945 V and this one 8 pA
 .subckt gb_comp_invf A Y VDD VSS
@@ -90,18 +90,34 @@ XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XP3 Y C VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 .ends gb_comp_nand3w
 
-* DAC plate driver: NAND3 whose PMOS (regular Vt, 0.84/0.25: 8 pA off at ff, 70 C) hold the
-* plates that are not selected firmly at VDD while the selected ones fall; with hvt PMOS at ss,
-* 0 C the unselected plates were dragged down with their DAC node and recovered over 100-300 ns,
-* during the integration, so the kick (the LSB) varied from 2.7 to 4.2 mV between samples
-.subckt gb_comp_nand3p A B C Y VDD VSS
-XN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
-XN2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
-XN3 n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
-XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+* DAC plate drivers: NAND(n4, select), the select computed statically. The PMOS (regular Vt,
+* L = 0.25: 8 pA off at ff, 70 C) on the select input hold the plates that are not selected at
+* VDD; they and the NMOS are sized to the plate (NMOS 0.42 / 0.84 / 1.68 um and select PMOS
+* 0.84 / 1.68 / 3.36 um for up to 2, 4 and 8 units; the clocked PMOS, which only restores the
+* plates in precharge, is 0.42 um, to keep the clock's load small), so every selected plate is down, and every unselected one back up after the DAC node's
+* drop has dragged it, before the tail switch closes, at ss, 0 C too. (With hvt PMOS the unselected
+* plates were dragged down with their DAC node and recovered during the integration; with
+* NAND3 drivers the 8-unit plate fell so slowly at ss, 0 C that code 7 -> 8 stepped backwards.)
+.subckt gb_comp_pd1 A B Y VDD VSS
+XN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
+XN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2.0 ps=2.0
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=2 ps=2
 XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XP3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-.ends gb_comp_nand3p
+.ends gb_comp_pd1
+
+.subckt gb_comp_pd4 A B Y VDD VSS
+XN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=2 ps=2
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+.ends gb_comp_pd4
+
+.subckt gb_comp_pd8 A B Y VDD VSS
+XN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=2 ps=2
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 ad=0.9744 as=0.9744 pd=7.88 ps=7.88
+.ends gb_comp_pd8
 
 * sampling-gate enable: Y = NOR(A, B)
 .subckt gb_comp_nor2 A B Y VDD VSS
@@ -127,7 +143,7 @@ XC T B sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * ---- clock chain -------------------------------------------------------------------------------
 * On the strobe: n1 falls (stage 1); E falls and EB rises (stages 3, 4): the sampling gates open;
-* the DAC plates fall (stage 5, from n4); CLKT rises (stage 8) and starts the StrongARM. Every
+* the DAC plates fall (stage 5, from n4); CLKT rises (stage 10) and starts the StrongARM. Every
 * edge of that path is an NMOS pull-down, or a pull-up by a regular-Vt PMOS (gb_comp_invf), so
 * the order holds at ss, 0 C, 0.855 V. After the strobe CLKT falls first (precharge), the plates
 * rise again, and the sampling gates close only once CLKT is low.
@@ -137,7 +153,9 @@ XG3 n2 n3 VDD VSS gb_comp_inv
 XG4 n3 n4 VDD VSS gb_comp_invf2
 XG5 n4 n5 VDD VSS gb_comp_inv
 XG6 n5 n6 VDD VSS gb_comp_invf
-XG7 n6 CLKTB VDD VSS gb_comp_inv
+XG6B n6 n7 VDD VSS gb_comp_inv
+XG6C n7 n8 VDD VSS gb_comp_invf
+XG7 n8 CLKTB VDD VSS gb_comp_inv
 XG8 CLKTB CLKT VDD VSS gb_comp_invf
 XG9 CAL CALB VDD VSS gb_comp_inv
 * wire load estimate
@@ -185,19 +203,28 @@ XB1 TRIM1 TRIM1B VDD VSS gb_comp_inv
 XB2 TRIM2 TRIM2B VDD VSS gb_comp_inv
 XB3 TRIM3 TRIM3B VDD VSS gb_comp_inv
 XB4 TRIM4 TRIM4B VDD VSS gb_comp_inv
-* plate drivers: NAND(n4, selection), so a plate falls (by its NMOS) on the strobe where selected
-XDP0 n4 TRIM0 TRIM4 dp0 VDD VSS gb_comp_nand3p
-XDP1 n4 TRIM1 TRIM4 dp1 VDD VSS gb_comp_nand3p
-XDP2 n4 TRIM2 TRIM4 dp2 VDD VSS gb_comp_nand3p
-XDP3 n4 TRIM3 TRIM4 dp3 VDD VSS gb_comp_nand3p
-XDN0 n4 TRIM0B TRIM4B dn0 VDD VSS gb_comp_nand3p
-XDN1 n4 TRIM1B TRIM4B dn1 VDD VSS gb_comp_nand3p
-XDN2 n4 TRIM2B TRIM4B dn2 VDD VSS gb_comp_nand3p
-XDN3 n4 TRIM3B TRIM4B dn3 VDD VSS gb_comp_nand3p
+* static selects: P side when TRIM4 = 1, N side (complemented bits) when TRIM4 = 0
+XSP0 TRIM0B TRIM4B sp0 VDD VSS gb_comp_nor2
+XSP1 TRIM1B TRIM4B sp1 VDD VSS gb_comp_nor2
+XSP2 TRIM2B TRIM4B sp2 VDD VSS gb_comp_nor2
+XSP3 TRIM3B TRIM4B sp3 VDD VSS gb_comp_nor2
+XSN0 TRIM0 TRIM4 sn0 VDD VSS gb_comp_nor2
+XSN1 TRIM1 TRIM4 sn1 VDD VSS gb_comp_nor2
+XSN2 TRIM2 TRIM4 sn2 VDD VSS gb_comp_nor2
+XSN3 TRIM3 TRIM4 sn3 VDD VSS gb_comp_nor2
+* plate drivers: NAND(n4, select), so a plate falls (by its NMOS) on the strobe where selected
+XDP0 n4 sp0 dp0 VDD VSS gb_comp_pd1
+XDP1 n4 sp1 dp1 VDD VSS gb_comp_pd1
+XDP2 n4 sp2 dp2 VDD VSS gb_comp_pd4
+XDP3 n4 sp3 dp3 VDD VSS gb_comp_pd8
+XDN0 n4 sn0 dn0 VDD VSS gb_comp_pd1
+XDN1 n4 sn1 dn1 VDD VSS gb_comp_pd1
+XDN2 n4 sn2 dn2 VDD VSS gb_comp_pd4
+XDN3 n4 sn3 dn3 VDD VSS gb_comp_pd8
 * the +1 unit on MN (code < 16)
-XDNU n4 TRIM4B VDD dnu VDD VSS gb_comp_nand3p
+XDNU n4 TRIM4B dnu VDD VSS gb_comp_pd1
 * half unit on MP, in regulation only (CAL = 0)
-XDPH n4 CALB VDD dph VDD VSS gb_comp_nand3p
+XDPH n4 CALB dph VDD VSS gb_comp_pd1
 * MP: 15 units of 2 fF for TRIM3..0, each unit its own instance (own mismatch draw)
 XUP0a MP dp0 gb_comp_cu
 XUP1a MP dp1 gb_comp_cu

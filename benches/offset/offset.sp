@@ -6,7 +6,7 @@
 @KITCELLS@
 * ---- the rail: the corner's vrail (gb_comp is a rail-domain block) ----------------------------
 VDD vdd 0 {vrail}
-* vrail brought into .control
+* the rail as the script reads it back (v(pvr)), to judge the output levels
 Vpar_vrail pvr 0 {vrail}
 
 * ---- INN: VREF 0.600 V through 10 kOhm ----------------------------------------------------------

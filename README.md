@@ -49,9 +49,9 @@ the **schematic** (no block is drawn yet) unless it says RTL, flow or model. Wor
 | R4 wake_threshold | wake.vwake, 20 samples | 0.22-0.37 V | all | 0.273-0.304 / 0.307-0.329 / 0.307-0.337 V | met |
 | R5 sleep_current | sleep.iin_na | <= 50 nA | fast_hot, 0.20 V | 9.61 nA | met |
 | R6 quiescent_current | top.iin_ua | <= 0.6 uA | typical, 0 nA | not calibrated, not measured | pending |
-| R7 efficiency | top.eff_pct | >= 8 % | all, 0.45 V, 100 nA | typical: not calibrated; slow_cold: no clock; fast_hot: 0.87 % | pending |
+| R7 efficiency | top.eff_pct | >= 8 % | all, 0.45 V, 100 nA | typical: not calibrated; slow_cold at 0.45 V: not calibrated in 29 periods; fast_hot at 0.45 V: no pump cycle to measure over after calibration (at 0.50 V: 0.87 %) | pending |
 | stretch efficiency | top.eff_pct | >= 18 % | typical | not calibrated | stretch |
-| main_typical | top.cycles_to_window | <= 150 | typical, 100 nA | not calibrated after 117 periods (380 us) | pending |
+| main_typical | top.cycles_to_window | <= 150 | typical, 100 nA | not calibrated after 123 periods (400 us, where the run met its 30-minute limit) | pending |
 | main_corners | top.cycles_to_window | <= 150 | all, 0 and 100 nA | as above; fast_hot 114 and 148 with a wrong trim | pending |
 | oscillator_startup | osc.t_start_us | <= 300 us | all | 62.9 / no clock / 3.43 us | pending |
 | model_agreement, model_calibration | model.* | <= 20 %, <= 3 mV | all | not built | pending |
@@ -83,8 +83,12 @@ The comparator's trim, from the offset bench's first sample: LSB 3.05 / 3.18 / 2
 
 Run time (DR-11): one `top` run at typical simulates about 2.2 s of CPU for each microsecond (30 us
 in 69 s on one ngspice thread, the deck alone), so a typical run of 250 CK periods at 335 kHz is
-about 28 CPU minutes, over the 10-minute budget; the slow_cold runs end at the 1 ms limit in about
-15 minutes because no clock runs. The whole of `.ci/run` took CI_MINUTES minutes on 8 cores.
+about 28 CPU minutes, over the 10-minute budget. In CI, under the load of the other benches, the
+typical runs reached 118-123 CK periods (380-400 us) when they met the bench's 30-minute limit;
+the slow_cold runs reached the deck's 1 ms limit in about 25 minutes (no clock runs there), and the
+fast_hot runs stopped 80 periods after calibration within minutes. The whole of `.ci/run` took
+about 55 minutes on 8 cores (the clean-clone run of this landing, before the pending list was
+brought up to its results).
 
 ## Sign-off
 
