@@ -37,7 +37,7 @@ main: logic
 # recorded start-up from zero (DR-5), outside CI
 startup: logic
 	mkdir -p runs
-	signoff sim signoff/gemboost.toml startup --corner typical 2>&1 | tee runs/startup_typical.txt
+	signoff sim benches/recorded.toml startup --corner typical 2>&1 | tee runs/startup_typical.txt
 
 # ---- tests --------------------------------------------------------------------------------------
 unit:

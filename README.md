@@ -103,7 +103,11 @@ the pending list `signoff/pending`, which `make test` prints.
     make main     # the whole circuit on transistors at typical, 100 nA load, printing its figures
     make test     # the project's own tests, signoff run on each configuration, the pending list
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`. At this landing the main job does not
+yet calibrate at typical (see the results table and `docs/design-notes.md`); it prints the run's
+figures or the reason it has none, and takes about half an hour of one core. `make startup` runs
+the recorded start-up from zero (DR-5, DR-8; `benches/recorded.toml`), which has not been recorded
+yet.
 
 ## Layout of the repository
 
