@@ -130,3 +130,20 @@ Likely causes, not yet shown by a run of their own:
   whole circuit, not only on the por bench.
 - The pump's net current at typical is low for a 335 kHz clock (gb_osc is below its 500 kHz
   target), which costs about 60 periods before the first trip.
+
+## Comparator (gb_comp)
+
+- **A current trim could not meet DNL or tracking** (analysis): nA weak-inversion trim units give a
+  mid-code DNL sigma near 1 LSB, and an LSB set by the pair's I/gm moves 1.31-1.46 times over the
+  corners. Fix: a capacitor trim on the sampled gates (LSB = a MIM ratio times the rail).
+- **Decisions were random at a 10 ns step** (thresholds off by up to 0.75 mV): the floating gates need
+  accurate charge. Fix: gear integration, reltol 1e-4, 2 ns steps in the offset bench.
+- **The first cut took 93 fJ a decision:** a fixed kick plus the whole array on every strobe. Fix: the
+  array switches about mid code. Still 52-81 fJ against the 40 fJ budget (open).
+- **Raw offset sigma 9.6 mV:** minimum-size latch devices. Fix: latch 0.84 x 0.5 um (now 4.7-5.1 mV).
+- **25 nA idle at fast_hot:** a regular pfet at L = 0.15 um. Fix: hvt, or L = 0.25 um where speed counts.
+- **No decision at ss, 0 C** (latch near VDD/2 for 700 ns): regular and hvt latch devices below
+  threshold at the metastable point. Fix: lvt latch.
+- **LSB 2.7-4.3 mV between samples at ss and a backward step at code 7 to 8:** weak plate drivers.
+  Fix: static selects, plate drivers sized to their plates, the tail start later in the clock chain.
+- The built-in half-LSB shift comes out at 0.40-0.45 LSB (worst residual about 0.54 LSB; R3 met).
