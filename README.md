@@ -104,7 +104,7 @@ the pending list `signoff/pending`, which `make test` prints.
     make test     # the project's own tests, signoff run on each configuration, the pending list
 
 `.ci/run` installs what is missing and calls `make test`. At this landing the main job does not
-yet calibrate at typical (see the results table and `docs/design-notes.md`); it prints the run's
+yet calibrate at typical (see the results table and `doc/design-notes.md`); it prints the run's
 figures or the reason it has none, and takes about half an hour of one core. `make startup` runs
 the recorded start-up from zero (DR-5, DR-8; `benches/recorded.toml`), which has not been recorded
 yet.
@@ -121,7 +121,7 @@ yet.
 | `flow/` | gb_ctrl through the kit's stock OpenROAD flow |
 | `signoff/` | the sign-off configuration, the locked rows' copy, the pending list |
 | `tests/` | tests of the project's own measurements (`tests/cases/` holds their inputs) and planted faults (`tests/faults/`) |
-| `docs/` | design notes (failures met, attempts at missed limits) and the design-review table |
+| `doc/` | design notes (failures met, attempts at missed limits) and the design-review table |
 
 The top level is hand-written SPICE for now: it is nine instances and the wire-load estimates,
 and an xschem sheet of it comes with the drawn blocks.
