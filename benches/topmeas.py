@@ -3,8 +3,9 @@
 
 Run by signoff after each run of top.sp (post = ...), in the project's root, with SIGNOFF_DIR set;
 reads $SIGNOFF_DIR/top.dat (ngspice wrdata with one time column and the named vectors vout, vin,
-ck, cal, p1, ipin (the VIN-pin current), iload (A) and cload_pf (pF), plus optional trim4..trim0
-and cmp for the calibration log) and prints:
+vref, tap, ck, cal, p1, ipin (the VIN-pin current), iload (A) and cload_pf (pF), plus optional
+trim4..trim0 and cmp for the calibration log) and the CPU time that ngspice wrote in
+$SIGNOFF_DIR/run.log, and prints:
 
   cycles_to_window  CK periods (CK of gb_osc, counted whether or not the pump fires) from the first
                     CK rising edge to the moment after which the logic has calibrated (CAL has
@@ -15,9 +16,14 @@ and cmp for the calibration log) and prints:
                     CAL falling and window entry (from one pump cycle's start to a later one's), the
                     change of the energy on the 100 pF load counted as delivered.
   iin_ua            average VIN-pin current over the same whole pulse-skip periods.
+  tap_trip_mv       TAP - VREF at the first trip, midway between the last low and the first high
+                    strobe before CAL rises (the comparator's threshold at mid code, to a half step).
+  vin_dip_mv        worst fall of VIN within half a CK period of a pump cycle's start, after CAL
+                    has fallen, against VIN a twentieth of a period before that start.
+  cpu_s_per_period  ngspice's CPU time over the CK periods run.
 
 Anything it cannot decide (a missing file or column, an unparsed number, no CK, no calibration,
-fewer than two pump cycles to measure over) stops it with a non-zero exit and a reason: a figure is
+fewer than two pump cycles to measure over, no CPU time in the log) stops it with a non-zero exit and a reason: a figure is
 never made up.
 """
 import os
@@ -135,6 +141,53 @@ def average(t, y, ta, tb):
     return area / (tb - ta)
 
 
+def first_trip(t, ck, half_vin, cal, half_rail, tap, vref):
+    """TAP - VREF midway between the strobes (CK rising) of the last low and the first high decision
+    before CAL first rises; the first trip is two high decisions, so these are the third and second
+    strobes before CAL."""
+    cal_up = crossings(t, cal, half_rail, rising=True)
+    if not cal_up:
+        raise MeasureError("CAL never rose")
+    strobes = [s for s in crossings(t, ck, half_vin, rising=True) if s < cal_up[0]]
+    if len(strobes) < 3:
+        raise MeasureError("fewer than three strobes before the first trip")
+    low, high = strobes[-3], strobes[-2]
+    err = lambda x: value_at(t, tap, x) - value_at(t, vref, x)
+    return 0.5 * (err(low) + err(high))
+
+
+def worst_dip(t, vin, starts, ck_up):
+    """Largest fall of VIN in the half period after each pump cycle's start."""
+    if len(ck_up) < 3 or not starts:
+        raise MeasureError("no CK period or pump cycle to take the VIN dip over")
+    gaps = sorted(b - a for a, b in zip(ck_up, ck_up[1:]))
+    period = gaps[len(gaps) // 2]
+    worst = 0.0
+    for s in starts:
+        before = value_at(t, vin, max(t[0], s - period / 20))
+        end = min(s + period / 2, t[-1])
+        inside = [v for ti, v in zip(t, vin) if s <= ti <= end] + [value_at(t, vin, end)]
+        worst = max(worst, before - min(inside))
+    return worst
+
+
+def cpu_seconds(log_path):
+    """The last 'Total analysis time (seconds) = X' that ngspice's rusage wrote."""
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"no log {log_path}")
+    found = None
+    with open(log_path, errors="replace") as f:
+        for line in f:
+            if line.startswith("Total analysis time (seconds)"):
+                try:
+                    found = float(line.split("=")[1])
+                except (IndexError, ValueError):
+                    raise MeasureError(f"unparsed CPU time line: {line.strip()}")
+    if found is None:
+        raise MeasureError("no CPU time in the log")
+    return found
+
+
 def figures(cols, iload, cload):
     t = column(cols, "time")
     vout = column(cols, "vout")
@@ -180,6 +233,8 @@ def figures(cols, iload, cload):
     p_load += 0.5 * cload * (vb * vb - va * va) / (tb - ta)
     if p_in <= 0:
         raise MeasureError("VIN-pin power is not positive")
+    tap_trip = first_trip(t, ck, half_vin, cal, half_rail, column(cols, "tap"), column(cols, "vref"))
+    dip = worst_dip(t, vin, fires, ck_up)
     return {
         "cycles_to_window": cycles,
         "vout_dev_mv": dev_mv,
@@ -189,6 +244,8 @@ def figures(cols, iload, cload):
         "t_cal_us": 1e6 * t_cal,
         "skip_periods_us": 1e6 * (tb - ta),
         "pump_cycles": len(fires) - 1,
+        "tap_trip_mv": 1000 * tap_trip,
+        "vin_dip_mv": 1000 * dip,
     }
 
 
@@ -227,6 +284,7 @@ def main():
         cload = column(cols, "cload_pf")[-1] * 1e-12   # the bench's load capacitance
         figs = figures(cols, iload, cload)
         log, code = calibration_log(cols)
+        figs["cpu_s_per_period"] = cpu_seconds(os.path.join(run_dir, "run.log")) / figs["ck_periods"]
     except MeasureError as e:
         print(f"topmeas: {e}", file=sys.stderr)
         print(f"topmeas: {e}")

@@ -13,10 +13,10 @@ DT = T / 40       # sample step
 
 
 def synthetic(n_periods=100, t_cal_rise=20.1e-6, t_cal_fall=36.1e-6, vout_of=None, p1_runs=None,
-              vin=0.45, iin=2e-6):
+              vin=0.45, iin=2e-6, vin_of=None, tap_of=None):
     """Columns as top.dat has them: CK high in the third quarter, CAL at rail swing, P1 falling at
     the start of each period in which p1_runs(k) is true."""
-    cols = {k: [] for k in ("time", "vout", "vin", "ck", "cal", "p1", "ipin",
+    cols = {k: [] for k in ("time", "vout", "vin", "vref", "tap", "ck", "cal", "p1", "ipin",
                             "iload", "cload_pf")}
     n = int(n_periods * T / DT) + 1
     for i in range(n):
@@ -25,7 +25,9 @@ def synthetic(n_periods=100, t_cal_rise=20.1e-6, t_cal_fall=36.1e-6, vout_of=Non
         vo = vout_of(t) if vout_of else 0.9
         cols["time"].append(t)
         cols["vout"].append(vo)
-        cols["vin"].append(vin)
+        cols["vin"].append(vin_of(t) if vin_of else vin)
+        cols["vref"].append(0.6)
+        cols["tap"].append(tap_of(t) if tap_of else 2 / 3 * vo)
         cols["ck"].append(vin if 0.5 <= (t % T) / T < 0.75 else 0.0)
         cols["cal"].append(vo if t_cal_rise <= t < t_cal_fall else 0.0)
         runs = p1_runs(k) if p1_runs else True
@@ -126,6 +128,77 @@ class Efficiency(unittest.TestCase):
         f = tm.figures(synthetic(vout_of=vout, iin=2e-6), 1e-7, 100e-12)
         self.assertGreater(f["eff_pct"], 10.5)
         self.assertLess(f["eff_pct"], 11.5)
+
+
+class FirstTrip(unittest.TestCase):
+    def test_tap_between_last_low_and_first_high_strobe(self):
+        # strobes at 15 and 17 us (the third and second before CAL at 20.1 us): 605 and 607 mV
+        tap = lambda t: 0.590 + 1000 * t
+        f = tm.figures(synthetic(tap_of=tap), 1e-7, 100e-12)
+        self.assertAlmostEqual(f["tap_trip_mv"], 6.0, delta=0.05)
+
+    def test_sign_below_vref(self):
+        tap = lambda t: 0.570 + 1000 * t
+        f = tm.figures(synthetic(tap_of=tap), 1e-7, 100e-12)
+        self.assertAlmostEqual(f["tap_trip_mv"], -14.0, delta=0.05)
+
+    def test_missing_tap_fails(self):
+        cols = synthetic()
+        del cols["tap"]
+        with self.assertRaises(tm.MeasureError):
+            tm.figures(cols, 1e-7, 100e-12)
+
+
+class InputDip(unittest.TestCase):
+    @staticmethod
+    def dipping(depth_before, depth_after, late=0.0):
+        # a dip in the first eighth of each period, deeper before CAL falls at 36.1 us; and one
+        # at 0.6 T, outside the half period that is looked at
+        def vin(t):
+            x = (t % 2e-6) / 2e-6
+            if x < 0.125:
+                return 0.45 - (depth_before if t < 36.1e-6 else depth_after)
+            if 0.6 <= x < 0.7:
+                return 0.45 - late
+            return 0.45
+        return vin
+
+    def test_worst_dip_after_calibration(self):
+        f = tm.figures(synthetic(vin_of=self.dipping(0.050, 0.020)), 1e-7, 100e-12)
+        self.assertAlmostEqual(f["vin_dip_mv"], 20.0, delta=0.05)
+
+    def test_late_fall_is_not_a_dip(self):
+        f = tm.figures(synthetic(vin_of=self.dipping(0.0, 0.010, late=0.040)), 1e-7, 100e-12)
+        self.assertAlmostEqual(f["vin_dip_mv"], 10.0, delta=0.05)
+
+    def test_worst_in_both_orders(self):
+        t = [i * 0.1e-6 for i in range(61)]
+        a = [0.45 - (0.03 if 5 <= i < 8 else 0.0) - (0.01 if 25 <= i < 28 else 0.0) for i in range(61)]
+        b = [0.45 - (0.01 if 5 <= i < 8 else 0.0) - (0.03 if 25 <= i < 28 else 0.0) for i in range(61)]
+        ck = [0.5e-6, 2.5e-6, 4.5e-6]
+        for v in (a, b):
+            self.assertAlmostEqual(tm.worst_dip(t, v, [0.45e-6, 2.45e-6], ck), 0.03)
+
+
+class CpuTime(unittest.TestCase):
+    def log(self, text):
+        d = tempfile.mkdtemp()
+        path = os.path.join(d, "run.log")
+        with open(path, "w") as f:
+            f.write(text)
+        return path
+
+    def test_last_line_counts(self):
+        path = self.log("Total analysis time (seconds) = 2.5\nx\nTotal analysis time (seconds) = 12.25\n")
+        self.assertEqual(tm.cpu_seconds(path), 12.25)
+
+    def test_missing_and_garbled(self):
+        with self.assertRaises(tm.MeasureError):
+            tm.cpu_seconds(self.log("no time here\n"))
+        with self.assertRaises(tm.MeasureError):
+            tm.cpu_seconds(self.log("Total analysis time (seconds) = fast\n"))
+        with self.assertRaises(tm.MeasureError):
+            tm.cpu_seconds("/nonexistent/run.log")
 
 
 class Files(unittest.TestCase):
