@@ -25,7 +25,7 @@ Vpiload piload 0 {iload}
 Vpcload pcload 0 100
 .ic v(vout)=0.80
 
-* skip devices whose terminals have not moved: about a third less CPU time, same waveforms
+* skip devices whose terminals have not moved (a 40 us trial at typical took 68 s against 107 s)
 .option bypass=1
 
 .save v(vout) v(vin) v(vref) v(xtop.ck) v(xtop.cal) v(xtop.p1) i(vpin) v(piload) v(pcload)
