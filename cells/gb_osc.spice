@@ -1,360 +1,240 @@
-* gb_osc: self-powered clock generator and phase drivers of the gemboost pump (first cut)
-* Supplied from VIN. A 5-stage current-starved ring at 4 f_CK (VIN domain) clocks a 2-bit
-* Johnson counter whose states give four equal quarters: 10 = Q0 (active window if the latched
-* run bit is 1), 11 = Q1 (rest), 01 = Q2 (CK high), 00 = Q3 (run latch transparent). A
-* non-overlap pair turns the window into P1-low/P2-high commands. The phase drivers are NMOS
-* only (pull-down with gate at an internal 2*VIN rail v2, pull-up a bootstrapped follower), so no
-* lvt PMOS holds a phase against its own leakage. v2 comes from a ring-clocked cross-coupled
-* doubler plus a doubler clocked by P1/P2. EN low: logic footered, header off, v2 tied to VIN,
-* both phases pulled low (VIN is then too low to matter).
-* Status: works at typical only; see the design notes (ss: VIN-domain logic and level shift too
-* slow at 0.38 V; ff: lvt PMOS leakage; bias not corner-compensated).
-.subckt gb_osc VIN EN SKIP RAILOK OVP P1 P2 CK VSS
-* ENB: EN inverter (VIN), lvt L=1 limits leakage at ff
-XMe1p enb EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* ENB pull-down
-XMe1n enb EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* footer of the VIN-domain logic, gate EN: asleep all logic nodes float to VIN, so no lvt PMOS sees drain-source voltage; W=20 L=0.5 passes the logic peaks
-XMft vsl EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.800 as=5.800 pd=41.160 ps=41.160
-* bias source: long lvt PMOS fully on; about 7 nA at tt into the NMOS diode
-XMb1 vn VSS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* NMOS diode, sets vn (the ring NMOS starving gate); L=4 for matching
-XMb2 vn vn vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=2.160 ps=2.160
-* mirror of vn into the PMOS diode
-XMb3 vp vn vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=2.160 ps=2.160
-* PMOS diode, sets vp (the ring PMOS starving gate)
-XMb4 vp vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=2.160 ps=2.160
-* ring stage 0: PMOS starving source (mirror of vp)
-XMR0ps R0a vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* stage switch PMOS
-XMR0pw n1 n0 R0a VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* stage switch NMOS
-XMR0nw n1 n0 R0b VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* NMOS starving source (mirror of vn)
-XMR0ns R0b vn vsl VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* wire load estimate
-CrR0 n1 VSS 0.5f
-* ring stage 1: PMOS starving source (mirror of vp)
-XMR1ps R1a vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* stage switch PMOS
-XMR1pw n2 n1 R1a VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* stage switch NMOS
-XMR1nw n2 n1 R1b VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* NMOS starving source (mirror of vn)
-XMR1ns R1b vn vsl VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* wire load estimate
-CrR1 n2 VSS 0.5f
-* ring stage 2: PMOS starving source (mirror of vp)
-XMR2ps R2a vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* stage switch PMOS
-XMR2pw n3 n2 R2a VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* stage switch NMOS
-XMR2nw n3 n2 R2b VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* NMOS starving source (mirror of vn)
-XMR2ns R2b vn vsl VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* wire load estimate
-CrR2 n3 VSS 0.5f
-* ring stage 3: PMOS starving source (mirror of vp)
-XMR3ps R3a vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* stage switch PMOS
-XMR3pw n4 n3 R3a VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* stage switch NMOS
-XMR3nw n4 n3 R3b VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* NMOS starving source (mirror of vn)
-XMR3ns R3b vn vsl VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* wire load estimate
-CrR3 n4 VSS 0.5f
-* ring stage 4: PMOS starving source (mirror of vp)
-XMR4ps R4a vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* stage switch PMOS
-XMR4pw n0 n4 R4a VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* stage switch NMOS
-XMR4nw n0 n4 R4b VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* NMOS starving source (mirror of vn)
-XMR4ns R4b vn vsl VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* wire load estimate
-CrR4 n0 VSS 0.5f
-* ring tap buffer 1 (sharpens the slow starved node)
-XMrb1p rc1 n0 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMrb1n rc1 n0 vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* buffer 2 -> rck, counter clock
-XMrb2p rck rc1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMrb2n rck rc1 vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* buffer 3 -> rckb
-XMrb3p rckb rck VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMrb3n rckb rck vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* dummy gate load (matches the tap buffer on n0)
-XMrd1 VSS n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* dummy gate load on a ring node, equal to the tap buffer on n0
-XMre1 VIN n1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* dummy gate load on a ring node, equal to the tap buffer on n0
-XMrd2 VSS n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* dummy gate load on a ring node, equal to the tap buffer on n0
-XMre2 VIN n2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* dummy gate load on a ring node, equal to the tap buffer on n0
-XMrd3 VSS n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* dummy gate load on a ring node, equal to the tap buffer on n0
-XMre3 VIN n3 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* dummy gate load on a ring node, equal to the tap buffer on n0
-XMrd4 VSS n4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* dummy gate load on a ring node, equal to the tap buffer on n0
-XMre4 VIN n4 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop A (master-slave, pass gates): master input
-XMfat1n fam rckb bqb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfat1p fam rck bqb VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfai1p famb fam VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfai1n famb fam vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfai2p famf famb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfai2n famf famb vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfat2n fam rck famf VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfat2p fam rckb famf VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfat3n fas rck famb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfat3p fas rckb famb VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfai3p aq fas VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfai3n aq fas vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfai4p aqb aq VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfai4n aqb aq vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfat4n fas rckb aqb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfat4p fas rck aqb VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop B (master-slave, pass gates): master input
-XMfbt1n fbm rckb aq VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbt1p fbm rck aq VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbi1p fbmb fbm VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbi1n fbmb fbm vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbi2p fbmf fbmb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbi2n fbmf fbmb vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbt2n fbm rck fbmf VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbt2p fbm rckb fbmf VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbt3n fbs rck fbmb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbt3p fbs rckb fbmb VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbi3p bq fbs VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbi3n bq fbs vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbi4p bqb bq VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbi4n bqb bq vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbt4n fbs rckb bqb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* flip-flop pass gate / inverter: minimum logic sizes (PMOS lvt 0.42/0.35, NMOS lvt 0.84/0.5, L=0.5 is the strongest NMOS length at VIN)
-XMfbt4p fbs rck bqb VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* CK = NOR(A, not B): state 01 (Q2)
-XMckpa ckm aq VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMckpb ckq bqb ckm VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMckna ckq aq vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMcknb ckq bqb vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* LE = NOR(A, B): state 00 (Q3), latch transparent
-XMlepa lem aq VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMlepb le bq lem VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMlena le aq vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMlenb le bq vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* LE complement
-XMlebp leb le VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMlebn leb le vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* y1 = NAND(RAILOK, SKIP); SKIP arrives at rail swing, fine on a gate
-XMy1pa y1 RAILOK VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMy1pb y1 SKIP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMy1na y1 RAILOK y1m VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMy1nb y1m SKIP vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* not OVP
-XMovbp ovb OVP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMovbn ovb OVP vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* db = NAND(not OVP, y1)
-XMy2pa db ovb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMy2pb db y1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMy2na db ovb y2m VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMy2nb y2m y1 vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* dd = run bit = not(OVP or (RAILOK and SKIP))
-XMy3p dd db VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMy3n dd db vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* run latch: pass gate, transparent in Q3
-XML1n L le dd VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XML1p L leb dd VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* latch inverters
-XML2p Lb L VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XML2n Lb L vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XML3p Lf Lb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XML3n Lf Lb vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* latch feedback pass gate, closed outside Q3
-XML4n L leb Lf VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XML4p L le Lf VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* xb = NAND(run latched, A, not B): active window, state 10 (Q0)
-XMxpa xb L VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMxpb xb aq VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMxpc xb bqb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMxna xb L xm1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMxnb xm1 aq xm2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMxnc xm2 bqb vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* X = active window
-XMxip X xb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMxin X xb vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* h1 = NOR(X, d2): P1-high command; rises only after h2 has fallen (non-overlap)
-XMh1pa h1m X VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMh1pb h1 d2 h1m VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMh1na h1 X vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMh1nb h1 d2 vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* h2 = NOR(not X, d1): P2-high command; rises only after h1 has fallen
-XMh2pa h2m xb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMh2pb h2 d1 h2m VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMh2na h2 xb vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMh2nb h2 d1 vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* non-overlap delay: long L=1 inverter
-XMd1ap d1m h1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMd1an d1m h1 vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMd1bp d1 d1m VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMd1bn d1 d1m vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* non-overlap delay: long L=1 inverter
-XMd2ap d2m h2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMd2an d2m h2 vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMd2bp d2 d2m VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMd2bn d2 d2m vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* CK output: predriver
-XMco1p ckb1 ckq VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMco1n ckb1 ckq vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* CK output stage (VIN swing), drives gb_lvl input
-XMco2p CK ckb1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=3.160 ps=3.160
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMco2n CK ckb1 vsl VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* ties the 2*VIN rail v2 to VIN while EN is low (gate en2); off when awake
-XMpre v2 en2 VIN v2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.290 as=0.290 pd=3.160 ps=3.160
-* en2: EN at v2 level (lvt L=2 works while v2 is still near VIN)
-XMe2p en2 enb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMe2n en2 enb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* bottom-plate driver of flying cap fa (clock rck), VIN domain so it runs before v2 exists
-XMdap rabot rck VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMdan rabot rck vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* bottom-plate driver of flying cap fb (clock rckb)
-XMdbp rbbot rckb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.000 ps=2.000
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMdbn rbbot rckb vsl VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* flying cap, 256 um2 (about 0.5 pF): v2 supply per ring period
-XCfra fa rabot sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCfrb fb rbbot sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* cross-coupled precharge of the flying node to VIN; body at VIN (deep n-well), L=0.15 for low gate load
-XMdna fa fb VIN VIN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.800 as=5.800 pd=41.160 ps=41.160
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMdnb fb fa VIN VIN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.800 as=5.800 pd=41.160 ps=41.160
-* cross-coupled transfer to v2; L=0.75 keeps reverse leakage small
-XMdpa fa fb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMdpb fb fa v2 v2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* second doubler clocked by the phases themselves: refills v2 whenever the pump runs
-XCfpa ga P1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCfpb gb P2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* its precharge switches
-XMgna ga gb VIN VIN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.800 as=5.800 pd=41.160 ps=41.160
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMgnb gb ga VIN VIN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.800 as=5.800 pd=41.160 ps=41.160
-* its transfer switches
-XMgpa ga gb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMgpb gb ga v2 v2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.75 ad=0.580 as=0.580 pd=5.160 ps=5.160
-* v2 reservoir, 400 um2 (about 0.8 pF): driver gate charge per toggle is a few tens of fC
-XCv2 v2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* sb1 = not h1 at v2 swing: regular pfet is off at VSG = v2 - VIN and on at VSG = v2
-XMs1p sb1 h1 v2 v2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMs1n sb1 h1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* sb2 = not h2 at v2 swing
-XMs2p sb2 h2 v2 v2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* logic gate device, minimum logic sizes (see the first gate of this group)
-XMs2n sb2 h2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.840 ps=2.840
-* P1 pull-down: lvt NMOS with gate at v2 (VGS about 2 VIN), W=3 gives >10 uA where VIN alone gives nA
-XMMDP1 P1 sb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.870 as=0.870 pd=7.160 ps=7.160
-* P1 pull-up: lvt NMOS source follower from vdrv, gate bootstrapped above P1 so VGS stays near v2
-XMMUP1 vdrv guP1 P1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.320 as=2.320 pd=17.160 ps=17.160
-* bootstrap cap, 196 um2 (about 0.4 pF), ten times the pull-up gate
-XCbP1 btP1 P1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* charges the bootstrap cap to v2 while P1 is low; its gate is gup1, so it closes when the boost is applied
-XMMCP1 btP1 guP1 v2 btP1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.290 as=0.290 pd=3.160 ps=3.160
-* connects the boosted node to the pull-up gate when sb1 is low (P1 high); L=2 for low leakage
-XMMSP1 guP1 sb1 btP1 btP1 sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.290 as=0.290 pd=3.160 ps=3.160
-* discharges the pull-up gate when sb1 is high (P1 low)
-XMMZP1 guP1 sb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.290 as=0.290 pd=3.160 ps=3.160
-* P2 pull-down, as for P1
-XMMDP2 P2 sb2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.870 as=0.870 pd=7.160 ps=7.160
-* P2 pull-up, as for P1
-XMMUP2 vdrv guP2 P2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.320 as=2.320 pd=17.160 ps=17.160
-* P2 bootstrap cap
-XCbP2 btP2 P2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* as for the P1 bootstrap
-XMMCP2 btP2 guP2 v2 btP2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.290 as=0.290 pd=3.160 ps=3.160
-* as for the P1 bootstrap
-XMMSP2 guP2 sb2 btP2 btP2 sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.290 as=0.290 pd=3.160 ps=3.160
-* as for the P1 bootstrap
-XMMZP2 guP2 sb2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.290 as=0.290 pd=3.160 ps=3.160
-* header of the phase drivers, gate ENB: off asleep; W=60 so the 8 pF edges are not limited at tt
-XMhd vdrv enb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.400 as=17.400 pd=121.160 ps=121.160
-* local decoupling of the driver supply, 1600 um2 (about 3 pF)
-XCdec vdrv VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-.ends gb_osc
+* gb_osc: clock generator and phase drivers
 
+* starved ring stage on the 2 VIN rail
+.subckt gb_osc_stage IN OUT VP VN VH VSS wp=1.8 wn=2.6
+XMps a VP VH VH sky130_fd_pr__pfet_01v8_lvt w={wp} l=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+1.16} ps={2*wp+1.16}
+* lvt switches trip near mid-rail at ss; L=1 keeps the off PMOS below the starving current at ff
+XMpw OUT IN a VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMnw OUT IN b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMns b VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+1.16} ps={2*wn+1.16}
+* wire load estimate
+Cw OUT VSS 0.5f
+.ends gb_osc_stage
+
+* logic on the 2 VIN rail, lvt so that it runs from v2 = 0.5 V at ss during the start
+.subckt gb_osc_inv A Y VH VSS
+XMp Y A VH VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMn Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+.ends gb_osc_inv
+
+.subckt gb_osc_nand2 A B Y VH VSS
+XMpa Y A VH VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMpb Y B VH VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMna Y A m VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMnb m B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+.ends gb_osc_nand2
+
+.subckt gb_osc_nand3 A B C Y VH VSS
+XMpa Y A VH VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMpb Y B VH VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMpc Y C VH VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMna Y A m1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMnb m1 B m2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMnc m2 C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+.ends gb_osc_nand3
+
+.subckt gb_osc_nor2 A B Y VH VSS
+XMpa m A VH VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMpb Y B m VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMna Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMnb Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+.ends gb_osc_nor2
+
+.subckt gb_osc_nor3 A B C Y VH VSS
+XMpa m1 A VH VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMpb m2 B m1 VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMpc Y C m2 VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMna Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMnb Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMnc Y C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+.ends gb_osc_nor3
+
+* transmission gate
+.subckt gb_osc_tg A Y N P VH VSS
+XMn A N Y VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMp A P Y VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+.ends gb_osc_tg
+
+* toggle flop on the rising edge of C, Q cleared while R is high
+.subckt gb_osc_toggle C CB R Q QB VH VSS
+Xt1 QB m CB C VH VSS gb_osc_tg
+Xi1 m mb VH VSS gb_osc_inv
+Xi2 mb mf VH VSS gb_osc_inv
+Xt2 mf m C CB VH VSS gb_osc_tg
+Xt3 mb s C CB VH VSS gb_osc_tg
+Xn1 s R Q VH VSS gb_osc_nor2
+Xi3 Q QB VH VSS gb_osc_inv
+Xt4 QB s CB C VH VSS gb_osc_tg
+.ends gb_osc_toggle
+
+* phase driver: NMOS pull-down, bootstrapped NMOS pull-up; SB high pulls P low
+.subckt gb_osc_drive VIN P SB VH VSS
+XMd P SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=7.16 ps=7.16
+XMu VIN gu P VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* bootstrap, ten times the pull-up gate
+XCb bt P sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XMc bt gu VH bt sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMs gu SB bt bt sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMz gu SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
+.ends gb_osc_drive
+
+* cross-coupled doubler cell: flying nodes FA, FB on plates PA, PB, output VH
+.subckt gb_osc_doubler VIN PA PB VH c=16 wn=3
+XCa fa PA sky130_fd_pr__cap_mim_m3_1 w={c} l={c}
+XCb fb PB sky130_fd_pr__cap_mim_m3_1 w={c} l={c}
+* precharge, p-well at VIN in deep n-well; L=0.5 is the strongest lvt length at VGS = VIN
+XMna fa fb VIN VIN sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+1.16} ps={2*wn+1.16}
+XMnb fb fa VIN VIN sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+1.16} ps={2*wn+1.16}
+* transfer; L=0.5 trades on current at ss against reverse leakage at ff
+XMpa fa fb VH VH sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
+XMpb fb fa VH VH sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
+.ends gb_osc_doubler
+
+.subckt gb_osc VIN EN SKIP RAILOK OVP P1 P2 CK VSS
+
+* enable, at VIN and at v2
+XMe1p enb EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMe1n enb EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xe2 enb en2 v2 VSS gb_osc_inv
+
+* hold v2 at VIN while asleep, and never far below it
+XMtie v2 en2 VIN v2 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* kick v2 up by about 0.8 VIN on EN, before the ring runs; the kick cap is then the v2 reservoir
+XMk1p k1 enb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMk2p kick enb k1 VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMk1n kick enb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XCk v2 kick sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* release the ring and the reference once v2 is about VIN + 0.25 V (ss) or VIN + 0.05 V (ff); latched
+XMd1 vok VIN v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMd2 vok VIN vd VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMd3 vd mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+Xd4 vok mainb v2 VSS gb_osc_inv
+Xd5 mainb main v2 VSS gb_osc_inv
+
+* PTAT reference on v2, I = n Vt ln 2 / R
+XMr1 vn vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMr2a vp vn rs VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMr2b vp vn rs VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XRr rs VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=1400
+XMr3 vp vp v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMr4 vn vp v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+
+* clear the reference while asleep
+XMrc1 vp main v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMrc2 vn mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+
+* start-up leg, on from the release until the reference's NMOS side carries a quarter of its PMOS side; once only
+XMs1 st main v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMs2 st vp s2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMs2b s2 stb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMs3 st vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=4.52 ps=4.52
+XMleg vp st lgm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMlgm lgm main VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+Xs4 st stb v2 VSS gb_osc_inv
+Xs5 main stb cntrst v2 VSS gb_osc_nand2
+
+* soft start: the NMOS bias and with it the ring's frequency ramp up over tens of us
+XCss vn VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ring
+Xs0 r4 r0 vp vn v2 VSS gb_osc_stage
+Xs1 r0 r1 vp vn v2 VSS gb_osc_stage
+Xs2 r1 r2 vp vn v2 VSS gb_osc_stage
+Xs3 r2 r3 vp vn v2 VSS gb_osc_stage
+Xs4 r3 r4 vp vn v2 VSS gb_osc_stage
+
+* hold the ring at 1 0 1 0 1 while asleep; stage 0 launches the first edge
+XMf0 r0 main v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMf2 r2 main v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMf4 r4 main v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMf1 r1 mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMf3 r3 mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+
+* tap buffers, starved so a slow ring edge draws no crowbar current
+Xb0 r0 t0 vp vn v2 VSS gb_osc_stage
+Xb2 r2 t2 vp vn v2 VSS gb_osc_stage
+Xb4 r4 t4 vp vn v2 VSS gb_osc_stage
+Xa0 t0 a0 v2 VSS gb_osc_inv
+Xa0b a0 a0b v2 VSS gb_osc_inv
+Xa2 t2 a2 v2 VSS gb_osc_inv
+Xa2b a2 a2b v2 VSS gb_osc_inv
+
+* count ring periods on CK's falling edge once the leg is off: P1 and CK after twelve, pump after thirteen
+Xg1 a0b gob gclkb v2 VSS gb_osc_nand2
+Xg2 gclkb gclk v2 VSS gb_osc_inv
+Xc1 gclk gclkb cntrst q1 q1b v2 VSS gb_osc_toggle
+Xc2 q1b q1 cntrst q2 q2b v2 VSS gb_osc_toggle
+Xc3 q2b q2 cntrst q3 q3b v2 VSS gb_osc_toggle
+Xc4 q3b q3 cntrst q4 q4b v2 VSS gb_osc_toggle
+Xr1 q3 q4 readyb v2 VSS gb_osc_nand2
+Xr2 readyb ready v2 VSS gb_osc_inv
+Xr3 q1 q3 q4 gob v2 VSS gb_osc_nand3
+
+* CK at v2 swing, from the first ring edge after ready
+Xk1 a0 ready ckb v2 VSS gb_osc_nand2
+XMkp CK ckb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMkn CK ckb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+
+* RAILOK and OVP up to v2; regular PMOS stays off at VSG = v2 - VIN
+XMup1 rokb RAILOK v2 v2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMun1 rokb RAILOK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMup2 ovpb OVP v2 v2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMun2 ovpb OVP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMup3 skipb SKIP v2 v2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMun3 skipb SKIP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+
+* hold = OVP or (RAILOK and SKIP)
+XMh1 hold rokb hm v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMh2 hm skipb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMh3 hold ovpb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMh4 hold rokb hn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMh5 hold skipb hn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMh6 hn ovpb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+Xh7 hold gob runok v2 VSS gb_osc_nor2
+
+* run latch, transparent while r2 is high, closes as r2 falls (0.2 T after CK)
+XMl1 l1 runok v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMl2 lb a2b l1 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMl3 lb a2 l2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMl4 l2 runok VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+Xl5 lb lf v2 VSS gb_osc_inv
+XMl6 l3 lf v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMl7 lb a2 l3 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMl8 lb a2b l4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMl9 l4 lf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+
+* pump window, r2 low and r4 high: 0.2 T to 0.4 T after CK falls
+Xw1 a2 t4 lb win v2 VSS gb_osc_nor3
+
+* non-overlap gap: the window delayed by a slow inverter into 40 fF
+XMd1p wdm win v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMd1n wdm win VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XCd wdm VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+Xd2 wdm wind v2 VSS gb_osc_inv
+
+* phase commands: P1 falls with the window and rises after the gap; P2 the reverse
+Xp1 win wind readyb h1 v2 VSS gb_osc_nor3
+Xp2 h1 sb1 v2 VSS gb_osc_inv
+Xp3 win wind sb2 v2 VSS gb_osc_nand2
+
+* phase drivers
+Xdr1 VIN P1 sb1 v2 VSS gb_osc_drive
+Xdr2 VIN P2 sb2 v2 VSS gb_osc_drive
+
+* v2 from a doubler clocked by the ring; its plates rest high while asleep
+Xq1 a0b enb da v2 VSS gb_osc_nor2
+Xq2 a0 enb db v2 VSS gb_osc_nor2
+XMqap pa da VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMqan pa da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMqbp pb db VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMqbn pb db VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
+
+Xq3 VIN pa pb v2 gb_osc_doubler c=16 wn=10
+
+* second doubler on the phases, refills v2 while the pump runs
+Xq4 VIN P1 P2 v2 gb_osc_doubler
+
+
+.ends gb_osc
