@@ -177,12 +177,12 @@ Xk1 a0 ready ckb v2 VSS gb_osc_nand2
 XMkp CK ckb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMkn CK ckb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 
-* RAILOK and OVP up to v2; regular PMOS stays off at VSG = v2 - VIN
-XMup1 rokb RAILOK v2 v2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.98 ps=1.98
+* RAILOK and OVP up to v2; the long PMOS is nearly off at VSG = v2 - VIN and its NMOS wins
+XMup1 rokb RAILOK v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMun1 rokb RAILOK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMup2 ovpb OVP v2 v2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMup2 ovpb OVP v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMun2 ovpb OVP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMup3 skipb SKIP v2 v2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMup3 skipb SKIP v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMun3 skipb SKIP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 
 * hold = OVP or (RAILOK and SKIP)
