@@ -16,42 +16,86 @@ or an extracted layout.
 
 ## Clock generation, level shift and reset (gb_osc, gb_lvl, gb_rstup)
 
-Figures from `signoff sim` of the benches named, on the schematic.
+Figures from `signoff sim` of the benches named, or from scratch runs of the same decks, on the
+schematic. gb_rstup works at every corner (t_fall_us 2.2, 5.6 and 2.8 us at typical, slow_cold and
+fast_hot, first landing).
 
-- **The phase pull-down could not run from VIN.** At 0.38 V, ss, 0 C, nfet_01v8_lvt gives 0.5 nA/um
-  at L = 0.15 um and 4-7 nA/um at L = 0.5-1 um, so 8 pF edges of 5% of T would need about 3000 um
-  of gate. Fix: the phase drivers' gates swing to an internal rail v2 of about 2 VIN (6-13 uA/um).
-- **No lvt PMOS works across the corners.** pfet_01v8_lvt on at ss (VSG = 0.38 V) against off at ff
-  (VSG = 0) differs only 1.4-2.7 times (off current 20-130 nA/um at ff). No lvt PMOS can hold a
-  phase low, bias a mirror from VIN, or act as a sleep header at both corners (the architecture's
-  EN header of DR-10 does not set the asleep current by itself). Fix: NMOS-only phase drivers (a
-  pull-down with its gate on v2 and a bootstrapped NMOS follower as pull-up), so that the asleep
-  leakage is that of NMOS that are off: 0.59 nA asleep at 0.20 V, ff, 70 C (a scratch run of gb_osc
-  alone).
-- **The ring is slower at ff than at tt.** With strong switches at ff each starved stage waits for
-  a full input swing; per unit of starving current it is 2.4 times slower than at tt (with an ideal
-  bias: 343, 495 and 242 kHz at ss, tt and ff). Open: a sharpening stage or a retuned bias.
-- **The v2 doubler did not start.** Its cross-coupled precharge NMOS saw only about VIN of gate
-  drive, with body effect, and once v2 fell below VIN the v2-gated stages could not turn their PMOS
-  off. Fix: precharge NMOS with body at VIN, L = 0.15 um and wide; the doubler driven from the VIN
-  domain; v2 held at VIN while EN is low.
-- **A core wholly on v2 deadlocked at start-up.** The whole core on v2 with a MOS-resistor beta
-  multiplier (resistor gated from v2) gave corner-tolerant ring frequencies with v2 forced, but its
-  resistor is off while v2 is near VIN, so the bias never starts. Open: this is the route to the
-  slow and fast corners; gb_osc has for now a fixed bias (a fully-on long lvt PMOS) with no start-up
-  path and no deliberate soft start (the v2 build-up of about 50 us acts as one).
-- **Shorted nodes in a trial netlist.** SPICE node names are case-insensitive (A = a): distinct names.
-- **pfet_01v8 W = 0.42 um, L = 20 um stops BSIM4's parameter check at ss**; and a regular pfet of
-  L >= 0.35 um has |Vth| near 0.9 V, almost off at VSG <= 0.76 V.
-- **gb_lvl's falling output edge is slow** (172 ns at typical): one edge of the level latch waits for
-  the current-limited recharge of its long-L loads; an SR output latch did not help, since both
-  nodes are low at each switch. At slow_cold the loads beat a 0.38 V input and it fails (open).
+### Clock generation and level shift
 
-Status of the first cut: gb_osc works at typical only (335 kHz, `osc` t_start_us 62.9), not at
-slow_cold (its ring runs at about 5 kHz: the fixed bias falls about 100 times) and at fast_hot runs
-at 1.73 MHz, over the 1.5 MHz budget; awake with no pump cycles it takes 151 nA at typical, three
-times its 50 nA budget. gb_lvl works at typical and fast_hot, not at slow_cold. gb_rstup works at
-every corner (t_fall_us 2.2, 5.6 and 2.8 us at typical, slow_cold and fast_hot).
+gb_osc runs everything but its phase drivers' outputs on an internal rail v2 of about 2 VIN: a PTAT
+reference (I = n Vt ln 2 / R, R an xhigh poly resistor of 1400 um), a five-stage ring starved by it,
+the release counter, the SKIP latch, the pump window and the phase commands. A cross-coupled doubler
+clocked by the ring keeps v2 up, and a second one on P1 and P2 refills it while the pump runs. On EN
+a 3 pF capacitor from a VIN-level kick node to v2 lifts v2 to about 1.7 VIN before anything runs
+from it. A detector then releases the ring from its held state, a start-up leg pulls the
+reference's PMOS side until its NMOS side carries a quarter of it (once), and a four-bit ripple
+counter counts twelve ring periods before P1 rises and CK is passed on, and one more before the
+first pump cycle. The window is r2 low and r4 high, 0.2 T to 0.4 T after CK falls; the SKIP latch
+is transparent while r2 is high. CK leaves at v2 swing, so gb_lvl is a plain inverter chain on the
+rail whose input PMOS (regular, L = 0.35 um) stays off at VSG = VDDH - v2.
+
+Failures met on the way, each a scratch run of `benches/osc.sp` unless named:
+
+- **No lvt PMOS can mirror a current from VIN.** At the same VSG, pfet_01v8_lvt carries about 220
+  times more at ff, 70 C than at ss, 0 C (W/L = 1/2: 0.07 nA/um at VSG = 0.28 V, ss, against
+  2.4 nA/um at 0.09 V, ff), while a diode at ff needs VSG >= 4 Vt and one at ss must fit under
+  0.38 V with the NMOS below it. Fix: the reference and the ring on v2, where the PMOS has 0.76 V.
+- **A 0.5 pF doubler let v2 sag to 0.73 V at typical** (the ring at 252 kHz). Fix: larger flying
+  capacitors; v2 is 0.78 V at typical, 0.72-0.79 V at fast_hot, 0.56 V at slow_cold now.
+- **v2 collapsed below VIN at fast_hot** (0.28 V) when a strong leg made the ring run at 5-9 MHz:
+  once v2 < VIN the doubler's VIN-side PMOS plate drivers, gated at v2 level, no longer turn off and
+  the doubler stops. Fix: nothing runs from v2 until the kick has lifted it (the detector), and the
+  leg is weak and turns itself off.
+- **At slow_cold nothing ran from v2 = VIN**: every lvt device there gives 1-4 nA/um, so the bias
+  lines (100-400 fF) took 50-100 us to move and the ring ran at 5-15 us a period; v2 never rose.
+  A boot oscillator at VIN with its own small doubler was tried and lifted v2 by only 0.13 V in
+  250 us (its cross-coupled precharge has only VIN - 0.1 V of gate drive at ss). Fix: the kick.
+- **The counter raced and the leg turned off too early** when the leg left the ring at 1-8 MHz for
+  its first periods; at typical the reference then died (vn 3 mV). Fix: the leg ends on the
+  reference's own currents, and the count starts after it.
+- **A large-step run flipped a frozen transmission-gate flop** at fast_hot (10 ns maximum step, the
+  master and slave nodes jumped to 0.7 V within one step at a fast edge); with 2 ns it did not.
+  Not fixed: the osc row osc_start_step at fast_hot (19.4 %) shows the start's sensitivity to the
+  step.
+- **Regular-Vt logic on v2 halved the awake current** (tt 110 to 68 nA, ff 302 to 228 nA) but does
+  not run from the 0.5 V that v2 has at slow_cold during the start; the logic is lvt again.
+- **gb_lvl's output edge was 9.8 ns at slow_cold** with one inverter after the input stage. Fix:
+  two more minimum inverters; 3.6 ns.
+
+Figures (osc: typical and fast_hot from scratch runs of `benches/osc.sp` before the RAILOK, OVP
+and SKIP inputs got lvt PMOS, slow_cold from `signoff sim signoff/gemboost.toml osc --corner
+slow_cold`; lvl: `signoff sim signoff/gemboost.toml lvl --corner CORNER`). The lvl crossings
+(`--corner slow_cold --at vdd=0.5`, `--corner fast_hot --at vdd=0.38`) gave 55.5 and 3.0 ns, 3.6
+and 0.78 ns, 12.6 and 20.7 fC. The osc crossings were not run. gb_osc alone asleep takes 19 nA at
+0.20 V, ff, 70 C (a scratch run, EN low), over its 5 nA budget; the whole circuit meets R5 with
+24.9 nA (`signoff sim ... sleep --corner fast_hot --at vdd=0.2`).
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| osc t_start_us | 14.8 | none | 4.38 |
+| osc f_khz | 567 | 247 | 628 |
+| osc edge_pct | 5.3 | none | 4.8 |
+| osc ck_min_pulse | 0.415 | 0.46 | 0.451 |
+| osc iawake_na | 121 | 32 | 302 |
+| osc t_start_step_pct | 9.4 | none | 19.4 |
+| lvl delay_ns | 8.6 | 54.9 | 2.9 |
+| lvl edge_ns | 0.84 | 3.6 | 0.75 |
+| lvl qrail_fc | 13.7 | 12.5 | 20.4 |
+
+Missed, with what was tried:
+
+- **The pump does not run at slow_cold.** gb_osc starts there (CK at 247 kHz after about 100 us)
+  but v2 reaches only 0.55 V, so the phase pull-downs (gates at v2) cannot move 8 pF within the
+  window and P1 never falls below 10 % of VIN: no t_start_us, no edge. The same low v2 keeps CK
+  under 300 kHz (osc_frequency), since the lvt switches at VSG = 0.55 V limit the starved edges.
+  Tried: wider starving devices (243 kHz); an L = 0.5 um switch PMOS with a stronger doubler (the
+  start then failed at slow_cold and fast_hot took 415 nA); a wider window gate (171 kHz, CK
+  pulse 0.33 T). Open: a stronger doubler at ss, or the phase pull-downs on a bootstrapped gate.
+- **The SKIP and RAILOK level-ups were dead at slow_cold** with regular PMOS (L = 0.35 um) at
+  v2 = 0.55 V, so the pump was held for good. Fix: lvt PMOS (L = 4 um for RAILOK and OVP, whose
+  gates stop at VIN; L = 1 um for SKIP, whose gate goes to the rail).
+- **osc_awake_current at typical** (121 nA against 50 nA). Every v2 node costs twice its charge at
+  VIN; the ring, its tap buffers and the doubler's own parasitics take most of it.
 
 ## Pump, divider, wake-up and power-on (gb_stage, gb_pump, gb_div, gb_wake, gb_por)
 
