@@ -62,9 +62,7 @@ Failures met on the way, each a scratch run of `benches/osc.sp` unless named:
 - **gb_lvl's output edge was 9.8 ns at slow_cold** with one inverter after the input stage. Fix:
   two more minimum inverters; 3.6 ns.
 
-Figures (osc: typical and fast_hot from scratch runs of `benches/osc.sp` before the RAILOK, OVP
-and SKIP inputs got lvt PMOS, slow_cold from `signoff sim signoff/gemboost.toml osc --corner
-slow_cold`; lvl: `signoff sim signoff/gemboost.toml lvl --corner CORNER`). The lvl crossings
+Figures (osc: `signoff sim signoff/gemboost.toml osc --corner CORNER`; lvl: `signoff sim signoff/gemboost.toml lvl --corner CORNER`). The lvl crossings
 (`--corner slow_cold --at vdd=0.5`, `--corner fast_hot --at vdd=0.38`) gave 55.5 and 3.0 ns, 3.6
 and 0.78 ns, 12.6 and 20.7 fC. The osc crossings were not run. gb_osc alone asleep takes 19 nA at
 0.20 V, ff, 70 C (a scratch run, EN low), over its 5 nA budget; the whole circuit meets R5 with
@@ -72,12 +70,12 @@ and 0.78 ns, 12.6 and 20.7 fC. The osc crossings were not run. gb_osc alone asle
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| osc t_start_us | 14.8 | none | 4.38 |
-| osc f_khz | 567 | 247 | 628 |
-| osc edge_pct | 5.3 | none | 4.8 |
-| osc ck_min_pulse | 0.415 | 0.46 | 0.451 |
-| osc iawake_na | 121 | 32 | 302 |
-| osc t_start_step_pct | 9.4 | none | 19.4 |
+| osc t_start_us | 5.48 | none | 4.39 |
+| osc f_khz | 567 | 247 | 625 |
+| osc edge_pct | 5.33 | none | 4.83 |
+| osc ck_min_pulse | 0.139 | 0.46 | 0.453 |
+| osc iawake_na | 123 | 32 | 310 |
+| osc t_start_step_pct | 69 | none | 63 |
 | lvl delay_ns | 8.6 | 54.9 | 2.9 |
 | lvl edge_ns | 0.84 | 3.6 | 0.75 |
 | lvl qrail_fc | 13.7 | 12.5 | 20.4 |
@@ -94,7 +92,10 @@ Missed, with what was tried:
 - **The SKIP and RAILOK level-ups were dead at slow_cold** with regular PMOS (L = 0.35 um) at
   v2 = 0.55 V, so the pump was held for good. Fix: lvt PMOS (L = 4 um for RAILOK and OVP, whose
   gates stop at VIN; L = 1 um for SKIP, whose gate goes to the rail).
-- **osc_awake_current at typical** (121 nA against 50 nA). Every v2 node costs twice its charge at
+- **A short CK pulse at typical** (0.139 T, row osc_ck_min_pulse) came with the lvt level-ups; a
+  scratch run before them gave 0.415. Not traced yet. The start time also moves with the time
+  step (69 % at typical, 63 % at fast_hot, row osc_start_step).
+- **osc_awake_current at typical** (123 nA against 50 nA; 310 nA at fast_hot against 300 nA). Every v2 node costs twice its charge at
   VIN; the ring, its tap buffers and the doubler's own parasitics take most of it.
 
 ## Pump, divider, wake-up and power-on (gb_stage, gb_pump, gb_div, gb_wake, gb_por)
