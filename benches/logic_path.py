@@ -2,7 +2,8 @@
 """Bench `logic_path`: timing margin of the synthesised logic on transistors at a low rail.
 
 gb_logic (the kit's cell netlists, from $SIGNOFF_NETLIST) runs from {vrail} at this corner's process
-and temperature through a fixed sequence: two high decisions, the five SAR decisions 1 0 1 1 0 (code
+and temperature through a fixed sequence: three edges of the reset synchroniser, two high decisions,
+the five SAR decisions 1 0 1 1 0 (code
 10110), then pulse skipping. Its clock is the real comparator clock's shape (high in the third
 quarter), CMP changes 0.2 P after each rising edge (the comparator's decision time), and every
 output is sampled 0.25 P after each registering (falling) edge, the deadline of SKIP at gb_osc's
@@ -21,6 +22,7 @@ import sys
 
 # (CMP at the edge, TRIM, CAL, SKIP expected after it); edge 0 is the first after reset
 SEQUENCE = [
+    (0, 16, 0, 0), (0, 16, 0, 0), (0, 16, 0, 0),          # reset synchroniser
     (0, 16, 0, 0), (1, 16, 0, 0), (1, 16, 1, 1),          # RUN, first trip on two highs
     (0, 16, 1, 1),                                       # settle
     (1, 24, 1, 1), (0, 20, 1, 1), (1, 22, 1, 1), (1, 23, 1, 1), (0, 22, 0, 1),  # SAR, MSB first

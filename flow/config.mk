@@ -8,7 +8,7 @@ export VERILOG_DEFINES = -D SYNTHESIS
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE        = $(GB_ROOT)/flow/constraint.sdc
 export GB_SDC          = $(GB_ROOT)/flow/constraint.sdc
-# 53 cells: a small die
+# 46 cells: a small die
 export DIE_AREA        = 0 0 60 60
 export CORE_AREA       = 5 5 55 55
 export PLACE_DENSITY   = 0.5

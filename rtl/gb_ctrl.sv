@@ -1,19 +1,4 @@
-// gb_ctrl: calibration and pulse-skip control of gemboost (the gb_logic cell).
-//
-// Runs from the rail (VDD) at the comparator clock CLK (gb_lvl's CKR). The comparator strobes on
-// CLK rising; this logic registers its decision CMP on CLK falling, so every register here is
-// clocked by clk_n = ~CLK. Reset RSTN is asynchronous, active low, and comes from gb_rstup.
-//
-// RUN   TRIM = 10000 (mid code), CAL = 0, SKIP = 0: the pump free-runs until the first trip,
-//       two successive high decisions (TAP above VREF).
-// SET1  CAL = 1 (comparator inputs shorted to VREF), SKIP = 1 (pump held): one settle period.
-// SAR   five decisions, MSB first: a trial bit is kept when CMP = 1 (the threshold is still
-//       below zero, and a higher code raises it); the next lower bit is then tried.
-// SET2  CAL = 0, SKIP = 1: one settle period while the comparator input returns to TAP.
-// REG   SKIP = CMP each period: a high decision holds the next pump cycle (pulse skipping).
-//
-// The SAR registers (TRIM, bit index) are clocked through a clock gate that is open only in SAR,
-// so after calibration only the state and skip registers toggle.
+// gb_ctrl: calibration and pulse-skip control
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -25,86 +10,82 @@ module gb_ctrl (
     output wire       CAL,
     output wire       SKIP
 );
-  localparam logic [2:0] RUN = 3'd0, SET1 = 3'd1, SAR = 3'd2, SET2 = 3'd3, REG = 3'd4;
+  // State codes. Bit 3 is SKIP itself. Every step inside calibration changes one of bits 2:0, so
+  // the decoded CAL cannot glitch. Unused codes go to RUN.
+  localparam logic [3:0]
+    RUN  = 4'b0000, RUNH = 4'b0001,
+    SET1 = 4'b1001, SAR4 = 4'b1011, SAR3 = 4'b1111, SAR2 = 4'b1110, SAR1 = 4'b1010, SAR0 = 4'b1000,
+    SET2 = 4'b1100, REGH = 4'b1101, REGL = 4'b0101;
 
-  logic [2:0] state;
-  logic       prev_hi;   // first-trip filter: last decision in RUN was high
-  logic       cal_q;
-  logic       skip_q;
+  logic [2:0] sync;
+  logic [3:0] state;
   logic [4:0] trim_q;
-  logic [2:0] bit_q;     // SAR bit under trial, 4 down to 0
+  wire ck, gclk;
+  wire rst_n = sync[2];
 
-  wire clk_n = ~CLK;
+  // SAR registers: clocked in RUN and calibration, gated off once calibrated
+  wire sar_on = !(state == SET2 || state == REGH || state == REGL);
 
-  // ---- control registers: always clocked ----------------------------------------------------
-  always_ff @(posedge clk_n or negedge RSTN) begin
-    if (!RSTN) begin
-      state   <= RUN;
-      prev_hi <= 1'b0;
-      cal_q   <= 1'b0;
-      skip_q  <= 1'b0;
-    end else begin
-      case (state)
-        RUN: begin
-          prev_hi <= CMP;
-          if (CMP && prev_hi) begin
-            state  <= SET1;
-            cal_q  <= 1'b1;
-            skip_q <= 1'b1;
-          end
-        end
-        SET1: state <= SAR;
-        SAR: if (bit_q == 3'd0) begin
-          state <= SET2;
-          cal_q <= 1'b0;
-        end
-        SET2: state <= REG;
-        REG:  skip_q <= CMP;
-        default: begin  // unused codes return to a safe held state and recalibrate
-          state  <= RUN;
-          cal_q  <= 1'b0;
-          skip_q <= 1'b1;
-        end
-      endcase
-    end
-  end
+  gb_clock u_clock (.CLK(CLK), .GATE(sar_on), .CK(ck), .GCLK(gclk));
 
-  // ---- SAR registers: clock-gated, open only in SAR --------------------------------------------
-  wire sar_en = (state == SAR);
-  wire gclk;
-  gb_icg u_icg (.CLK(clk_n), .GATE(sar_en), .GCLK(gclk));
+  // reset: asserted at once, released on the third registering edge (RSTN is the first D,
+  // 1 whenever that flop is out of reset, so no tie cell is needed)
+  always_ff @(posedge ck or negedge RSTN)
+    if (!RSTN) sync <= 3'b000;
+    else       sync <= {sync[1:0], RSTN};
 
-  always_ff @(posedge gclk or negedge RSTN) begin
-    if (!RSTN) begin
-      trim_q <= 5'b10000;
-      bit_q  <= 3'd4;
-    end else begin
-      // decide the bit under trial, then put up the next one
-      if (!CMP) trim_q[bit_q] <= 1'b0;
-      if (bit_q != 3'd0) begin
-        trim_q[bit_q-3'd1] <= 1'b1;
-        bit_q              <= bit_q - 3'd1;
-      end
-    end
-  end
+  always_ff @(posedge ck or negedge rst_n)
+    if (!rst_n) state <= RUN;
+    else case (state)
+      RUN:        state <= CMP ? RUNH : RUN;
+      RUNH:       state <= CMP ? SET1 : RUN;
+      SET1:       state <= SAR4;
+      SAR4:       state <= SAR3;
+      SAR3:       state <= SAR2;
+      SAR2:       state <= SAR1;
+      SAR1:       state <= SAR0;
+      SAR0:       state <= SET2;
+      SET2:       state <= REGH;
+      REGH, REGL: state <= CMP ? REGH : REGL;
+      default:    state <= RUN;
+    endcase
+
+  // SAR, MSB first: keep the trial bit on a high decision, put up the next one, clear the rest
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) trim_q <= 5'b10000;
+    else case (state)
+      SAR4:    trim_q <= {CMP, 1'b1, 3'b000};
+      SAR3:    trim_q <= {trim_q[4], CMP, 1'b1, 2'b00};
+      SAR2:    trim_q <= {trim_q[4:3], CMP, 1'b1, 1'b0};
+      SAR1:    trim_q <= {trim_q[4:2], CMP, 1'b1};
+      SAR0:    trim_q <= {trim_q[4:1], CMP};
+      default: trim_q <= 5'b10000;
+    endcase
 
   assign TRIM = trim_q;
-  assign CAL  = cal_q;
-  assign SKIP = skip_q;
+  assign CAL  = state[3] & (!state[2] | state[1]);
+  assign SKIP = state[3];
 endmodule
 
-// Integrated clock gate: the kit's latch-based gate in synthesis, its behaviour otherwise.
-module gb_icg (
+// Clock: CLK inverted once, then a buffer to the ungated flops and the clock gate to the SAR
+// flops. The buffer and the gate are both two stages from clk_n, so their edges stay close.
+module gb_clock (
     input  wire CLK,
     input  wire GATE,
+    output wire CK,
     output wire GCLK
 );
+  wire clk_n;
 `ifdef SYNTHESIS
-  sky130_fd_sc_hd__dlclkp_1 u_gate (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));
+  sky130_fd_sc_hd__clkinv_1 u_inv  (.A(CLK), .Y(clk_n));
+  sky130_fd_sc_hd__clkbuf_1 u_buf  (.A(clk_n), .X(CK));
+  sky130_fd_sc_hd__dlclkp_1 u_gate (.CLK(clk_n), .GATE(GATE), .GCLK(GCLK));
 `else
-  logic en_l;
-  always_latch if (!CLK) en_l = GATE;
-  assign GCLK = CLK & en_l;
+  logic enable;
+  assign clk_n = ~CLK;
+  assign CK = clk_n;
+  always_latch if (!clk_n) enable = GATE;
+  assign GCLK = clk_n & enable;
 `endif
 endmodule
 

@@ -28,16 +28,16 @@ def kit_pins(path):
 
 
 def net_name(tok):
-    """A Verilog net as a SPICE node: \\TRIM[4] -> TRIM4, \\bit_q[0] -> bit_q_0, _12_ -> n_12_."""
+    """A Verilog net as a SPICE node: \\TRIM[4] -> TRIM4, \\sync[0] -> sync_0, \\u_clock.clk_n -> u_clock_clk_n, _12_ -> n_12_."""
     tok = tok.strip()
     if tok.startswith("\\"):
         tok = tok[1:]
     m = re.fullmatch(r"TRIM\[(\d)\]", tok)
     if m:
         return "TRIM" + m.group(1)
-    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*(\[\d+\])?", tok):
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*(\.[A-Za-z_][A-Za-z0-9_$]*)*(\[\d+\])?", tok):
         raise SystemExit(f"v2spice: net name not understood: {tok!r}")
-    tok = tok.replace("[", "_").replace("]", "")
+    tok = tok.replace("[", "_").replace("]", "").replace(".", "_")
     return "n" + tok if tok.startswith("_") else tok
 
 

@@ -1,6 +1,7 @@
 // Self-checking bench of gb_ctrl around the real-number model (model/gb_model.sv).
 // One run is one comparator offset (+VOS=...): the model recovers from VOUT = 0.80 V, and at each CK
 // falling edge (where gb_ctrl registers the decision) the bench checks the sequence:
+//   SYNC  the first three edges after RSTN rises: the reset values (the reset synchroniser)
 //   RUN   CAL and SKIP low, TRIM 10000, until two successive high decisions; then CAL and SKIP rise
 //   CAL   CAL high for exactly six periods (one settle, five SAR decisions) with SKIP high
 //   SET2  one more period with SKIP high and CAL low
@@ -12,7 +13,8 @@
 module tb_ctrl;
   gb_model m ();
 
-  integer failures = 0, periods = 0, cal_len = 0, after_cal = -1;
+  localparam int SYNC_EDGES = 3;
+  integer failures = 0, periods = 0, cal_len = 0, after_cal = -1, since_release = 0;
   logic [4:0] trim_final;
   logic prev_cmp = 0;
 
@@ -30,10 +32,15 @@ module tb_ctrl;
 
   // checks just after each registering edge (CK falling), once the logic is out of reset;
   // after_cal counts the edges since the one at which CAL fell (0 there)
+  always @(negedge m.RSTN) since_release = 0;
+
   always @(negedge m.CLK) if (m.RSTN) begin
     #1;
     periods++;
-    if (cal_len == 0 && !m.CAL) begin                      // RUN
+    since_release++;
+    if (since_release <= SYNC_EDGES) begin                // still held by the synchroniser
+      if (m.CAL || m.SKIP || m.TRIM !== 5'b10000) fail("outputs not at reset values before release");
+    end else if (cal_len == 0 && !m.CAL) begin           // RUN
       if (m.SKIP) fail("SKIP high in RUN");
       if (m.TRIM !== 5'b10000) fail("TRIM not mid code in RUN");
       if (prev_cmp && m.CMP) fail("two high decisions without CAL");
