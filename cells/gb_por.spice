@@ -1,56 +1,72 @@
-* gb_por: rail-ready and over-voltage detector, hand-written.
-* Ports: VIN (supply of the outputs), VOUT (the rail, sensed; it also feeds the two sense
-* branches), WAKE (from gb_wake, 0..VIN), RAILOK (high once the logic can run on VOUT), OVP
-* (high while VOUT is too high), RSTV (= WAKE AND RAILOK, to gb_rstup), VSS. Outputs swing 0..VIN.
-*
-* RAILOK sense (DR-5): the logic's own device types fight at node XR. A pfet_01v8_hvt with
-* VSG = VOUT pulls XR up against a weak nfet_01v8 whose gate sits at HR = VOUT/2. Below the trip
-* both are in weak inversion and the NMOS wins; the PMOS gains faster with VOUT (its gate drive
-* is all of VOUT), so XR rises where
-*     VOUT/2 = |Vtp,hvt| - Vtn + n Vt ln(beta_n/beta_p)    (one slope factor for both),
-* a threshold set by the hvt PMOS against the NMOS: it sits higher on a slow, cold die, where the
-* hd cells' hvt pull-ups are weakest (0.86 V at ss, 0 C; 0.81 V tt; 0.75 V at ff, 70 C).
-* Hysteresis: once RAILOK is high, MSH adds MPH (twice MPR) to the pull-up, so RAILOK falls
-* 2 n Vt ln 3 = 75-110 mV lower (the droop while the pump is held for calibration is about
-* 40 mV). Above the trip MPR is in triode and the branch carries only the NMOS's current.
-* OVP sense: the same fight with both gates on DA3 = VOUT/4 (VSG = 3/4 VOUT against VGS = 1/4
-* VOUT): at about 1.0 V the NMOS's weak-inversion gain and the PMOS's moderate inversion roughly
-* cancel their corner shifts, 1.08 V at ss, 0 C to 1.01 V at ff, 70 C.
-* VOUT/2 and VOUT/4 come from four equal diode-connected pfet_01v8_lvt, body at source; at
-* slow_cold they carry under 1 pA, so MIM units across them set the ratio while VOUT moves,
-* the upper two a little larger to carry the taps' gate loads.
-* VIN side: XR and XO (0..VOUT) go straight into inverters supplied from VIN (their PMOS is off
-* whenever the gate is at or above VIN), then a NAND and an inverter give RSTV. Without VIN
-* every output is low.
+* gb_por: rail-ready and over-voltage detector
 .subckt gb_por VIN VOUT WAKE RAILOK OVP RSTV VSS
-* divider: W/L = 1/20 each (20 um2): 36 pA at 0.9 V typical, 1.5 nA at 1.0 V ff, 70 C
+
+* divider: VOUT/2 and VOUT/4 from four lvt diodes W/L = 1/20 (tens of pA); the MIM units set the
+* ratio while VOUT moves
 XDA1 DA1 DA1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XDA2 HR HR DA1 DA1 sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XDA3 DA3 DA3 HR HR sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XDA4 VSS VSS DA3 DA3 sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16
-* divider capacitors, top plates on the lower node: 23 um squares (1.06 pF) above HR, 22 um
-* squares (0.97 pF) below it; taps within 2.5 mV during the bench's ramps at slow_cold
+* divider capacitors, top plates on the lower node
 XCA1 DA1 VOUT sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XCA2 HR DA1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XCA3 DA3 HR sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCA4 DA3 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* RAILOK sense. MPR W/L = 1/8 and the NMOS stack (3 x 0.42/10, 0.014 squares) place the trip.
-XMPR XR VSS VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16
-* MPH: hysteresis pull-up, W/L = 2/8, switched in by MSH once RAILOKB is low
-XMPH PH VSS VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XMSH XR RAILOKB PH VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-* nfet_01v8 W = 0.42, L = 10 (W = 0.42, L = 20 fails the kit's model check at ss)
-XMNR1 XR HR R1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XMNR2 R1 HR R2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XMNR3 R2 HR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=2.00 ps=2.00
+* the four stack gates on DA3 couple about 0.28 pF to their channels, which follow VOUT; this unit
+* from DA3 to VSS keeps the tap near VOUT/4 while VOUT moves (sized on OVP at slow_cold)
+XCA5 DA3 VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* RAILOK compares an hvt PMOS with VSG = VOUT (the logic's pull-up type, in weak inversion here)
+* against a sink mirrored from a long lvt PMOS stack in strong inversion. The sink spreads about 6
+* times over the corners where the hvt current spreads hundreds of times, so the sense branch runs
+* on nA at every corner and follows a 1.5 mV/us droop within a few us.
+* reference: 20 lvt PMOS 0.42/20 in series; with the sink it is most of the detector's 6.7 nA at
+* 0.90 V typical (3.8 nA slow_cold, 22 nA fast_hot with the lvt leakage). The top four have their
+* gates on DA3: their current falls more at ss, 0 C, which pulls the slow corner's threshold down.
+XMST00 S1 DA3 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST01 S2 DA3 S1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST02 S3 DA3 S2 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST03 S4 DA3 S3 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST04 S5 VSS S4 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST05 S6 VSS S5 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST06 S7 VSS S6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST07 S8 VSS S7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST08 S9 VSS S8 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST09 S10 VSS S9 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST10 S11 VSS S10 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST11 S12 VSS S11 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST12 S13 VSS S12 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST13 S14 VSS S13 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST14 S15 VSS S14 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST15 S16 VSS S15 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST16 S17 VSS S16 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST17 S18 VSS S17 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST18 S19 VSS S18 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST19 RF VSS S19 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+* reference diode and the sink mirror, L = 4 for matching
+XMNRF RF RF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMNK XR RF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* hysteresis sink, 2.6 times MNK, on while RAILOK is low: RAILOK falls 70-85 mV below its rise.
+* FB drives the switch, so the hysteresis is also the positive feedback that snaps XR.
+XMNK2 XR RF SH VSS sky130_fd_pr__nfet_01v8 w=2.6 l=4 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMSW SH FB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* sense: hvt 18/1 places the rise at 0.81 V typical; L = 1 spreads less over the corners than 0.5
+XMPR XR VSS VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* FB = not XR on VOUT. Its threshold is high (lvt pull-up against a 0.42/0.5 NMOS), so it moves as
+* soon as XR leaves VOUT; small gates keep XR's capacitance to a few fF.
+XMFP FB XR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMFN FB XR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
+
 * OVP sense: MPO W/L = 1/8 against MNO W/L = 2/4, both gates on DA3
 XMPO XO DA3 VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMNO XO DA3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* VIN side, lvt devices (they switch at 0.2 V): first inverters with a long, narrow pull-up
-XIR1P RAILOKB XR VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XIR1N RAILOKB XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XIR2P RAILOK RAILOKB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XIR2N RAILOK RAILOKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* VIN side, lvt devices (they switch at 0.2 V); an input at or above VIN keeps the PMOS off, and
+* without VIN every output is low
+XIR1P RAILOK FB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XIR1N RAILOK FB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.84 ps=2.84
+* OVP: first inverter with a long, narrow pull-up
 XIO1P OVPB XO VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XIO1N OVPB XO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XIO2P OVP OVPB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
@@ -62,13 +78,15 @@ XNAN1 RSTVB WAKE NA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5
 XNAN2 NA RAILOK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XISP RSTV RSTVB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XISN RSTV RSTVB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* wire load estimate: DA1 and HR carry the bottom plates of XCA2 and XCA3; sense and VIN-side nodes
+
+* wire load estimate: DA1 and HR carry the bottom plates of XCA2 and XCA3
 CWHR HR VSS 30f
 CWD3 DA3 VSS 5f
 CWD1 DA1 VSS 30f
-CWXR XR VSS 3f
+CWXR XR VSS 1f
+CWRF RF VSS 1f
+CWFB FB VSS 2f
 CWXO XO VSS 3f
-CWRB RAILOKB VSS 3f
 CWOB OVPB VSS 3f
 CWSB RSTVB VSS 3f
 .ends gb_por
