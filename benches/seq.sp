@@ -1,15 +1,5 @@
 * seq: gb_osc, gb_lvl, gb_rstup and gb_logic on transistors from enable and reset release
-*
-* VIN from a stiff {vdd} through 100 Ohm. At 1 us WAKE rises (a 20 ns edge through 1 kOhm) and
-* drives gb_osc's EN and gb_rstup's RSTV, as gb_por does with RAILOK high; OVP low. The rail is
-* {vrail}. The phases drive the pump's phase load (four cap_mim_m3_1 of about 2 pF each).
-* CMP comes from a source through 10 kOhm at rail swing and follows a fixed pattern, one value a
-* CK period: a ripple counter of CKR's rising edges addresses a table, and the value appears
-* 200 ns after the edge, as the comparator's decision would. Table entry k is the decision
-* registered at the k-th falling edge of CKR: three edges of the reset synchroniser, three lows,
-* two highs (first trip), the settle period, the SAR answers 1 0 1 1 0 (code 10110), the settle
-* period, then pulse skipping.
-* benches/seqcheck.py (post) compares the sampled state, CAL, SKIP and TRIM with the RTL's.
+* VIN from a stiff source; WAKE rises at 1 us and drives EN and RSTV, as gb_por does with RAILOK high
 Vsup vs 0 {vdd}
 Rsup vs vin 100
 Vwk wk 0 pwl(0 0 1u 0 1.02u {vdd})
@@ -25,7 +15,7 @@ XLVL vin vddh ck ckr 0 gb_lvl
 XRST vin vddh rstv rstn 0 gb_rstup
 XLOG ckr rstn cmp t4 t3 t2 t1 t0 cal skip vddh 0 gb_logic
 
-* phase loads
+* phase loads: the pump's four cap_mim_m3_1 of about 2 pF on each phase
 XL10 p1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XL11 p1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XL12 p1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -47,7 +37,12 @@ Ct0 t0 0 6f
 Cskip skip 0 5f
 Ccmp cmp 0 5f
 
-* CMP pattern: count CKR's rising edges, look the count up
+* CMP: a ripple counter of CKR's rising edges addresses a table, and the value appears 200 ns
+* after the edge, as the comparator's decision would, at rail swing through 10 kOhm. Entry k is
+* the decision registered at the k-th falling edge: the synchroniser's edges and RUN low, two
+* highs (first trip), the settle period, the SAR answers 1 0 1 1 0, the settle period, then
+* pulse skipping (the first falling edge comes before any rising one, so the pattern lands one
+* edge later; benches/seqcheck.py takes CMP as sampled)
 Aadc [ckr] [ckd] adc_ckr
 .model adc_ckr adc_bridge(in_low={0.3*vrail} in_high={0.7*vrail})
 Aone one pullup
@@ -64,6 +59,7 @@ Adac [cmpd] [cmps] dac_cmp
 .model dac_cmp dac_bridge(out_low=0 out_high={vrail} t_rise=5n t_fall=5n)
 Rcmp cmps cmp 10k
 
+* waveforms for benches/seqcheck.py (post), which compares them with the RTL
 .control
 set num_threads=1
 save v(ckr) v(rstn) v(cmp) v(cal) v(skip) v(t4) v(t3) v(t2) v(t1) v(t0) v(ck) v(p1)

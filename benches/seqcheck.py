@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the `seq` bench: the transistor sequence of gb_logic against the RTL's.
-
-Reads seq.dat (written by benches/seq.sp) in $SIGNOFF_DIR, or the folder given as its argument.
-At every falling edge of CKR it takes RSTN and CMP, and samples the state register, CAL, SKIP and
-TRIM just before the next rising edge. The RTL (rtl/gb_ctrl.sv in Icarus, benches/logic/tb_seq.sv)
-runs the same RSTN and CMP edge by edge. Prints each edge, then `mismatches` (edges whose
-transistor outputs differ from the RTL's or sit between the rails), `edges`, `t_out_ns` (the
-latest output crossing after a registering edge) and `hold_margin_ns` (the earliest state-flop
-change after the ungated clock's edge, less the gated clock's edge time: the margin of the SAR
-flops, on the gated branch, against the state flops that feed them).
-A missing or garbled file, too few edges, or a failed RTL run fails (exit 1).
-"""
+"""Post script of the seq bench: gb_logic on transistors against the RTL, edge by edge."""
 import os
 import subprocess
 import sys
@@ -156,6 +145,7 @@ def compare(edges, rtl):
 
 
 def main(argv):
+    # seq.dat is in $SIGNOFF_DIR, or in the folder given
     work = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         data = read_data(os.path.join(work, "seq.dat"))
@@ -179,6 +169,7 @@ def main(argv):
         mark = "" if (e[3], e[4], e[5], e[6]) == r else "  MISMATCH"
         print(f"seqcheck: {k:3d} {e[0] * 1e6:9.3f} {e[1]} {e[2]} | {e[3]} {e[4]} {e[5]} {e[6]} | "
               f"{r[0]} {r[1]} {r[2]} {r[3]}{mark}")
+    # edges whose outputs differ from the RTL's, or sit between the rails
     print(f"mismatches = {compare(edges, rtl)}")
     print(f"edges = {len(edges)}")
     print(f"t_out_ns = {max(e[7] for e in edges) * 1e9:.2f}")

@@ -1,11 +1,4 @@
-// Recovery test of the synthesised gb_ctrl (kit functional models)
-//
-// The flops are set by forcing their D pins over one registering edge, with the clock gate
-// forced open; recover_map.svh (written by benches/logic.py from the netlist) names them. The
-// legal states are those reachable from reset under any CMP sequence. Each state code, and each
-// one-bit flip of each legal state, is then started with CMP held at 0 and at 1. A case is
-// unrecovered if the flops are not in a legal state within three edges, or if with CMP = 0 the
-// pump is still held (SKIP = 1) after eight edges, the hold of one calibration.
+// Recovery test of the synthesised gb_ctrl
 `timescale 1ns / 1ps
 module tb_recover;
   logic CLK = 1'b1, RSTN = 1'b0, CMP = 1'b0;
@@ -16,6 +9,7 @@ module tb_recover;
                .\TRIM[4] (TRIM[4]), .\TRIM[3] (TRIM[3]), .\TRIM[2] (TRIM[2]), .\TRIM[1] (TRIM[1]), .\TRIM[0] (TRIM[0]),
                .CAL(CAL), .SKIP(SKIP));
 
+  // flop names, written by benches/logic.py from the netlist
   `include "recover_map.svh"
 
   localparam int NSTATES = 1 << NREG;
@@ -33,7 +27,7 @@ module tb_recover;
     #20 CLK = 1'b1;
   endtask
 
-  // load every flop with v over one edge, then let the logic run freely
+  // load every flop with v: its D pins forced over one edge, the clock gate forced open
   task load(input logic [NREG-1:0] v);
     force_regs(v);
     edge_once();
@@ -50,6 +44,8 @@ module tb_recover;
     end
   endtask
 
+  // A case is unrecovered if the flops are not in a legal state within three edges, or if with
+  // CMP = 0 SKIP is still high after eight edges (the hold of one calibration).
   task automatic run_case(input logic [NREG-1:0] v, input logic c);
     integer k, back, skip_free;
     load(v);
@@ -83,7 +79,7 @@ module tb_recover;
       unrecovered++;
     end
 
-    // find the legal states
+    // find the legal states: those reachable from reset under any CMP sequence
     mark(RELEASED);
     while (head < tail) begin
       start = found[head];

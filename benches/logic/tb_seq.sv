@@ -1,6 +1,4 @@
-// RTL sequence of gb_ctrl for a list of registering edges (benches/seqcheck.py)
-// Each line of +STIM=file is "RSTN CMP" at one falling edge of CLK; after each edge the bench
-// prints "edge K STATE CAL SKIP TRIM" in binary.
+// RTL sequence of gb_ctrl for benches/seqcheck.py
 `timescale 1ns / 1ps
 module tb_seq;
   logic CLK = 1'b1, RSTN = 1'b0, CMP = 1'b0;
@@ -15,6 +13,7 @@ module tb_seq;
     if (!$value$plusargs("STIM=%s", name)) $fatal(1, "tb_seq: no +STIM=file");
     file = $fopen(name, "r");
     if (file == 0) $fatal(1, "tb_seq: cannot read %s", name);
+    // one line "RSTN CMP" for each falling edge of CLK; print the state after it
     k = 0;
     while ($fscanf(file, "%d %d\n", rstn_k, cmp_k) == 2) begin
       k++;

@@ -13,6 +13,49 @@ or an extracted layout.
   budget is given against the falling edge, where gb_ctrl registers, so it does not depend on the
   waveform (`flow/constraint.sdc`).
 - **Yosys stopped on `soft` and `inside` in the model.** Both are SystemVerilog keywords; renamed.
+- **The first landing's logic lost itself (DR-13).** Symptom: in `top`, SKIP high with CAL low for
+  good at typical, and a trim stepping with CAL low at fast_hot. Cause: Yosys re-encoded the state
+  one-hot and dropped the default branch (27 of 32 codes with no exit), the RTL's own default went
+  to RUN with SKIP = 1, which RUN never cleared, the RUN flop sat behind its own clock inverter,
+  RSTN released on whatever edge came first, and a new calibration kept the old SAR bits. Fix:
+  `synth -nofsm`, so the state register is kept as written; SKIP is bit 3 of the state register,
+  every unused code goes to RUN (0000), and RUN, RUNH and the unused codes load TRIM = 10000 through
+  the clock gate, which is closed only in SET2 and REG. Each step inside calibration changes one
+  bit of bits 2:0, so the decoded CAL is a two-level function that cannot glitch. The clock is CLK
+  through one clkinv_1, then a clkbuf_1 to the seven ungated flops and a dlclkp_1 to the five trim
+  flops, both two stages from the inverter. Reset is asserted at once and released by a
+  three-flop synchroniser (RSTN is its first D, so no tie cell). The result is 46 cells (557
+  MOSFETs, 340 of them in the 12 flops), against 53 cells and 713 MOSFETs before (`make logic`).
+- **The recovery test** (`signoff sim signoff/gemboost.toml logic`, gate level with the kit's
+  functional models) finds 130 legal states by a search from reset over both CMP values, then
+  starts 3152 cases (every code of the state register, every one-bit flip of every legal state, CMP
+  held at 0 and at 1): 0 are outside a legal state after three edges, and 0 hold SKIP high for
+  more than eight edges with CMP at 0. The same test counted 238 unrecovered cases when the default
+  branch kept its code, and 812 when REGH could not leave itself (scratch runs on mutated RTL).
+- **Flow** (`signoff sim signoff/gemboost.toml flow`): setup slack 29.787 ns, hold slack 0.1201 ns,
+  0 routing violations with the new netlist.
+- **gb_osc, gb_lvl, gb_rstup and gb_logic on transistors** (`signoff sim signoff/gemboost.toml seq
+  --corner typical`, schematic, with this landing's gb_osc and gb_lvl): 59 registering edges from
+  enable, 0 mismatches against the RTL, the SAR ends at 10110 as the pattern answers. The earliest
+  state-flop change comes 6.36 ns after the gated clock's edge, so the SAR flops cannot take a new
+  state on the edge that makes it, and all outputs settle within 23 ns of CKR falling. The first
+  CKR falling edge comes 0.3 us after enable, 6.6 us before the second (gb_osc's start); the
+  synchroniser takes it as one of its three edges.
+- **At fast_hot the seq bench disagrees with the RTL** (`signoff sim signoff/gemboost.toml seq
+  --corner fast_hot`, schematic, this landing's gb_osc and gb_lvl at 1.77 MHz): 305 of 317 edges
+  mismatch. The first wrong TRIM3 rises at 7.395 us and state bit 1 falls at 9.327 us, each with no
+  edge on the flops' clock pins and every logic input steady, and a later reset-like return to RUN
+  follows. The same netlist driven alone at fast_hot by a clean clock of the same period with the
+  same CMP sequence and the same 10 ns step limit follows the RTL on all 20 edges (scratch deck),
+  so the cause is not isolated yet: the combined deck's step control, or a disturbance from
+  gb_osc's phase edges. Open until the new clock path is in; that run took 1393 CPU s (4.4 s a CK
+  period).
+- **The logic still dominates the CPU time of a bench.** The seq bench (180 us, 59 CK periods,
+  10 ns maximum step) took 272 CPU s with gb_logic and 57.9 s with it replaced by its loads (both
+  at typical, `/usr/bin/time` around the run), with about the same number of time points (22340
+  and 21701): the cost is the evaluation of its 557 MOSFETs at every step, about 3.6 CPU s a
+  period at this step limit. Open: fewer flops (a two-flop synchroniser saves 28 MOSFETs) or a
+  cheaper flop would be the next levers.
 
 ## Clock generation, level shift and reset (gb_osc, gb_lvl, gb_rstup)
 
@@ -92,6 +135,42 @@ Figures from `signoff sim` of the benches named, on the schematic.
   at VOUT/4.
 - **gb_por's OVP releases late at slow_cold** (at 0.87 V on a 65 mV/ms fall): its sense branch runs on
   picoamps there. Open; it matters only if OVP fires at slow_cold.
+
+## Power-on and reset (gb_por, gb_rstup)
+
+Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each corner, schematic.
+
+- **RAILOK could not follow a droop (DR-15).** Symptom: in `top`, RAILOK stayed high while VOUT fell
+  through 0.73 V at about 1 mV/us. Cause: the sense node was pulled down only by a sub-pA NMOS stack
+  (the hvt pull-up against an NMOS with its gate at VOUT/2 carries picoamps near the threshold), so
+  XR followed VOUT through the PMOS for tens of ms. Tried first, on scratch decks: scaling that fight
+  up to nA puts 3-6 nA in it at 0.90 V typical (12-28 nA at fast_hot) and leaves 0.15-0.6 nA at
+  the slow_cold falling threshold, and a 1.5 mV/us droop still took 11-22 us at typical and
+  slow_cold, because the node slides down slowly with the PMOS in triode; a sink with its gate at
+  VOUT/4 tracks the corners well (rise 0.83 V at all three) but needs W/L over a hundred for nA.
+  Fix: the hvt PMOS (VSG = VOUT) now works against a sink mirrored from a 20-device lvt PMOS stack
+  in strong inversion, whose current spreads about 6 times over the corners instead of hundreds,
+  and the second stage (FB, on VOUT) has a high threshold and small gates, so XR carries a few fF.
+  Hysteresis is an extra sink (2.6 times) switched by FB, which is also the positive feedback.
+  Four stack gates on VOUT/4 narrow the spread of the rise threshold; their gate charge shifted the
+  capacitive tap (OVP did not rise at slow_cold), so a MIM unit from that tap to VSS restores it.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| railok_rise_v (V) | 0.812 | 0.864 | 0.714 |
+| railok_fall_v (V) | 0.741 | 0.780 | 0.643 |
+| railok_hyst_mv | 70.2 | 83.6 | 70.6 |
+| railok_droop_v, 1.5 mV/us (V) | 0.737 | 0.773 | 0.641 |
+| railok_fall_delay_us | 2.92 | 4.72 | 1.45 |
+| ovp_rise_v (V) | 1.043 | 1.045 | 1.009 |
+| iq_na at the corner's rail (0.90, 0.855, 0.945 V) | 6.73 | 3.85 | 21.6 |
+
+- **fast_hot takes 21.6 nA**, over the 10 nA of the budget (typical 6.7 nA): 18.2 nA from VOUT,
+  most of it the reference and its sink, and 3.4 nA of VIN-side lvt leakage. Open: a smaller
+  reference costs speed at slow_cold (a sink of half the reference gave 11.4 us there on a scratch
+  deck).
+- **gb_rstup is unchanged:** t_fall_us 2.21 / 5.61 / 2.76, released at each corner; the planted fault
+  tests/faults/rstup_out_on_vin.patch still applies to it.
 
 ## The whole circuit (top)
 
