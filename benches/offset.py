@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""Offset bench of gb_comp: calibration by the RTL's SAR, then the residual by bisection.
-
-signoff runs this once for each corner and mismatch sample, from the project's root, with
-SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VRAIL (and the corner's other values) set.
-It writes benches/offset/offset.sp, filled in, into $SIGNOFF_DIR and runs one ngspice process in
-pipe mode (no terminal, one thread) for the sample: every decision is an `alter` of the sources
-followed by one short transient (one clock period from the settled precharge state, the
-decision read from the output latch in the precharge after the strobe), so
-the sample's mismatch draw holds through the whole search.
-
-Sequence (rtl/gb_ctrl.sv): CAL = 1 and TRIM = 10000; five decisions MSB first, a trial bit kept
-when OUTP = 1; then CAL = 0 and the threshold (INP - INN where the decision flips) found by
-bisection at the final code, and at codes 16, 15, 0, 1 and 31.
-
-Prints, as `name = number`:
-  offset_mv    |threshold| at the final code, CAL = 0 (the residual after calibration)
-  vos_raw_mv   threshold at mid code 10000, CAL = 0, signed (includes the built-in +LSB/2)
-  lsb_mid_mv   threshold(16) - threshold(15)
-  lsb_low_mv   threshold(1) - threshold(0)
-  vos_min_mv   threshold at code 0
-  vos_max_mv   threshold at code 31
-  code         the final trim code
-Exits non-zero when a simulation fails, a value cannot be read, a decision is not at a logic
-level, or a search does not converge.
-"""
+"""Offset bench of gb_comp: SAR calibration, then thresholds by bisection."""
 
 import math
 import os
@@ -34,10 +10,15 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 TEMPLATE = os.path.join(HERE, "offset", "offset.sp")
 
-T_STEP = "2n"       # print step and so the largest time step of each decision's transient
-T_READ = "1.2u"     # the decision is read from the output latch in the precharge after the strobe
+T_STEP = "20n"      # the whole-circuit bench's largest step
 VREF = 0.600        # INN's source
 TOL_MV = 0.05       # bisection resolution
+T_FIRST = 0.3e-6    # first strobe
+EDGE = 5e-9         # input edges of the bench's drivers
+T_LOGIC = 30e-9     # CAL and TRIM change this long after CLK falls
+
+# CK period at each process corner's end of the frequency range that matters
+PERIOD = {"tt": 2.0e-6, "ss": 3.333e-6, "ff": 0.667e-6}
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1"]   # the bench's drivers and loads
 
 ERROR_PATTERNS = re.compile(
@@ -222,10 +203,29 @@ def kit_cells(netlist_text):
 
 
 class Bench:
-    def __init__(self, ng, vrail):
-        self.ng, self.vrail = ng, vrail
+    """Each decision is one transient of two strobes: the first with the last period's CAL and
+    code, which then change just after CLK falls, and the second, read before CLK falls again."""
+
+    def __init__(self, ng, vrail, period):
+        self.ng, self.vrail, self.period = ng, vrail, period
         self.state = {}
+        self.prev = None
         self.decisions = 0
+        t1, half = T_FIRST, 0.5 * period
+        self.t_change = t1 + half + T_LOGIC
+        self.t_read = t1 + period + 0.45 * period
+        # the kit inverter makes CLK from the complement
+        lo, hi = 0.0, vrail
+        points = [(0, hi), (t1, hi), (t1 + EDGE, lo), (t1 + half, lo), (t1 + half + EDGE, hi),
+                  (t1 + period, hi), (t1 + period + EDGE, lo)]
+        self.set_pwl("vcki", points)
+
+    def set_pwl(self, name, points):
+        text = " ".join("%.6g %.6g" % p for p in points)
+        if self.state.get(name) != text:
+            out = self.ng.cmd("alter @%s[pwl] = [ %s ]" % (name, text))
+            self.ng.check(out, "alter " + name)
+            self.state[name] = text
 
     def set_source(self, name, value):
         if self.state.get(name) != value:
@@ -233,37 +233,50 @@ class Bench:
             self.ng.check(out, "alter " + name)
             self.state[name] = value
 
+    def level(self, bit):
+        return 0.0 if bit else self.vrail
+
     def set_logic(self, code, cal):
-        # each control pin comes from a kit inverter: its input is the complement
-        for k in range(5):
-            self.set_source("vt%di" % k, 0.0 if (code >> k) & 1 else self.vrail)
-        self.set_source("vcali", 0.0 if cal else self.vrail)
+        old_code, old_cal = self.prev if self.prev else (code, cal)
+        tc = self.t_change
+        pins = [("vt%di" % k, (old_code >> k) & 1, (code >> k) & 1) for k in range(5)]
+        pins.append(("vcali", old_cal, cal))
+        for name, a, b in pins:
+            va, vb = self.level(a), self.level(b)
+            self.set_pwl(name, [(0, va), (tc, va), (tc + EDGE, vb)])
 
     def decide(self, code, cal, dv):
         if not 0 <= code <= 31:
             raise BenchError("code %r out of range" % code)
         self.set_logic(code, cal)
         self.set_source("vtap", VREF + dv)
-        out = self.ng.cmd("tran %s %s" % (T_STEP, T_READ))
+        out = self.ng.cmd("tran %s %.6g" % (T_STEP, self.t_read))
         self.ng.check(out, "transient, code %d, dv %.4f mV" % (code, dv * 1e3))
         vp = self.ng.value("v(outp)[length(time)-1]")
         vn = self.ng.value("v(outn)[length(time)-1]")
         rail = self.ng.value("v(pvr)[0]")
         self.ng.cmd("destroy all")
         self.decisions += 1
+        self.prev = (code, cal)
         d = parse_decision(vp, vn, rail)
         self.ng.log.write("DECISION code %d cal %d dv_mv %.4f outp %.4f outn %.4f -> %d\n"
                           % (code, cal, dv * 1e3, vp, vn, d))
         return d
 
     def thr(self, code, guess, half_width):
-        return threshold(lambda dv: self.decide(code, 0, dv), guess, half_width, TOL_MV * 1e-3)
+        # hold the code from the period before, as in regulation
+        self.prev = (code, 0)
+        found = threshold(lambda dv: self.decide(code, 0, dv), guess, half_width, TOL_MV * 1e-3)
+        print("offset: threshold at code %d is %.3f mV" % (code, found * 1e3), file=sys.stderr,
+              flush=True)
+        return found
 
 
 def run(env):
     out_dir = env["SIGNOFF_DIR"]
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     vrail = float(env["SIGNOFF_VRAIL"])
+    period = PERIOD[env.get("SIGNOFF_PROCESS", "tt")]
     with open(netlist) as f:
         kit = kit_cells(f.read())
     with open(TEMPLATE) as f:
@@ -279,31 +292,38 @@ def run(env):
     with open(os.path.join(out_dir, "offset.log"), "w") as log:
         ng = Ngspice("offset.sp", out_dir, log)
         try:
-            b = Bench(ng, vrail)
-            # calibration: CAL = 1, the inputs shorted to VREF inside
+            b = Bench(ng, vrail, period)
+            # calibrate: CAL = 1 from mid code, the period before it already in CAL
+            b.prev = (16, 1)
             code, trace = sar_search(lambda c: b.decide(c, 1, 0.0))
-            lsb0 = 3.0e-3 * vrail / 0.9          # the design LSB, only to place the brackets
-            t = {16: b.thr(16, 0.5 * lsb0, 64e-3)}
+            print("offset: SAR %s, code %d" % (trace, code), file=sys.stderr, flush=True)
+            lsb0 = 3.0e-3                        # the design LSB, only to place the brackets
+            t = {code: b.thr(code, 0.0, 8e-3)}
+            t[16] = b.thr(16, t[code] + (16 - code) * lsb0, 64e-3)
             t[15] = b.thr(15, t[16] - lsb0, 4e-3)
             lsb = t[16] - t[15]
             if not lsb > 0:
                 raise BenchError("threshold falls from code 15 to 16 (%.3f mV)" % (lsb * 1e3))
+            t[14] = b.thr(14, t[15] - lsb, 3e-3)
+            t[17] = b.thr(17, t[16] + lsb, 3e-3)
             t[0] = b.thr(0, t[16] - 16 * lsb, 8e-3)
             t[1] = b.thr(1, t[0] + lsb, 3e-3)
             t[31] = b.thr(31, t[16] + 15 * lsb, 8e-3)
-            if code not in t:
-                t[code] = b.thr(code, t[16] + (code - 16) * lsb, 5e-3)
         finally:
             ng.close()
         log.write("SAR trace %s\n" % trace)
 
+    mid = 0.5 * (t[15] + t[16])
+    lsb_near = (t[17] - t[14]) / 3
     return {
         "offset_mv": abs(t[code]) * 1e3,
         "vos_raw_mv": t[16] * 1e3,
         "lsb_mid_mv": (t[16] - t[15]) * 1e3,
         "lsb_low_mv": (t[1] - t[0]) * 1e3,
+        "dnl_mid_lsb": abs((t[16] - t[15]) / lsb_near - 1),
         "vos_min_mv": t[0] * 1e3,
         "vos_max_mv": t[31] * 1e3,
+        "range_mv": min(t[31] - mid, mid - t[0]) * 1e3,
         "code": code,
         "decisions": b.decisions,
     }
@@ -315,8 +335,8 @@ def main():
     except (BenchError, KeyError, OSError, ValueError) as e:
         print("offset bench failed: %s" % e, file=sys.stderr)
         return 1
-    for name in ("offset_mv", "vos_raw_mv", "lsb_mid_mv", "lsb_low_mv", "vos_min_mv",
-                 "vos_max_mv"):
+    for name in ("offset_mv", "vos_raw_mv", "lsb_mid_mv", "lsb_low_mv", "dnl_mid_lsb",
+                 "vos_min_mv", "vos_max_mv", "range_mv"):
         print("%s = %.4f" % (name, fig[name]))
     print("code = %d" % fig["code"])
     print("# %d decisions" % fig["decisions"])
