@@ -1,4 +1,4 @@
-* gb_comp decision time at 1 mV, energy per decision and kickback
+* gb_comp decision time at 1 mV, energy per decision, kickback and idle current
 * The threshold at mid code is found first (one strobe a run); then the input is set 1 mV above
 * and 1 mV below it, and the second strobe of a two-period run is measured.
 
@@ -76,6 +76,9 @@ tran 20n 4.2u
 meas tran tclk when v(clk)=$vrs/2 rise=2
 meas tran tlow when v(xdut.q)=$vrs/2 fall=1 from=2.3u
 meas tran qdd integ i(vddc) from=2.3u to=4.2u
+meas tran idle avg i(vddc) from=1.95u to=2.25u
+let staticna = -idle * 1e9
+set staticv = "$&staticna"
 let tdown = tlow - tclk
 let efj = -qdd * $vrs * 1e15
 set tdownv = "$&tdown"
@@ -103,6 +106,8 @@ end
 let kickfc = kick * 1e15
 echo "t_decide_ns = $&tdecns"
 echo "energy_fj = $&efj"
+let staticna = $staticv
 echo "kick_fc = $&kickfc"
+echo "static_na = $&staticna"
 .endc
 .end

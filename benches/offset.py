@@ -263,10 +263,11 @@ class Bench:
                           % (code, cal, dv * 1e3, vp, vn, d))
         return d
 
-    def thr(self, code, guess, half_width):
+    def thr(self, code, guess, half_width, tries=6):
         # hold the code from the period before, as in regulation
         self.prev = (code, 0)
-        found = threshold(lambda dv: self.decide(code, 0, dv), guess, half_width, TOL_MV * 1e-3)
+        found = threshold(lambda dv: self.decide(code, 0, dv), guess, half_width, TOL_MV * 1e-3,
+                          tries)
         print("offset: threshold at code %d is %.3f mV" % (code, found * 1e3), file=sys.stderr,
               flush=True)
         return found
@@ -306,9 +307,10 @@ def run(env):
                 raise BenchError("threshold falls from code 15 to 16 (%.3f mV)" % (lsb * 1e3))
             t[14] = b.thr(14, t[15] - lsb, 3e-3)
             t[17] = b.thr(17, t[16] + lsb, 3e-3)
-            t[0] = b.thr(0, t[16] - 16 * lsb, 8e-3)
-            t[1] = b.thr(1, t[0] + lsb, 3e-3)
-            t[31] = b.thr(31, t[16] + 15 * lsb, 8e-3)
+            # the ends lie well past 15.5 LSB where the pair compresses (beyond 100 mV at ss)
+            t[0] = b.thr(0, t[16] - 16 * lsb, 16e-3, 12)
+            t[1] = b.thr(1, t[0] + lsb, 8e-3, 12)
+            t[31] = b.thr(31, t[16] + 15 * lsb, 16e-3, 12)
         finally:
             ng.close()
         log.write("SAR trace %s\n" % trace)

@@ -36,12 +36,13 @@ XP2 Y B p VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 
 .ends gb_comp_norl
 
 * SR latch gate: A from the StrongARM (the same pin on both sides, for equal loads on P and Q),
-* B cross-coupled, C the clear; 0.84 um hvt pull-ups for the rising edge at ss, 0 C
+* B cross-coupled, C the clear; 0.84 um pull-ups for the rising edge at ss, 0 C, the one on A
+* regular Vt, since P and Q fall only to about 0.3 V there, where an hvt device gives 0.2 nA
 .subckt gb_comp_nand3 A B C Y VDD VSS
 XN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XN2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XN3 n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
-XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XP3 Y C VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 .ends gb_comp_nand3
@@ -86,7 +87,7 @@ C_gn GN VSS 1f
 
 * ---- bias ----
 * replica of the tail: sixteen nfet_01v8_lvt 0.42/20 in series on VREF (about 3.6 nA at tt),
-* copied at 0.36 into DB; the units and DB are replicas, so only the ratio to the tail
+* copied at 0.34 into DB; the units and DB are replicas, so only the ratio to the tail
 * sets the LSB
 XR1 RP INN R1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
 XR2 R1 INN R2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
@@ -105,8 +106,8 @@ XR14 R13 INN R14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218
 XR15 R14 INN R15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
 XR16 R15 INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
 * mirror: lvt, since a regular pfet at a few nA needs about 0.85 V and leaves the replica in
-* triode; 220 and 80 um2, as its ratio sets the LSB of every sample (about 3.5%)
-XPD RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=20 ad=3.19 as=3.19 pd=23.16 ps=23.16
+* triode; 232 and 80 um2, as its ratio sets the LSB of every sample (about 3.5%)
+XPD RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.6 l=20 ad=3.364 as=3.364 pd=24.36 ps=24.36
 XPM VB RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XDB VB VB VSS VSS gb_comp_half
 
@@ -126,9 +127,10 @@ XM3 P Q X VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.
 XM4 Q P Y VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XM5 P Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XM6 Q P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-* precharge
-XM7 X CLKT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
-XM8 Y CLKT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+* precharge: X and Y carry the trim's current while CLK is low, up to 15 nA at ss, 0 C, which
+* an hvt device there dropped by 58 mV and the loaded side started the decision low
+XM7 X CLKT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XM8 Y CLKT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XM9 P CLKT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XM10 Q CLKT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 * wire load estimate
