@@ -112,12 +112,12 @@ XPM VB RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=9.16 p
 XDB VB VB VSS VSS gb_comp_half
 
 * ---- StrongARM ----
-* input pair: 2/1 (sigma Vt 3.9 mV a device), weak inversion at about 25 nA a side
+* input pair: 2/1 (sigma Vt 3.9 mV a device), weak inversion at about 35 nA a side at tt
 XM1 X GP S VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XM2 Y GN S VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * tail: nfet_01v8_lvt 0.42/16 on VREF (about 70 nA at tt, 38 nA at ss, 0 C), against the
-* replica's 0.42/20 devices; the shorter device gains less with temperature, which takes a third
-* off the LSB's n Vt slope. Switched at its drain, whose charge then about matches what S needs
+* replica's 0.42/20 devices; the shorter device gains less with temperature, which flattens the
+* LSB's n Vt slope a little. Switched at its drain, whose charge then about matches what S needs
 * to fall to its level in the decision.
 XMT S CLKT F VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XMB F INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=2 ps=2
