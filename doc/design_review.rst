@@ -1,14 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design (DR-1 to DR-12), its second reading added two cases (R2-1,
+The plan was reviewed before design (DR-1 to DR-12), a second reading of it added two cases (R2-1,
 R2-2), and the first landing was reviewed on its cells, RTL, benches and CI waveforms (DR-13 to
 DR-20). Each finding has a test or run that covers its fix. Severity: critical stops the main
 function, major misses a row or a budget, minor is a margin.
 
-Results name the run that made them and say whether they come from the schematic, the RTL or the
-flow. A ``signoff sim`` run is one bench at the corners named; a CI run is ``.ci/run`` on a clean
-clone.
+Each result names the run that made it and whether it comes from the schematic, the RTL, the flow
+or the bench's own model. "CI" is the ``signoff run`` of ``.ci/run`` on a clean clone of this
+landing; ``signoff sim`` is one bench run while designing.
 
 .. list-table::
    :header-rows: 1
@@ -20,4 +20,135 @@ clone.
      - Fix
      - Test or run
      - Last result
-@ROWS@
+   * - DR-1
+     - major
+     - slow_cold, 100 nA: TAP lags VOUT by several clock periods and the loop over- and undershoots
+     - an equal MIM unit across each diode of gb_div, so TAP = 2/3 VOUT at every frequency
+     - ``divider_step`` bench (16 mV, 20 ns step and 24 mV/us ramp), row divider_settle <= 1 mV
+     - @DR1@
+   * - DR-2
+     - major
+     - SKIP reaches gb_osc after a phase has started: runt phases, extra pulses
+     - the strobe lands 0.1 T after the last toggle, gb_osc latches SKIP in the VIN domain before the period's first toggle
+     - ``timing`` bench (gb_osc, gb_pump, gb_lvl, gb_rstup, gb_comp, gb_logic; TAP falling through VREF by 0.05 mV a period): rows timing_phase >= 0.40 T, timing_overlap 0 ns, timing_cycles 0
+     - @DR2@
+   * - DR-3
+     - critical
+     - holding the pump with both phases low drains VOUT back to VIN
+     - the pump rests at P1 high, P2 low
+     - ``pump_hold`` bench, 100 held periods at 0.90 V (row pump_hold_droop, reported)
+     - @DR3@
+   * - DR-4
+     - critical
+     - light lost, or a dark start with VOUT at 0.80 V: RSTN never falls, the logic keeps any state
+     - fail-safe gb_rstup, asynchronous-reset flops, the comparator's latch cleared by RSTN
+     - ``rstup`` bench (rows rstup_fall <= 10 us, rstup_release) and the planted fault rstup_out_on_vin
+     - @DR4@
+   * - DR-5
+     - critical
+     - start-up from zero at slow_cold: the logic leaves reset at too low a rail and keeps a wrong trim, or the pump runs VOUT towards 5 VIN
+     - RAILOK from the logic's own device types, first trip on two high decisions, OVP above about 1.0 V
+     - ``por`` bench (rows railok_rise, ovp_rise); recorded start-up from zero (``make startup``, results in ``runs/``)
+     - @DR5@
+   * - DR-6
+     - major
+     - cycles counted on P1, which stops while the pump is held
+     - count CK periods
+     - ``tests/test_topmeas.py`` (P1 gated off for 7 periods, then 3 of 4; a missing CK fails)
+     - @DR6@
+   * - DR-7
+     - major
+     - the model's start-up uses parameters taken at the corner's input, about 20 times off at 0.38 V
+     - block benches at 0.25, 0.30, 0.38 V and the corner's input
+     - the ``model`` command bench
+     - not built yet (listed in ``signoff/pending``)
+   * - DR-8
+     - major
+     - a stiff photodiode hid the pump's inrush
+     - a fixed-junction photodiode model, Isc = 5 uA at 0.38 V scaling with Voc, soft start of gb_osc
+     - ``photodiode`` bench (rows photodiode_voc <= 1 mV, photodiode_isc <= 2 %); the recorded start-up run
+     - @DR8@
+   * - DR-9
+     - major
+     - fast_hot: pump switch leakage takes R7; sized for leakage, the pump starves at slow_cold
+     - the trade stated; the stage bench reports both ends
+     - ``stage`` bench (rows stage_ron_c <= 10 %, stage_reverse_charge reported)
+     - @DR9@
+   * - DR-10
+     - major
+     - the held phase drivers leak 70 nA to 0.7 uA asleep
+     - phase drivers behind an EN header, NMOS-only
+     - ``sleep`` bench with the real drivers (R5)
+     - @DR10@
+   * - DR-11
+     - major
+     - whole-circuit runs too long for CI
+     - smaller logic, runs that stop once decided, save only measured nodes
+     - ``top`` prints cpu_s_per_period; the README records the CI time
+     - @DR11@
+   * - DR-12
+     - major
+     - the trim's range and LSB do not track the pair's gm, and DNL was left out of the residual
+     - replica-referenced trim current
+     - ``offset`` bench prints the LSB at codes 15-16 and 0-1 and the end-of-range offsets
+     - @DR12@
+   * - R2-1
+     - major
+     - the droop while the pump is held for calibration trips RAILOK and the die recalibrates without end
+     - RAILOK hysteresis
+     - ``por`` bench, row railok_hysteresis >= 60 mV
+     - @R21@
+   * - R2-2
+     - major
+     - vout_dev_mv from the final window entry cannot exceed its limit
+     - deviation measured from the first moment inside after CAL falls
+     - ``tests/test_topmeas.py`` (an excursion to 0.958 V after CAL gives 58 mV)
+     - @R22@
+   * - DR-13
+     - critical
+     - yosys re-encodes the state and drops its default branch; unused codes absorb; flops on two clock edges; reset released before a clean clock; a new calibration starts where the last ended
+     - state register kept as written, every code to RUN with CAL = SKIP = 0, one buffered clock edge, synchronised reset release, SAR from mid code
+     - ``logic`` bench: gate-level recovery from every state code and one-bit flip (row logic_recovery 0); ``seq`` bench of gb_osc, gb_lvl, gb_rstup and gb_logic against the RTL (row seq_mismatches 0)
+     - @DR13@
+   * - DR-14
+     - major
+     - the ring starts from numerical noise and passes runt CK pulses while it builds up
+     - an EN-held ring stage launches the first edge; CK and the phases wait for several ring periods
+     - ``osc`` bench: rows osc_ck_min_pulse >= 0.4 T and osc_start_step <= 10 % (1 us largest step)
+     - @DR14@
+   * - DR-15
+     - critical
+     - RAILOK stays high while VOUT falls at 1 mV/us, and the logic runs at a 0.46 V rail
+     - RAILOK's sense branch on nanoamperes
+     - ``por`` bench with a 1.5 mV/us fall: rows railok_droop >= 0.60 V and railok_fall_delay <= 10 us
+     - @DR15@
+   * - DR-16
+     - critical
+     - slow_cold: no clock; fast_hot: 1.73 MHz and 15 uA running; typical: 151 nA awake
+     - a self-biased PTAT starving current on gb_osc's 2 VIN rail, started by a leg that switches itself off
+     - ``osc`` bench: rows osc_frequency, oscillator_startup, osc_awake_current
+     - @DR16@
+   * - DR-17
+     - major
+     - gb_lvl takes 135 fC a period and falls 172 ns late; no output at slow_cold
+     - CK leaves gb_osc at its 2 VIN swing, so gb_lvl is an inverter chain on the rail
+     - ``lvl`` bench: rows lvl_delay <= 330 ns, lvl_edge <= 5 ns, lvl_rail_charge <= 30 fC
+     - @DR17@
+   * - DR-18
+     - major
+     - a capacitor trim on sampled floating gates, right only with gear integration and 2 ns steps; the first trip 42-44 mV off in ``top``
+     - the specification's current trim, replica-referenced, continuous-time inputs
+     - ``offset`` bench (R3, LSB, DNL, range); ``top`` prints tap_trip_mv
+     - @DR18@
+   * - DR-19
+     - minor
+     - fast_hot: VIN dips 60-70 mV at every pump edge
+     - see the result
+     - ``top`` prints vin_dip_mv
+     - @DR19@
+   * - DR-20
+     - major
+     - a ``top`` run took 7-16 CPU s a CK period and CI about 55 minutes
+     - a smaller logic, fewer edges in gb_osc, runs that stop once decided, device bypass in ``top``
+     - ``top`` prints cpu_s_per_period; the README gives each run's figure and the CI time
+     - @DR20@
