@@ -25,8 +25,6 @@ Vpiload piload 0 {iload}
 Vpcload pcload 0 100
 .ic v(vout)=0.80
 
-* skip devices whose terminals have not moved (a 40 us trial at typical took 68 s against 107 s)
-.option bypass=1
 
 .save v(vout) v(vin) v(vref) v(xtop.ck) v(xtop.cal) v(xtop.p1) i(vpin) v(piload) v(pcload)
 .save v(xtop.cmp) v(xtop.trim4) v(xtop.trim3) v(xtop.trim2) v(xtop.trim1) v(xtop.trim0)
@@ -58,18 +56,21 @@ while nck < nstop
   end
   let tprev = tnow
 
-* count CK periods and CAL's falls so far
+* count CK periods; CAL has fallen once it has risen and is low again
   let up = (v(xtop.ck) gt 0.5*v(vin))
   let nn = length(up)
   let e = up[1,nn-1] * (1 - up[0,nn-2])
   let nck = mean(e) * length(e)
   let ch = (v(xtop.cal) gt 0.5*v(vout))
-  let fe = ch[0,nn-2] * (1 - ch[1,nn-1])
-  let nfall = mean(fe) * length(fe)
+  let re = ch[1,nn-1] * (1 - ch[0,nn-2])
+  let nrise = mean(re) * length(re)
+  let calnow = ch[nn-1]
   if calfell = 0
-    if nfall > 0
-      let calfell = 1
-      let ncal = nck
+    if nrise > 0
+      if calnow = 0
+        let calfell = 1
+        let ncal = nck
+      end
     end
   end
 
