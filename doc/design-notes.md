@@ -231,6 +231,18 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
   Fix: the run starts from an operating point with VOUT held at 0.80 V by .ic (gmin stepping
   converges); TAP then starts at 0.533 V and RSTN low.
 
+- **Device bypass gave a false operating point.** With `.option bypass=1` (tried for speed, since a
+  40 us trial of `top` at typical took 68 CPU s with it and 107 s without), the operating point left
+  gb_por's OVP sense node at 0.36 V instead of 2.4 mV at VOUT = 0.80 V, so OVP was high and held the
+  pump, and TAP at 0.431 V instead of 0.533 V. Cause: bypass skips devices whose terminals moved
+  less than the tolerances, and the picoampere nodes of the dividers and sense branches are never
+  evaluated again. Fix: no bypass (scratch runs of the `top` deck at typical, schematic).
+- **gb_osc did not start in `top`** (scratch runs at typical): with VIN rising from the photodiode
+  under a low EN, gb_osc's release latch powered up set and its kick node sat at 0.2 V, so the kick
+  lifted its internal rail to only 0.56 V. The osc bench had VIN present from the start and did not
+  show it. Fix in gb_osc (every latch forced to its asleep state by EN), see "Clock generation and
+  level shift".
+
 ### main_typical, attempt 1 (CI run of the first landing, schematic): missed
 
 What ran: `top` at typical, 0 and 100 nA, and at slow_cold and fast_hot, from 0.80 V.
