@@ -59,12 +59,16 @@ Adac [cmpd] [cmps] dac_cmp
 .model dac_cmp dac_bridge(out_low=0 out_high={vrail} t_rise=5n t_fall=5n)
 Rcmp cmps cmp 10k
 
+* A step of 5-10 ns that meets one of gb_osc's slow ring edges can land a kit flop's master latch
+* in its other state, with its clock, D and supplies steady. Keep the step at 2 ns; KLU for speed.
+.option klu
+
 * waveforms for benches/seqcheck.py (post), which compares them with the RTL
 .control
 set num_threads=1
 save v(ckr) v(rstn) v(cmp) v(cal) v(skip) v(t4) v(t3) v(t2) v(t1) v(t0) v(ck) v(p1)
 save v(xlog.state_0) v(xlog.state_1) v(xlog.state_2) v(xlog.ck) v(xlog.gclk)
-tran 5n 180u 0 10n
+tran 5n 180u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata seq.dat v(ckr) v(rstn) v(cmp) v(cal) v(skip) v(t4) v(t3) v(t2) v(t1) v(t0) v(xlog.state_0) v(xlog.state_1) v(xlog.state_2) v(xlog.ck) v(xlog.gclk)

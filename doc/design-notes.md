@@ -41,15 +41,18 @@ or an extracted layout.
   state on the edge that makes it, and all outputs settle within 23 ns of CKR falling. The first
   CKR falling edge comes 0.3 us after enable, 6.6 us before the second (gb_osc's start); the
   synchroniser takes it as one of its three edges.
-- **At fast_hot the seq bench disagrees with the RTL** (`signoff sim signoff/gemboost.toml seq
-  --corner fast_hot`, schematic, this landing's gb_osc and gb_lvl at 1.77 MHz): 305 of 317 edges
-  mismatch. The first wrong TRIM3 rises at 7.395 us and state bit 1 falls at 9.327 us, each with no
-  edge on the flops' clock pins and every logic input steady, and a later reset-like return to RUN
-  follows. The same netlist driven alone at fast_hot by a clean clock of the same period with the
-  same CMP sequence and the same 10 ns step limit follows the RTL on all 20 edges (scratch deck),
-  so the cause is not isolated yet: the combined deck's step control, or a disturbance from
-  gb_osc's phase edges. Open until the new clock path is in; that run took 1393 CPU s (4.4 s a CK
-  period).
+- **At fast_hot the seq bench disagreed with the RTL** (305 of 317 edges, this landing's first
+  run). Cause: a time-step artefact of the combined deck, not the circuit. In every case a kit
+  flop's master latch jumped to its other state within one step of 2-3 ns that followed steps of
+  6-10 ns, at one of gb_osc's slow ring edges (its ring and tap nodes moving tens of mV a step).
+  The flop's clock pins, D and RESET_B stayed steady, VDDH and ground are ideal sources in the
+  deck, and three identical trim flops in the same state jumped in the same step. Where it happens
+  moves with the numerics. Scratch runs of the seq deck at fast_hot to 8-12 us, with this landing's
+  clock path, put the first jump at 7.40 us (trapezoidal) and 7.26 us (Gear), and none with a
+  charge tolerance (chgtol) of 1e-15 or 1e-16. With wip-clock's gb_osc and gb_lvl and the first
+  logic, to 40 us: 3 jumps with a 10 ns maximum step and chgtol 1e-15 (Sparse or KLU, at the same
+  times), 4 with 5 ns, 1 or 2 with chgtol 1e-16, Gear or a 0.5 fF shunt on every node, and none
+  with 2 ns (none in 90 us either). Fix: the seq deck keeps its maximum step at 2 ns, with KLU.
 - **The logic still dominates the CPU time of a bench.** The seq bench (180 us, 59 CK periods,
   10 ns maximum step) took 272 CPU s with gb_logic and 57.9 s with it replaced by its loads (both
   at typical, `/usr/bin/time` around the run), with about the same number of time points (22340
