@@ -22,13 +22,13 @@ HD = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky1
 
 
 # the flops of gb_ctrl by the net on their Q pin, in the bit order of tb_recover.sv: the state
-# register (SKIP is its bit 3), the trim, and the reset synchroniser (its last stage is rst_n)
-FLOPS = ["state[0]", "state[1]", "state[2]", "SKIP",
+# register (SKIP is its bit 2), the trim, and the reset synchroniser (its last stage is rst_n)
+FLOPS = ["state[0]", "state[1]", "SKIP",
          "TRIM[0]", "TRIM[1]", "TRIM[2]", "TRIM[3]", "TRIM[4]",
-         "sync[0]", "sync[1]", "rst_n"]
-STATE_BITS = 4
-RELEASED = {"TRIM[4]": 1, "sync[0]": 1, "sync[1]": 1, "rst_n": 1}
-RELEASE_EDGES = 3
+         "sync[0]", "rst_n"]
+STATE_BITS = 3
+RELEASED = {"TRIM[4]": 1, "sync[0]": 1, "rst_n": 1}
+RELEASE_EDGES = 2
 
 
 class BenchError(Exception):

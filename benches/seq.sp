@@ -67,10 +67,10 @@ Rcmp cmps cmp 10k
 .control
 set num_threads=1
 save v(ckr) v(rstn) v(cmp) v(cal) v(skip) v(t4) v(t3) v(t2) v(t1) v(t0) v(ck) v(p1)
-save v(xlog.state_0) v(xlog.state_1) v(xlog.state_2) v(xlog.ck) v(xlog.gclk)
+save v(xlog.state_0) v(xlog.state_1) v(xlog.ck) v(xlog.gclk)
 tran 5n 180u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata seq.dat v(ckr) v(rstn) v(cmp) v(cal) v(skip) v(t4) v(t3) v(t2) v(t1) v(t0) v(xlog.state_0) v(xlog.state_1) v(xlog.state_2) v(xlog.ck) v(xlog.gclk)
+wrdata seq.dat v(ckr) v(rstn) v(cmp) v(cal) v(skip) v(t4) v(t3) v(t2) v(t1) v(t0) v(xlog.state_0) v(xlog.state_1) v(xlog.ck) v(xlog.gclk)
 .endc
 .end

@@ -6,7 +6,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COLUMNS = ["v(ckr)", "v(rstn)", "v(cmp)", "v(cal)", "v(skip)", "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)",
-           "v(xlog.state_0)", "v(xlog.state_1)", "v(xlog.state_2)", "v(xlog.ck)", "v(xlog.gclk)"]
+           "v(xlog.state_0)", "v(xlog.state_1)", "v(xlog.ck)", "v(xlog.gclk)"]
 MIN_EDGES = 20
 
 
@@ -76,7 +76,7 @@ def transistor_sequence(data):
     half = rail / 2
     falls = crossings(t, data["v(ckr)"], half, False)
     rises = crossings(t, data["v(ckr)"], half, True)
-    outputs = ["v(skip)", "v(xlog.state_2)", "v(xlog.state_1)", "v(xlog.state_0)", "v(cal)",
+    outputs = ["v(skip)", "v(xlog.state_1)", "v(xlog.state_0)", "v(cal)",
                "v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)"]
     edges = []
     for k, tf in enumerate(falls):
@@ -96,7 +96,7 @@ def transistor_sequence(data):
                 if tf < x < ts:
                     last = max(last, x)
         edges.append((tf, level(at(t, data["v(rstn)"], tf), rail), level(at(t, data["v(cmp)"], tf - 5e-9), rail),
-                      "".join(bits[0:4]), bits[4], bits[0], "".join(bits[5:10]), last - tf))
+                      "".join(bits[0:3]), bits[3], bits[0], "".join(bits[4:9]), last - tf))
     return edges
 
 
@@ -108,7 +108,7 @@ def hold_margin(data):
     ck = crossings(t, data["v(xlog.ck)"], half, True)
     gclk = crossings(t, data["v(xlog.gclk)"], half, True)
     changes = []
-    for c in ["v(xlog.state_0)", "v(xlog.state_1)", "v(xlog.state_2)", "v(skip)"]:
+    for c in ["v(xlog.state_0)", "v(xlog.state_1)", "v(skip)"]:
         changes += crossings(t, data[c], half, True) + crossings(t, data[c], half, False)
     margin = None
     for c in ck:

@@ -10,61 +10,58 @@ module gb_ctrl (
     output wire       CAL,
     output wire       SKIP
 );
-  // State codes. Bit 3 is SKIP itself. Every step inside calibration changes one of bits 2:0, so
-  // the decoded CAL cannot glitch. Unused codes go to RUN.
-  localparam logic [3:0]
-    RUN  = 4'b0000, RUNH = 4'b0001,
-    SET1 = 4'b1001, SAR4 = 4'b1011, SAR3 = 4'b1111, SAR2 = 4'b1110, SAR1 = 4'b1010, SAR0 = 4'b1000,
-    SET2 = 4'b1100, REGH = 4'b1101, REGL = 4'b0101;
+  // State codes. Bit 2 is SKIP itself. Every step inside calibration changes one of bits 1:0, so
+  // the decoded CAL cannot glitch. The SAR step is the trim's trial bit (its lowest set bit), so
+  // one code covers all five decisions. The unused code goes to RUN.
+  localparam logic [2:0]
+    RUN  = 3'b000, RUNH = 3'b001, SET1 = 3'b101, SAR = 3'b100, SET2 = 3'b110, REGH = 3'b111, REGL = 3'b011;
 
-  logic [2:0] sync;
-  logic [3:0] state;
+  logic [1:0] sync;
+  logic [2:0] state;
   logic [4:0] trim_q;
   wire ck, gclk;
-  wire rst_n = sync[2];
+  wire rst_n = sync[1];
 
   // SAR registers: clocked in RUN and calibration, gated off once calibrated
   wire sar_on = !(state == SET2 || state == REGH || state == REGL);
 
   gb_clock u_clock (.CLK(CLK), .GATE(sar_on), .CK(ck), .GCLK(gclk));
 
-  // reset: asserted at once, released on the third registering edge (RSTN is the first D,
+  // reset: asserted at once, released on the second registering edge (RSTN is the first D,
   // 1 whenever that flop is out of reset, so no tie cell is needed)
   always_ff @(posedge ck or negedge RSTN)
-    if (!RSTN) sync <= 3'b000;
-    else       sync <= {sync[1:0], RSTN};
+    if (!RSTN) sync <= 2'b00;
+    else       sync <= {sync[0], RSTN};
+
+  // trial bit: the lowest set bit of the trim; the last decision is on bit 0, or on none at all
+  // (a trim of 00000 after a flip), so calibration ends within five decisions from any trim
+  wire [4:0] below_clear = {~|trim_q[3:0], ~|trim_q[2:0], ~|trim_q[1:0], ~trim_q[0], 1'b1};
+  wire [4:0] trial = trim_q & below_clear;
+  wire last = trim_q[0] | ~|trim_q[4:1];
 
   always_ff @(posedge ck or negedge rst_n)
     if (!rst_n) state <= RUN;
     else case (state)
       RUN:        state <= CMP ? RUNH : RUN;
       RUNH:       state <= CMP ? SET1 : RUN;
-      SET1:       state <= SAR4;
-      SAR4:       state <= SAR3;
-      SAR3:       state <= SAR2;
-      SAR2:       state <= SAR1;
-      SAR1:       state <= SAR0;
-      SAR0:       state <= SET2;
+      SET1:       state <= SAR;
+      SAR:        state <= last ? SET2 : SAR;
       SET2:       state <= REGH;
       REGH, REGL: state <= CMP ? REGH : REGL;
       default:    state <= RUN;
     endcase
 
-  // SAR, MSB first: keep the trial bit on a high decision, put up the next one, clear the rest
+  // SAR, MSB first: the trial bit takes the decision and the next bit down becomes the trial;
+  // every other state loads mid code
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) trim_q <= 5'b10000;
-    else case (state)
-      SAR4:    trim_q <= {CMP, 1'b1, 3'b000};
-      SAR3:    trim_q <= {trim_q[4], CMP, 1'b1, 2'b00};
-      SAR2:    trim_q <= {trim_q[4:3], CMP, 1'b1, 1'b0};
-      SAR1:    trim_q <= {trim_q[4:2], CMP, 1'b1};
-      SAR0:    trim_q <= {trim_q[4:1], CMP};
-      default: trim_q <= 5'b10000;
-    endcase
+    else if (state == SAR)
+      for (int i = 0; i < 5; i++) trim_q[i] <= trial[i] ? CMP : (trim_q[i] | (i < 4 ? trial[i + 1] : 1'b0));
+    else trim_q <= 5'b10000;
 
   assign TRIM = trim_q;
-  assign CAL  = state[3] & (!state[2] | state[1]);
-  assign SKIP = state[3];
+  assign CAL  = state[2] & !state[1];
+  assign SKIP = state[2];
 endmodule
 
 // Clock: CLK inverted once, then a buffer to the ungated flops and the clock gate to the SAR

@@ -35,13 +35,13 @@ class Flops(unittest.TestCase):
     def test_known_netlist(self):
         found, gate = logic.flops(netlist(logic.FLOPS))
         self.assertEqual(gate, "en0")
-        self.assertEqual(found["state[2]"][0], "_2_")
+        self.assertEqual(found["SKIP"][0], "_2_")
         self.assertEqual(found["rst_n"][0], f"_{len(logic.FLOPS) - 1}_")
         text = logic.recover_map(netlist(logic.FLOPS))
         self.assertIn("force dut.en0 = 1'b1;", text)
-        self.assertIn("localparam int NREG = 12;", text)
-        # released: TRIM[4] and the three synchroniser flops set
-        self.assertIn("RELEASED = 12'd3840;", text)
+        self.assertIn("localparam int NREG = 10;", text)
+        # released: TRIM[4] and the two synchroniser flops set
+        self.assertIn("RELEASED = 10'd896;", text)
 
     def test_reencoded_or_missing_state_fails(self):
         renamed = [("state_onehot[0]" if n == "state[0]" else n) for n in logic.FLOPS]

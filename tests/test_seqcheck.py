@@ -22,9 +22,9 @@ def clock_data(n_periods, period=1e-6, state_of=None):
         cols["time"].append(t)
         cols["v(ckr)"].append(RAIL if phase < 0.5 else 0.0)
         edges_done = k + (1 if phase >= 0.52 else 0)
-        state, cal, trim = state_of(edges_done) if state_of and edges_done else ("0000", "0", "10000")
-        values = {"v(skip)": state[0], "v(xlog.state_2)": state[1], "v(xlog.state_1)": state[2],
-                  "v(xlog.state_0)": state[3], "v(cal)": cal, "v(t4)": trim[0], "v(t3)": trim[1],
+        state, cal, trim = state_of(edges_done) if state_of and edges_done else ("000", "0", "10000")
+        values = {"v(skip)": state[0], "v(xlog.state_1)": state[1], "v(xlog.state_0)": state[2],
+                  "v(cal)": cal, "v(t4)": trim[0], "v(t3)": trim[1],
                   "v(t2)": trim[2], "v(t1)": trim[3], "v(t0)": trim[4]}
         for c, bit in values.items():
             cols[c].append(RAIL if bit == "1" else 0.0)
@@ -60,23 +60,23 @@ class Crossings(unittest.TestCase):
 
 class Sequence(unittest.TestCase):
     def test_samples_each_edge(self):
-        states = {1: ("0001", "0", "10000"), 2: ("1001", "1", "10000"), 3: ("1011", "1", "11000")}
-        cols = clock_data(4, state_of=lambda k: states.get(k, ("1011", "1", "11000")))
+        states = {1: ("001", "0", "10000"), 2: ("101", "1", "10000"), 3: ("100", "1", "11000")}
+        cols = clock_data(4, state_of=lambda k: states.get(k, ("100", "1", "11000")))
         with tempfile.TemporaryDirectory() as d:
             edges = seqcheck.transistor_sequence(seqcheck.read_data(write(cols, d)))
         self.assertEqual(len(edges), 4)
-        self.assertEqual([e[3] for e in edges[:3]], ["0001", "1001", "1011"])
+        self.assertEqual([e[3] for e in edges[:3]], ["001", "101", "100"])
         self.assertEqual(edges[1][4], "1")
         self.assertEqual(edges[2][6], "11000")
         self.assertEqual([e[2] for e in edges], ["1", "0", "0", "1"])
         self.assertAlmostEqual(edges[0][0], 0.5e-6, delta=1e-8)
 
     def test_compare_counts_differences(self):
-        edges = [(0, "1", "0", "0000", "0", "0", "10000", 0), (1, "1", "1", "0001", "0", "0", "10000", 0)]
-        same = [("0000", "0", "0", "10000"), ("0001", "0", "0", "10000")]
+        edges = [(0, "1", "0", "000", "0", "0", "10000", 0), (1, "1", "1", "001", "0", "0", "10000", 0)]
+        same = [("000", "0", "0", "10000"), ("001", "0", "0", "10000")]
         self.assertEqual(seqcheck.compare(edges, same), 0)
-        self.assertEqual(seqcheck.compare(edges, [same[0], ("0000", "0", "0", "10000")]), 1)
-        self.assertEqual(seqcheck.compare(edges, [("0000", "0", "0", "10001"), same[1]]), 1)
+        self.assertEqual(seqcheck.compare(edges, [same[0], ("000", "0", "0", "10000")]), 1)
+        self.assertEqual(seqcheck.compare(edges, [("000", "0", "0", "10001"), same[1]]), 1)
 
     def test_hold_margin_is_the_least(self):
         def data(delays):

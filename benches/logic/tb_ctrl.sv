@@ -1,7 +1,7 @@
 // Self-checking bench of gb_ctrl around the real-number model (model/gb_model.sv).
 // One run is one comparator offset (+VOS=...): the model recovers from VOUT = 0.80 V, and at each CK
 // falling edge (where gb_ctrl registers the decision) the bench checks the sequence:
-//   SYNC  the first three edges after RSTN rises: the reset values (the reset synchroniser)
+//   SYNC  the first two edges after RSTN rises: the reset values (the reset synchroniser)
 //   RUN   CAL and SKIP low, TRIM 10000, until two successive high decisions; then CAL and SKIP rise
 //   CAL   CAL high for exactly six periods (one settle, five SAR decisions) with SKIP high
 //   SET2  one more period with SKIP high and CAL low
@@ -13,7 +13,7 @@
 module tb_ctrl;
   gb_model m ();
 
-  localparam int SYNC_EDGES = 3;
+  localparam int SYNC_EDGES = 2;
   integer failures = 0, periods = 0, cal_len = 0, after_cal = -1, since_release = 0;
   logic [4:0] trim_final;
   logic prev_cmp = 0;

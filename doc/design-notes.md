@@ -53,12 +53,35 @@ or an extracted layout.
   logic, to 40 us: 3 jumps with a 10 ns maximum step and chgtol 1e-15 (Sparse or KLU, at the same
   times), 4 with 5 ns, 1 or 2 with chgtol 1e-16, Gear or a 0.5 fF shunt on every node, and none
   with 2 ns (none in 90 us either). Fix: the seq deck keeps its maximum step at 2 ns, with KLU.
-- **The logic still dominates the CPU time of a bench.** The seq bench (180 us, 59 CK periods,
+- **The logic still dominated the CPU time of a bench.** The seq bench (180 us, 59 CK periods,
   10 ns maximum step) took 272 CPU s with gb_logic and 57.9 s with it replaced by its loads (both
   at typical, `/usr/bin/time` around the run), with about the same number of time points (22340
   and 21701): the cost is the evaluation of its 557 MOSFETs at every step, about 3.6 CPU s a
-  period at this step limit. Open: fewer flops (a two-flop synchroniser saves 28 MOSFETs) or a
-  cheaper flop would be the next levers.
+  period at this step limit.
+- **Fewer flops and cells (second pass).** The state register is three bits, SKIP its bit 2 (RUN
+  000, RUNH 001, SET1 101, SAR 100, SET2 110, REGH 111, REGL 011; 010 goes to RUN). One SAR code
+  covers all five decisions: the trial bit is the trim's lowest set bit, which takes the decision
+  while the bit below becomes the trial. The last decision is the one on bit 0, or on none for a
+  trim of 00000 after a flip, so calibration ends within five decisions from any trim. The
+  synchroniser is two flops, so the logic leaves reset on the second clean edge and then needs two
+  more high decisions before it can act. The result is 38 cells, 463 MOSFETs, 284 of them in 10
+  flops (`make logic`), against 46 cells, 557 and 340 in 12. The trim flops keep their reset:
+  the reset test checks every output with CLK still unknown, which a flop without reset fails.
+- **Recovery and flow with the new netlist** (`signoff sim signoff/gemboost.toml logic` and
+  `... flow`): 0 failures, 0 unknown outputs, 130 legal states, 2616 cases and 0 unrecovered, 0
+  held longer than one calibration; the test has teeth (a scratch mutant whose SAR ends only on
+  bit 0 left 12 cases unrecovered, 6 of them held). Flow setup slack 27.973 ns, hold slack 0.0833
+  ns, 0 routing violations.
+- **CPU of the logic on transistors** (scratch copies of the seq deck at typical that print the
+  transient's CPU time at the first CKR edge and at the end, with gb_logic, with the first
+  landing's gb_logic, and with its loads instead; KLU). Over the 21 clocked periods, at a 10 ns
+  maximum step: 47.9 s with this gb_logic (periods of 1.72 us), 49.4 s with the first one and
+  12.3 s with its loads (both 1.30 and 1.28 us). Per simulated us the logic alone costs 0.86 s,
+  against 1.34 s for the first one, so about 1.5 s a period at 1.72 us. At a 3 ns maximum step it
+  costs 1.19 s/us (68.2, 71.1 and 18.5 s), about 2.0 s a period. The two period lengths are
+  gb_osc's: its first CK edge came at 14.2 us with this logic and at 3.6 us in the other two runs,
+  and its ring stayed about 30 % slower after the late start, with the same SKIP (low) until the
+  first edge.
 
 ## Clock generation, level shift and reset (gb_osc, gb_lvl, gb_rstup)
 
