@@ -38,11 +38,11 @@ Cskip skip 0 5f
 Ccmp cmp 0 5f
 
 * CMP: a ripple counter of CKR's rising edges addresses a table, and the value appears 200 ns
-* after the edge, as the comparator's decision would, at rail swing through 10 kOhm. Entry k is
-* the decision registered at the k-th falling edge: the synchroniser's edges and RUN low, two
-* highs (first trip), the settle period, the SAR answers 1 0 1 1 0, the settle period, then
-* pulse skipping (the first falling edge comes before any rising one, so the pattern lands one
-* edge later; benches/seqcheck.py takes CMP as sampled)
+* after the edge, as the comparator's decision would, at rail swing through 10 kOhm. CKR starts
+* low, so entry k is the decision registered at the k-th falling edge: the synchroniser's two
+* edges, RUN with a single high (no trip), two highs (first trip), the settle period, the SAR
+* answers 1 0 1 1 0, the settle period, then pulse skipping. The run stops at the 22nd rising
+* edge, once the 21st registering edge has settled.
 Aadc [ckr] [ckd] adc_ckr
 .model adc_ckr adc_bridge(in_low={0.3*vrail} in_high={0.7*vrail})
 Aone one pullup
@@ -54,21 +54,26 @@ Aq3 one q2n null null q3 q3n tff
 Aq4 one q3n null null q4 q4n tff
 .model tff d_tff(ic=0 clk_delay=1n rise_delay=1n fall_delay=1n)
 Alut [q0 q1 q2 q3 q4] cmpd pattern
-.model pattern d_lut(table_values="00000001101011001010110100110101" rise_delay=200n fall_delay=200n)
+.model pattern d_lut(table_values="00001011010110101100100000000000" rise_delay=200n fall_delay=200n)
 Adac [cmpd] [cmps] dac_cmp
 .model dac_cmp dac_bridge(out_low=0 out_high={vrail} t_rise=5n t_fall=5n)
 Rcmp cmps cmp 10k
+Adone [q0 q1 q2 q3 q4] doned done_at
+.model done_at d_lut(table_values="00000000000000000000001111111111")
+Adoneb [doned] [done] dac_done
+.model dac_done dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 
 * A step of 5-10 ns that meets one of gb_osc's slow ring edges can land a kit flop's master latch
-* in its other state, with its clock, D and supplies steady. Keep the step at 2 ns; KLU for speed.
+* in its other state, with its clock, D and supplies steady. Keep the step at 3 ns; KLU for speed.
 .option klu
 
 * waveforms for benches/seqcheck.py (post), which compares them with the RTL
 .control
 set num_threads=1
-save v(ckr) v(rstn) v(cmp) v(cal) v(skip) v(t4) v(t3) v(t2) v(t1) v(t0) v(ck) v(p1)
+save v(ckr) v(rstn) v(cmp) v(cal) v(skip) v(t4) v(t3) v(t2) v(t1) v(t0) v(done)
 save v(xlog.state_0) v(xlog.state_1) v(xlog.ck) v(xlog.gclk)
-tran 5n 180u 0 2n
+stop when v(done) > 0.5
+tran 5n 400u 0 3n
 set wr_singlescale
 set wr_vecnames
 wrdata seq.dat v(ckr) v(rstn) v(cmp) v(cal) v(skip) v(t4) v(t3) v(t2) v(t1) v(t0) v(xlog.state_0) v(xlog.state_1) v(xlog.ck) v(xlog.gclk)

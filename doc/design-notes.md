@@ -83,6 +83,29 @@ or an extracted layout.
   and its ring stayed about 30 % slower after the late start, with the same SKIP (low) until the
   first edge.
 
+- **The seq bench runs only its pattern (second pass).** The CMP table holds the synchroniser's
+  two edges, RUN with a single high (no trip), two highs, SET1, the SAR answers 1 0 1 1 0, SET2
+  and seven edges of REG, and the run stops (ngspice `stop when`) at the 22nd CKR rising edge, once
+  the 21st registering edge has settled. The maximum step is 3 ns: in the scratch runs above (the
+  first logic, wip-clock's clock path, fast_hot, to 90 us) 2, 3 and 4 ns left every flop alone and
+  5 ns gave four jumps in 40 us. `top` runs with a 20 ns maximum step, so its logic may meet the
+  same jumps. Figures from `signoff sim signoff/gemboost.toml seq --corner CORNER` (schematic,
+  wip-clock's gb_osc and gb_lvl of fea6098, `/usr/bin/time` around the run):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| mismatches (of 21 edges) | 0 | 0 | 0 |
+| first registering edge (us) | 15.05 | 98.26 | 6.59 |
+| run ends (us) | 50.4 | 177.3 | 38.8 |
+| t_out_ns, latest output after CKR falls | 20.3 | 315 | 3.75 |
+| hold_margin_ns | 5.24 | 90.9 | 1.06 |
+| CPU s | 131.5 | 259.3 | 121.6 |
+
+  The SAR ends at 10110 at every corner, as the pattern answers. At slow_cold the outputs settle
+  315 ns after CKR falls (CAL, one gate after the state flops, whose clock-to-Q is about 100-125 ns at ss,
+  0 C, 0.855 V): more than the tens of ns of the clock contract, though within the 0.15 T before
+  gb_osc's SKIP latch closes.
+
 ## Clock generation, level shift and reset (gb_osc, gb_lvl, gb_rstup)
 
 Figures from `signoff sim` of the benches named, on the schematic.
