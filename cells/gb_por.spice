@@ -1,36 +1,38 @@
 * gb_por: rail-ready and over-voltage detector
 .subckt gb_por VIN VOUT WAKE RAILOK OVP RSTV VSS
 
-* divider: VOUT/2 and VOUT/4 from four lvt diodes W/L = 1/20 (tens of pA); the MIM units set the
-* ratio while VOUT moves
-XDA1 DA1 DA1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XDA2 HR HR DA1 DA1 sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XDA3 DA3 DA3 HR HR sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XDA4 VSS VSS DA3 DA3 sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* divider: VOUT/2 and VOUT/4 from four lvt diodes 0.42/20 (0.2 pA at slow_cold, 1.2 nA at fast_hot);
+* the MIM units set the ratio while VOUT moves
+XDA1 DA1 DA1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XDA2 HR HR DA1 DA1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XDA3 DA3 DA3 HR HR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XDA4 VSS VSS DA3 DA3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
 * divider capacitors, top plates on the lower node
 XCA1 DA1 VOUT sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XCA2 HR DA1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XCA3 DA3 HR sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCA4 DA3 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* the four stack gates on DA3 couple about 0.28 pF to their channels, which follow VOUT; this unit
-* from DA3 to VSS keeps the tap near VOUT/4 while VOUT moves (sized on OVP at slow_cold)
+* the eight stack gates on DA3 couple about 0.56 pF to their channels, which follow VOUT; these units
+* from DA3 to VSS keep the tap near VOUT/4 while VOUT moves (sized on OVP at slow_cold)
 XCA5 DA3 VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCA6 DA3 VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * RAILOK compares an hvt PMOS with VSG = VOUT (the logic's pull-up type, in weak inversion here)
-* against a sink mirrored from a long lvt PMOS stack in strong inversion. The sink spreads about 6
+* against a sink mirrored from a long lvt PMOS stack in strong inversion. The sink spreads about 9
 * times over the corners where the hvt current spreads hundreds of times, so the sense branch runs
 * on nA at every corner and follows a 1.5 mV/us droop within a few us.
-* reference: 20 lvt PMOS 0.42/20 in series; with the sink it is most of the detector's 6.7 nA at
-* 0.90 V typical (3.8 nA slow_cold, 22 nA fast_hot with the lvt leakage). The top four have their
-* gates on DA3: their current falls more at ss, 0 C, which pulls the slow corner's threshold down.
+* reference: 40 lvt PMOS 0.42/20 in series; with the sink it is most of the detector's 3.3 nA at
+* 0.90 V typical (2.1 nA slow_cold, 9.4 nA fast_hot). The top eight have their gates on DA3: their
+* current falls more at ss, 0 C, which pulls the slow corner's threshold down. The stack's channel
+* charge follows VOUT, so on a droop it adds to the reference and RAILOK falls a few mV early.
 XMST00 S1 DA3 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XMST01 S2 DA3 S1 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XMST02 S3 DA3 S2 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XMST03 S4 DA3 S3 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XMST04 S5 VSS S4 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XMST05 S6 VSS S5 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XMST06 S7 VSS S6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XMST07 S8 VSS S7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST04 S5 DA3 S4 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST05 S6 DA3 S5 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST06 S7 DA3 S6 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST07 S8 DA3 S7 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XMST08 S9 VSS S8 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XMST09 S10 VSS S9 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XMST10 S11 VSS S10 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
@@ -42,20 +44,42 @@ XMST15 S16 VSS S15 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.12
 XMST16 S17 VSS S16 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XMST17 S18 VSS S17 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XMST18 S19 VSS S18 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XMST19 RF VSS S19 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST19 S20 VSS S19 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST20 S21 VSS S20 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST21 S22 VSS S21 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST22 S23 VSS S22 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST23 S24 VSS S23 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST24 S25 VSS S24 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST25 S26 VSS S25 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST26 S27 VSS S26 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST27 S28 VSS S27 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST28 S29 VSS S28 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST29 S30 VSS S29 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST30 S31 VSS S30 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST31 S32 VSS S31 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST32 S33 VSS S32 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST33 S34 VSS S33 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST34 S35 VSS S34 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST35 S36 VSS S35 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST36 S37 VSS S36 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST37 S38 VSS S37 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST38 S39 VSS S38 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMST39 RF VSS S39 VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=2.00 ps=2.00
 * reference diode and the sink mirror, L = 4 for matching
 XMNRF RF RF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XMNK XR RF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
-* hysteresis sink, 2.6 times MNK, on while RAILOK is low: RAILOK falls 70-85 mV below its rise.
+XMNK XR RF VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* hysteresis sink, 3.2 times MNK, on while RAILOK is low: RAILOK falls 76-87 mV below its rise.
 * FB drives the switch, so the hysteresis is also the positive feedback that snaps XR.
-XMNK2 XR RF SH VSS sky130_fd_pr__nfet_01v8 w=2.6 l=4 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMNK2 XR RF SH VSS sky130_fd_pr__nfet_01v8 w=2.9 l=4 ad=0.841 as=0.841 pd=6.38 ps=6.38
 XMSW SH FB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
-* sense: hvt 18/1 places the rise at 0.81 V typical; L = 1 spreads less over the corners than 0.5
-XMPR XR VSS VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* sense: hvt 9/1 places the rise at 0.81 V typical; L = 1 spreads less over the corners than 0.5
+XMPR XR VSS VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * FB = not XR on VOUT. Its threshold is high (lvt pull-up against a 0.42/0.5 NMOS), so it moves as
-* soon as XR leaves VOUT; small gates keep XR's capacitance to a few fF.
-XMFP FB XR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
+* soon as XR leaves VOUT; small gates keep XR's capacitance to a few fF. Two pull-ups in series
+* leak 0.3 nA at fast_hot, where one leaked 0.9 nA.
+XMFP FP XR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XMFP2 FB XR FP VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XMFN FB XR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
 
 * OVP sense: MPO W/L = 1/8 against MNO W/L = 2/4, both gates on DA3
@@ -63,21 +87,26 @@ XMPO XO DA3 VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=3.1
 XMNO XO DA3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * VIN side, lvt devices (they switch at 0.2 V); an input at or above VIN keeps the PMOS off, and
-* without VIN every output is low
+* without VIN every output is low. An off lvt PMOS at VSG = 0 leaks 0.7 nA at fast_hot, so the
+* gates of the PMOS that are off in operation swing to VOUT (FB, FBB, OVPB) where they can.
 XIR1P RAILOK FB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XIR1N RAILOK FB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.84 ps=2.84
-* OVP: first inverter with a long, narrow pull-up
-XIO1P OVPB XO VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XIO1N OVPB XO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XIR1N RAILOK FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
+* FBB = RAILOK at VOUT swing, for the RSTV gate
+XFBP FBB FB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XFBN FBB FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
+* OVP: first inverter on VOUT with a long, narrow pull-up
+XIO1P OVPB XO VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XIO1N OVPB XO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XIO2P OVP OVPB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XIO2N OVP OVPB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* RSTV = WAKE AND RAILOK: NAND (series NMOS twice as wide) and an inverter
+* RSTV = WAKE AND RAILOK: NAND (series NMOS twice as wide) and an inverter; a small output
+* inverter keeps RSTVB light for the weak pull-ups
 XNAP1 RSTVB WAKE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XNAP2 RSTVB RAILOK VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XNAP2 RSTVB FBB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XNAN1 RSTVB WAKE NA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XNAN2 NA RAILOK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XISP RSTV RSTVB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XISN RSTV RSTVB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XNAN2 NA FBB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XISP RSTV RSTVB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XISN RSTV RSTVB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.84 ps=2.84
 
 * wire load estimate: DA1 and HR carry the bottom plates of XCA2 and XCA3
 CWHR HR VSS 30f

@@ -204,22 +204,40 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
   Four stack gates on VOUT/4 narrow the spread of the rise threshold; their gate charge shifted the
   capacitive tap (OVP did not rise at slow_cold), so a MIM unit from that tap to VSS restores it.
 
+- **fast_hot took 21.6 nA** (first landing, `signoff sim ... por --corner fast_hot`), over the 10
+  nA of the budget: by branch (a scratch copy with ammeters), 7.2 nA in the reference stack, 7.6 in
+  its sink, 2.3 in the diode divider, 0.9 in FB's off pull-up, 0.2 in the OVP sense, and 3.4 nA
+  from VIN, almost all of it in off lvt PMOS (0.74 nA for each 0.42/1 at VSG = 0; the off lvt NMOS
+  leak 40 times less). Fix: a 40-device stack halves the reference, with eight gates on VOUT/4
+  (were four) and a second MIM unit on that tap, and the hvt sense 9/1 (was 18/1) keeps the
+  thresholds; the divider diodes are 0.42/20 (were 1/20); FB's pull-up is two
+  0.42/2 in series; the PMOS that are off in operation get their gates from VOUT-swing nodes (FB
+  for RAILOK, FBB = not FB for RSTV's NAND, OVPB now an inverter on VOUT), so VSG is VIN - VOUT
+  there; the sink is 0.9 and the hysteresis sink 2.9 (were 1 and 2.6). Tried on the way (scratch
+  runs of the por deck): the 40-device stack with the old sinks put RAILOK's fall in the droop only
+  57-58 mV under the rise at typical and fast_hot, since the stack's channel charge follows VOUT and
+  adds to the reference on a droop (RAILOK falls 8-11 mV early); a MIM from VOUT to the reference
+  node that cancels it overshot at 15-25 um and at slow_cold RAILOK then never fell in the droop (0.4
+  nA of reference there); a 0.42/4 WAKE pull-up in the NAND saved 0.6 nA but took RSTV 49 us to
+  fall after WAKE at slow_cold (12.6 us before), so it stays 0.42/1 and the output inverter is
+  smaller (10.4 us). The 10 nA is now the row por_current.
+
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| railok_rise_v (V) | 0.812 | 0.864 | 0.714 |
-| railok_fall_v (V) | 0.741 | 0.780 | 0.643 |
-| railok_hyst_mv | 70.2 | 83.6 | 70.6 |
-| railok_droop_v, 1.5 mV/us (V) | 0.737 | 0.773 | 0.641 |
-| railok_fall_delay_us | 2.92 | 4.72 | 1.45 |
-| ovp_rise_v (V) | 1.043 | 1.045 | 1.009 |
-| iq_na at the corner's rail (0.90, 0.855, 0.945 V) | 6.73 | 3.85 | 21.6 |
+| railok_rise_v (V) | 0.811 | 0.867 | 0.713 |
+| railok_fall_v (V) | 0.735 | 0.780 | 0.636 |
+| railok_hyst_mv | 76.4 | 86.8 | 77.4 |
+| railok_droop_v, 1.5 mV/us (V) | 0.743 | 0.787 | 0.643 |
+| railok_fall_delay_us | 5.67 | 4.66 | 5.04 |
+| ovp_rise_v (V) | 1.063 | 1.048 | 1.017 |
+| iq_na at the corner's rail (0.90, 0.855, 0.945 V) | 3.26 | 2.07 | 9.41 |
 
-- **fast_hot takes 21.6 nA**, over the 10 nA of the budget (typical 6.7 nA): 18.2 nA from VOUT,
-  most of it the reference and its sink, and 3.4 nA of VIN-side lvt leakage. Open: a smaller
-  reference costs speed at slow_cold (a sink of half the reference gave 11.4 us there on a scratch
-  deck).
+- **RAILOK falls a little early in the droop** (the table: railok_droop_v above railok_fall_v at
+  every corner, so railok_fall_delay_us is that lead, printed as a magnitude); in the droop it still
+  falls 68, 80 and 70 mV under the rise.
 - **gb_rstup is unchanged:** t_fall_us 2.21 / 5.61 / 2.76, released at each corner; the planted fault
-  tests/faults/rstup_out_on_vin.patch still applies to it.
+  tests/faults/rstup_out_on_vin.patch still applies to it, and with it applied rstup_release reads
+  0 at typical.
 
 ## The whole circuit (top)
 
