@@ -41,21 +41,70 @@ or an extracted layout.
   state on the edge that makes it, and all outputs settle within 23 ns of CKR falling. The first
   CKR falling edge comes 0.3 us after enable, 6.6 us before the second (gb_osc's start); the
   synchroniser takes it as one of its three edges.
-- **At fast_hot the seq bench disagrees with the RTL** (`signoff sim signoff/gemboost.toml seq
-  --corner fast_hot`, schematic, this landing's gb_osc and gb_lvl at 1.77 MHz): 305 of 317 edges
-  mismatch. The first wrong TRIM3 rises at 7.395 us and state bit 1 falls at 9.327 us, each with no
-  edge on the flops' clock pins and every logic input steady, and a later reset-like return to RUN
-  follows. The same netlist driven alone at fast_hot by a clean clock of the same period with the
-  same CMP sequence and the same 10 ns step limit follows the RTL on all 20 edges (scratch deck),
-  so the cause is not isolated yet: the combined deck's step control, or a disturbance from
-  gb_osc's phase edges. Open until the new clock path is in; that run took 1393 CPU s (4.4 s a CK
-  period).
-- **The logic still dominates the CPU time of a bench.** The seq bench (180 us, 59 CK periods,
+- **At fast_hot the seq bench disagreed with the RTL** (305 of 317 edges, this landing's first
+  run). Cause: a time-step artefact of the combined deck, not the circuit. In every case a kit
+  flop's master latch jumped to its other state within one step of 2-3 ns that followed steps of
+  6-10 ns, at one of gb_osc's slow ring edges (its ring and tap nodes moving tens of mV a step).
+  The flop's clock pins, D and RESET_B stayed steady, VDDH and ground are ideal sources in the
+  deck, and three identical trim flops in the same state jumped in the same step. Where it happens
+  moves with the numerics. Scratch runs of the seq deck at fast_hot to 8-12 us, with this landing's
+  clock path, put the first jump at 7.40 us (trapezoidal) and 7.26 us (Gear), and none with a
+  charge tolerance (chgtol) of 1e-15 or 1e-16. With wip-clock's gb_osc and gb_lvl and the first
+  logic, to 40 us: 3 jumps with a 10 ns maximum step and chgtol 1e-15 (Sparse or KLU, at the same
+  times), 4 with 5 ns, 1 or 2 with chgtol 1e-16, Gear or a 0.5 fF shunt on every node, and none
+  with 2 ns (none in 90 us either). Fix: the seq deck keeps its maximum step at 2 ns, with KLU.
+- **The logic still dominated the CPU time of a bench.** The seq bench (180 us, 59 CK periods,
   10 ns maximum step) took 272 CPU s with gb_logic and 57.9 s with it replaced by its loads (both
   at typical, `/usr/bin/time` around the run), with about the same number of time points (22340
   and 21701): the cost is the evaluation of its 557 MOSFETs at every step, about 3.6 CPU s a
-  period at this step limit. Open: fewer flops (a two-flop synchroniser saves 28 MOSFETs) or a
-  cheaper flop would be the next levers.
+  period at this step limit.
+- **Fewer flops and cells (second pass).** The state register is three bits, SKIP its bit 2 (RUN
+  000, RUNH 001, SET1 101, SAR 100, SET2 110, REGH 111, REGL 011; 010 goes to RUN). One SAR code
+  covers all five decisions: the trial bit is the trim's lowest set bit, which takes the decision
+  while the bit below becomes the trial. The last decision is the one on bit 0, or on none for a
+  trim of 00000 after a flip, so calibration ends within five decisions from any trim. The
+  synchroniser is two flops, so the logic leaves reset on the second clean edge and then needs two
+  more high decisions before it can act. The result is 38 cells, 463 MOSFETs, 284 of them in 10
+  flops (`make logic`), against 46 cells, 557 and 340 in 12. The trim flops keep their reset:
+  the reset test checks every output with CLK still unknown, which a flop without reset fails.
+- **Recovery and flow with the new netlist** (`signoff sim signoff/gemboost.toml logic` and
+  `... flow`): 0 failures, 0 unknown outputs, 130 legal states, 2616 cases and 0 unrecovered, 0
+  held longer than one calibration; the test has teeth (a scratch mutant whose SAR ends only on
+  bit 0 left 12 cases unrecovered, 6 of them held). Flow setup slack 27.973 ns, hold slack 0.0833
+  ns, 0 routing violations.
+- **CPU of the logic on transistors** (scratch copies of the seq deck at typical that print the
+  transient's CPU time at the first CKR edge and at the end, with gb_logic, with the first
+  landing's gb_logic, and with its loads instead; KLU). Over the 21 clocked periods, at a 10 ns
+  maximum step: 47.9 s with this gb_logic (periods of 1.72 us), 49.4 s with the first one and
+  12.3 s with its loads (both 1.30 and 1.28 us). Per simulated us the logic alone costs 0.86 s,
+  against 1.34 s for the first one, so about 1.5 s a period at 1.72 us. At a 3 ns maximum step it
+  costs 1.19 s/us (68.2, 71.1 and 18.5 s), about 2.0 s a period. The two period lengths are
+  gb_osc's: its first CK edge came at 14.2 us with this logic and at 3.6 us in the other two runs,
+  and its ring stayed about 30 % slower after the late start, with the same SKIP (low) until the
+  first edge.
+
+- **The seq bench runs only its pattern (second pass).** The CMP table holds the synchroniser's
+  two edges, RUN with a single high (no trip), two highs, SET1, the SAR answers 1 0 1 1 0, SET2
+  and seven edges of REG, and the run stops (ngspice `stop when`) at the 22nd CKR rising edge, once
+  the 21st registering edge has settled. The maximum step is 3 ns: in the scratch runs above (the
+  first logic, wip-clock's clock path, fast_hot, to 90 us) 2, 3 and 4 ns left every flop alone and
+  5 ns gave four jumps in 40 us. `top` runs with a 20 ns maximum step, so its logic may meet the
+  same jumps. Figures from `signoff sim signoff/gemboost.toml seq --corner CORNER` (schematic,
+  wip-clock's gb_osc and gb_lvl of fea6098, `/usr/bin/time` around the run):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| mismatches (of 21 edges) | 0 | 0 | 0 |
+| first registering edge (us) | 15.05 | 98.26 | 6.59 |
+| run ends (us) | 50.4 | 177.3 | 38.8 |
+| t_out_ns, latest output after CKR falls | 20.3 | 315 | 3.75 |
+| hold_margin_ns | 5.24 | 90.9 | 1.06 |
+| CPU s | 131.5 | 259.3 | 121.6 |
+
+  The SAR ends at 10110 at every corner, as the pattern answers. At slow_cold the outputs settle
+  315 ns after CKR falls (CAL, one gate after the state flops, whose clock-to-Q is about 100-125 ns at ss,
+  0 C, 0.855 V): more than the tens of ns of the clock contract, though within the 0.15 T before
+  gb_osc's SKIP latch closes.
 
 ## Clock generation, level shift and reset (gb_osc, gb_lvl, gb_rstup)
 
@@ -200,22 +249,40 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
   Four stack gates on VOUT/4 narrow the spread of the rise threshold; their gate charge shifted the
   capacitive tap (OVP did not rise at slow_cold), so a MIM unit from that tap to VSS restores it.
 
+- **fast_hot took 21.6 nA** (first landing, `signoff sim ... por --corner fast_hot`), over the 10
+  nA of the budget: by branch (a scratch copy with ammeters), 7.2 nA in the reference stack, 7.6 in
+  its sink, 2.3 in the diode divider, 0.9 in FB's off pull-up, 0.2 in the OVP sense, and 3.4 nA
+  from VIN, almost all of it in off lvt PMOS (0.74 nA for each 0.42/1 at VSG = 0; the off lvt NMOS
+  leak 40 times less). Fix: a 40-device stack halves the reference, with eight gates on VOUT/4
+  (were four) and a second MIM unit on that tap, and the hvt sense 9/1 (was 18/1) keeps the
+  thresholds; the divider diodes are 0.42/20 (were 1/20); FB's pull-up is two
+  0.42/2 in series; the PMOS that are off in operation get their gates from VOUT-swing nodes (FB
+  for RAILOK, FBB = not FB for RSTV's NAND, OVPB now an inverter on VOUT), so VSG is VIN - VOUT
+  there; the sink is 0.9 and the hysteresis sink 2.9 (were 1 and 2.6). Tried on the way (scratch
+  runs of the por deck): the 40-device stack with the old sinks put RAILOK's fall in the droop only
+  57-58 mV under the rise at typical and fast_hot, since the stack's channel charge follows VOUT and
+  adds to the reference on a droop (RAILOK falls 8-11 mV early); a MIM from VOUT to the reference
+  node that cancels it overshot at 15-25 um and at slow_cold RAILOK then never fell in the droop (0.4
+  nA of reference there); a 0.42/4 WAKE pull-up in the NAND saved 0.6 nA but took RSTV 49 us to
+  fall after WAKE at slow_cold (12.6 us before), so it stays 0.42/1 and the output inverter is
+  smaller (10.4 us). The 10 nA is now the row por_current.
+
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| railok_rise_v (V) | 0.812 | 0.864 | 0.714 |
-| railok_fall_v (V) | 0.741 | 0.780 | 0.643 |
-| railok_hyst_mv | 70.2 | 83.6 | 70.6 |
-| railok_droop_v, 1.5 mV/us (V) | 0.737 | 0.773 | 0.641 |
-| railok_fall_delay_us | 2.92 | 4.72 | 1.45 |
-| ovp_rise_v (V) | 1.043 | 1.045 | 1.009 |
-| iq_na at the corner's rail (0.90, 0.855, 0.945 V) | 6.73 | 3.85 | 21.6 |
+| railok_rise_v (V) | 0.811 | 0.867 | 0.713 |
+| railok_fall_v (V) | 0.735 | 0.780 | 0.636 |
+| railok_hyst_mv | 76.4 | 86.8 | 77.4 |
+| railok_droop_v, 1.5 mV/us (V) | 0.743 | 0.787 | 0.643 |
+| railok_fall_delay_us | 5.67 | 4.66 | 5.04 |
+| ovp_rise_v (V) | 1.063 | 1.048 | 1.017 |
+| iq_na at the corner's rail (0.90, 0.855, 0.945 V) | 3.26 | 2.07 | 9.41 |
 
-- **fast_hot takes 21.6 nA**, over the 10 nA of the budget (typical 6.7 nA): 18.2 nA from VOUT,
-  most of it the reference and its sink, and 3.4 nA of VIN-side lvt leakage. Open: a smaller
-  reference costs speed at slow_cold (a sink of half the reference gave 11.4 us there on a scratch
-  deck).
+- **RAILOK falls a little early in the droop** (the table: railok_droop_v above railok_fall_v at
+  every corner, so railok_fall_delay_us is that lead, printed as a magnitude); in the droop it still
+  falls 68, 80 and 70 mV under the rise.
 - **gb_rstup is unchanged:** t_fall_us 2.21 / 5.61 / 2.76, released at each corner; the planted fault
-  tests/faults/rstup_out_on_vin.patch still applies to it.
+  tests/faults/rstup_out_on_vin.patch still applies to it, and with it applied rstup_release reads
+  0 at typical.
 
 ## The whole circuit (top)
 
