@@ -1,13 +1,14 @@
 * timing: gb_osc, gb_lvl, gb_comp and gb_logic through a slow threshold crossing (DR-2)
 * VIN {vdd} through 100 Ohm and the rail {vrail} through 10 Ohm are stiff, so the pump's output
 * sits at the rail and only the clocking is under test. TAP falls through VREF at 0.05 mV a
-* nominal period (3.3, 2 and 0.667 us by the corner's rail) from 4 mV above it: the logic trips
-* at once, calibrates, and then decides ever closer to its threshold. benches/timingmeas.py reads
+* nominal period (3.3, 2 and 0.667 us by the corner's rail) from 2 mV above it: the logic trips
+* at once, calibrates, and then decides ever closer to its threshold. The largest step is 3 ns,
+* since kit flops jumped state in longer steps (see doc/design-notes.md). benches/timingmeas.py reads
 * the waveforms.
 .include ../cells/gb_pump.spice
 
 .param tnom = {vrail < 0.87 ? 3.3u : (vrail < 0.92 ? 2u : 0.667u)}
-.param tend = {180*tnom}
+.param tend = {100*tnom}
 
 * supplies
 Vsup vs 0 {vdd}
@@ -26,8 +27,8 @@ Rovp 0 ovp 1k
 Vrv rvr 0 PWL(0 0 {25*tnom} 0 {25*tnom+20n} {vdd})
 Rrv rvr rstv 1k
 
-* TAP from 4 mV above VREF, falling 0.05 mV a nominal period, through 1 MOhm into 3 pF
-Vtap vtap 0 PWL(0 0.604 {tend} {0.604-180*0.05m})
+* TAP from 2 mV above VREF, falling 0.05 mV a nominal period, through 1 MOhm into 3 pF
+Vtap vtap 0 PWL(0 0.602 {tend} {0.602-100*0.05m})
 Rtap vtap tap 1meg
 XCT tap 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=50
 Vref vrr 0 0.6
@@ -52,7 +53,7 @@ Cw_p1 p1 0 40f
 Cw_p2 p2 0 40f
 
 .save v(vin) v(vrail) v(ck) v(p1) v(p2) v(skip) v(cmp) v(cal) v(rstn) v(tap) v(vref)
-.tran 20n {tend}
+.tran 20n {tend} 0 3n
 .control
 set num_threads=1
 run

@@ -33,7 +33,9 @@ Vpcload pcload 0 100
 .control
 set num_threads=1
 stop when time > 20u
-tran 20n 1m
+
+* largest step 3 ns: the kit flops' latches jumped state in longer steps (doc/design-notes.md)
+tran 20n 1m 0 3n
 let nck = 0
 let tnow = 0
 let nstop = 250

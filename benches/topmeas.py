@@ -16,8 +16,9 @@ $SIGNOFF_DIR/run.log, and prints:
                     CAL falling and window entry (from one pump cycle's start to a later one's), the
                     change of the energy on the 100 pF load counted as delivered.
   iin_ua            average VIN-pin current over the same whole pulse-skip periods.
-  tap_trip_mv       TAP - VREF at the first trip, midway between the last low and the first high
-                    strobe before CAL rises (the comparator's threshold at mid code, to a half step).
+  tap_trip_mv       |TAP - VREF| at the first trip, midway between the last low and the first high
+                    strobe before CAL rises (the comparator's threshold at mid code, to a half
+                    step); tap_trip_signed_mv keeps its sign.
   vin_dip_mv        worst fall of VIN within half a CK period of a pump cycle's start, after CAL
                     has fallen, against VIN a twentieth of a period before that start.
   cpu_s_per_period  ngspice's CPU time over the CK periods run.
@@ -244,7 +245,8 @@ def figures(cols, iload, cload):
         "t_cal_us": 1e6 * t_cal,
         "skip_periods_us": 1e6 * (tb - ta),
         "pump_cycles": len(fires) - 1,
-        "tap_trip_mv": 1000 * tap_trip,
+        "tap_trip_mv": 1000 * abs(tap_trip),
+        "tap_trip_signed_mv": 1000 * tap_trip,
         "vin_dip_mv": 1000 * dip,
     }
 

@@ -140,7 +140,8 @@ class FirstTrip(unittest.TestCase):
     def test_sign_below_vref(self):
         tap = lambda t: 0.570 + 1000 * t
         f = tm.figures(synthetic(tap_of=tap), 1e-7, 100e-12)
-        self.assertAlmostEqual(f["tap_trip_mv"], -14.0, delta=0.05)
+        self.assertAlmostEqual(f["tap_trip_signed_mv"], -14.0, delta=0.05)
+        self.assertAlmostEqual(f["tap_trip_mv"], 14.0, delta=0.05)
 
     def test_missing_tap_fails(self):
         cols = synthetic()

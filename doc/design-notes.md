@@ -310,6 +310,12 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
   show it. Fix in gb_osc (every latch forced to its asleep state by EN), see "Clock generation and
   level shift".
 
+- **The logic jumped state with no clock edge in `top`** (scratch run at typical, 20 ns largest
+  step): at 171.15 us all three state flops and the SKIP flop went from 000 to 111 in one step
+  while CKR sat low, and calibrations were cut short after one period. Cause: the same time-step
+  artefact as in the seq bench (see "Logic and flow"), a kit flop's latch converging to its other
+  state in a long step. Fix: `top` and `timing` keep their largest step at 3 ns.
+
 ### main_typical, attempt 1 (CI run of the first landing, schematic): missed
 
 What ran: `top` at typical, 0 and 100 nA, and at slow_cold and fast_hot, from 0.80 V.
