@@ -53,6 +53,7 @@ Cw_p1 p1 0 40f
 Cw_p2 p2 0 40f
 
 .save v(vin) v(vrail) v(ck) v(p1) v(p2) v(skip) v(cmp) v(cal) v(rstn) v(tap) v(vref)
+.option klu
 .tran 20n {tend} 0 3n
 .control
 set num_threads=1
