@@ -30,7 +30,7 @@ Vpcload pcload 0 100
 .save v(xtop.cmp) v(xtop.trim4) v(xtop.trim3) v(xtop.trim2) v(xtop.trim1) v(xtop.trim0)
 .save v(xtop.tap) v(xtop.skip) v(xtop.railok) v(xtop.rstn) v(xtop.wake)
 
-* KLU: a 160 us trial at typical ran in the CPU time of 120 us with the default solver
+* KLU: a trial at typical reached 160 us in the time the default solver took for 120 us
 .option klu
 
 .control
