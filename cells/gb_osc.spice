@@ -103,7 +103,8 @@ XMtie v2 en2 VIN v2 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 
 * kick v2 up by about 0.8 VIN on EN, before the ring runs; the kick cap is then the v2 reservoir
 XMk1p k1 enb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMk2p kick enb k1 VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMk1n kick enb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+* wide pull-down, so the kick node stays at 0 against its series PMOS while VIN comes up asleep
+XMk1n kick enb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XCk v2 kick sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * release the ring and the reference once v2 is about VIN + 0.25 V (ss) or VIN + 0.05 V (ff); latched
@@ -112,6 +113,8 @@ XMd2 vok VIN vd VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd
 XMd3 vd mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 Xd4 vok mainb v2 VSS gb_osc_inv
 Xd5 mainb main v2 VSS gb_osc_inv
+* clear the release latch while asleep: it powered up set when VIN rose under a low EN
+XMrst main enb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
 * PTAT reference on v2, I = n Vt ln 2 / R
 XMr1 vn vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
