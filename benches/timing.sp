@@ -1,13 +1,13 @@
 * timing: gb_osc, gb_lvl, gb_comp and gb_logic through a slow threshold crossing (DR-2)
 * VIN {vdd} through 100 Ohm and the rail {vrail} through 10 Ohm are stiff, so the pump's output
 * sits at the rail and only the clocking is under test. TAP falls through VREF at 0.05 mV a
-* nominal period (3.3, 2 and 0.667 us by the corner's rail) from 2 mV above it: the logic trips
+* nominal period (3.3 us at slow_cold, 1.8 us at the others, near gb_osc's) from 2 mV above it: the logic trips
 * at once, calibrates, and then decides ever closer to its threshold. The largest step is 3 ns,
 * since kit flops jumped state in longer steps (see doc/design-notes.md). benches/timingmeas.py reads
 * the waveforms.
 .include ../cells/gb_pump.spice
 
-.param tnom = {vrail < 0.87 ? 3.3u : (vrail < 0.92 ? 2u : 0.667u)}
+.param tnom = {vrail < 0.87 ? 3.3u : 1.8u}
 .param tend = {100*tnom}
 
 * supplies
@@ -60,6 +60,15 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata timing.dat v(vin) v(vrail) v(ck) v(p1) v(p2) v(skip) v(cmp) v(cal) v(rstn)
+let vin = v(vin)
+let vrail = v(vrail)
+let ck = v(ck)
+let p1 = v(p1)
+let p2 = v(p2)
+let skip = v(skip)
+let cmp = v(cmp)
+let cal = v(cal)
+let rstn = v(rstn)
+wrdata timing.dat vin vrail ck p1 p2 skip cmp cal rstn
 .endc
 .end

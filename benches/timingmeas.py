@@ -2,8 +2,8 @@
 """Figures of the timing bench (DR-2) from $SIGNOFF_DIR/timing.dat.
 
   min_phase_t   shortest P1-low, P2-high or rest pulse between pump cycles, over T
-  overlap_ns    longest time with P1 and P2 both above VIN/2
-  gap_ns        longest time with P1 and P2 both below VIN/2 (the non-overlap gaps)
+  overlap_ns    longest time with P1 and P2 both above VIN/2, after reset release
+  gap_ns        longest time with P1 and P2 both below VIN/2 (the non-overlap gaps), after it
   cycles_err    CK periods after reset release whose pump cycles (P1 falls) differ from what the
                 logic's SKIP asked for that period (one cycle when low, none when high)
   periods       CK periods judged
@@ -93,10 +93,13 @@ def figures(cols):
             widths.append(s1 - e0)
     if not widths:
         raise MeasureError("no phase pulse to measure")
+
+    # overlaps and gaps from the first judged period on (both phases rest low before the start)
+    i0 = next(i for i, x in enumerate(t) if x >= falls[0])
     return {
         "min_phase_t": min(widths) / period,
-        "overlap_ns": 1e9 * longest_both(t, p1, p2, half_vin, above=True),
-        "gap_ns": 1e9 * longest_both(t, p1, p2, half_vin, above=False),
+        "overlap_ns": 1e9 * longest_both(t[i0:], p1[i0:], p2[i0:], half_vin[i0:], above=True),
+        "gap_ns": 1e9 * longest_both(t[i0:], p1[i0:], p2[i0:], half_vin[i0:], above=False),
         "cycles_err": errors,
         "periods": len(falls) - 1,
     }
