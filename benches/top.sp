@@ -3,8 +3,8 @@
 * The start is an operating point with VOUT held by .ic, not uic: an all-zero start leaves the
 * capacitive dividers of gb_div and gb_por at 0 V and RSTN released.
 * The run stops once its figures are decided: 40 CK periods after CAL has fallen with VOUT inside
-* 0.90 V +-45 mV over all of them, or 250 CK periods, or 1 ms. benches/topmeas.py (post) reads the
-* waveforms.
+* 0.90 V +-45 mV over all of them, or 250 CK periods, or no CK by 300 us, or 1 ms.
+* benches/topmeas.py (post) reads the waveforms.
 .include photodiode.inc
 .include ../cells/gb_pump.spice
 .include ../cells/gb_top.spice
@@ -51,6 +51,14 @@ while nck < nstop
   let tnow = time[length(time)-1]
   if tnow > 0.99m
     break
+  end
+
+* no CK 300 us after light, the oscillator's start limit: nothing more to decide
+  if nck < 1
+    if tnow > 300u
+      echo "top: no CK by $&tnow s"
+      break
+    end
   end
 
 * a stopped transient writes no waveforms, so the run fails
