@@ -54,7 +54,7 @@ while nck < nstop
   end
 
 * no CK 300 us after light, the oscillator's start limit: nothing more to decide
-  if nck < 1
+  if nck < 2
     if tnow > 300u
       echo "top: no CK by $&tnow s"
       break
