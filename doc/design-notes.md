@@ -340,6 +340,18 @@ Likely causes, not yet shown by a run of their own:
 - The pump's net current at typical is low for a 335 kHz clock (gb_osc is below its 500 kHz
   target), which costs about 60 periods before the first trip.
 
+### main_typical, attempt 2 (this landing, schematic): met
+
+What changed: the repaired logic (state kept as written, one clock edge, synchronised reset),
+gb_por's nanoampere RAILOK, the new gb_osc and gb_lvl on an internal 2 VIN rail, gb_comp's current
+trim, and `top` at a 3 ns largest step with KLU and no device bypass. What ran: `signoff sim
+signoff/gemboost.toml top --corner typical --at iload=1e-7` (and `iload=0`), schematic.
+- 100 nA: CK from 38 us, first trip with TAP 1.8 mV above VREF, CAL for six periods (settle, then
+  1 0 0 0 0), trim 10000, in the window after 98 CK periods; VOUT within 34.1 mV of 0.90 V after
+  that; 14.0 % efficiency at 1.99 uA; VIN dips 36.9 mV at a pump edge; 5.0 CPU s a period.
+- 0 nA: in the window after 54 periods, 15.9 mV, trim 10000, 1.12 uA from VIN (R6's limit is
+  0.6 uA: gb_osc's 123 nA awake and gb_comp's 51 nA of rail current are the largest shares).
+
 ## Comparator (gb_comp)
 
 gb_comp is a StrongARM with an nfet_01v8_lvt pair on continuous-time gates and a 5-bit current
