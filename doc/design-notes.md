@@ -350,7 +350,8 @@ signoff/gemboost.toml top --corner typical --at iload=1e-7` (and `iload=0`), sch
   1 0 0 0 0), trim 10000, in the window after 98 CK periods; VOUT within 34.1 mV of 0.90 V after
   that; 14.0 % efficiency at 1.99 uA; VIN dips 36.9 mV at a pump edge; 5.0 CPU s a period.
 - 0 nA: in the window after 54 periods, 15.9 mV, trim 10000, 1.12 uA from VIN (R6's limit is
-  0.6 uA: gb_osc's 123 nA awake and gb_comp's 51 nA of rail current are the largest shares).
+  0.6 uA; on their own benches gb_osc takes 123 nA awake, and gb_comp 51 nA from the rail, which
+  costs about 0.3 uA at VIN).
 
 ## Comparator (gb_comp)
 
