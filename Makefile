@@ -34,10 +34,10 @@ check-logic: build/logic/gb_logic.spice
 main: logic
 	signoff sim signoff/gemboost.toml top --corner typical --at iload=1e-7
 
-# recorded start-up from zero at slow_cold and fast_hot (DR-5), outside CI
+# recorded start-up from zero at each corner (DR-5), outside CI
 startup: logic
 	mkdir -p runs
-	for c in slow_cold fast_hot; do \
+	for c in typical slow_cold fast_hot; do \
 	  signoff sim -j 1 benches/recorded.toml startup --corner $$c --out build/startup-$$c 2>&1 | tee runs/startup_$$c.txt; \
 	done
 

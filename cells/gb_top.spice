@@ -8,6 +8,9 @@ XWAKE VIN WAKE VSS gb_wake
 XPOR  VIN VOUT WAKE RAILOK OVP RSTV VSS gb_por
 XOSC  VIN WAKE SKIP RAILOK OVP P1 P2 CK VSS gb_osc
 XPUMP VIN VOUT P1 P2 VSS gb_pump
+* input reservoir: a phase edge takes about 4 pC within 100 ns, which the photodiode's 1 kOhm
+* alone turns into a 40-50 mV dip
+XCin  VIN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=32 mf=32
 * crossing into the rail domain: clock up-shift and fail-safe reset
 XLVL  VIN VOUT CK CKR VSS gb_lvl
 XRST  VIN VOUT RSTV RSTN VSS gb_rstup
