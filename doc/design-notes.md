@@ -316,6 +316,28 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
   artefact as in the seq bench (see "Logic and flow"), a kit flop's latch converging to its other
   state in a long step. Fix: `top` and `timing` keep their largest step at 3 ns.
 
+- **VIN dipped 36.9 mV at a pump edge** (DR-19, limit 30 mV; `signoff sim signoff/gemboost.toml
+  top --corner typical --at iload=1e-7`, schematic). Cause: a phase edge takes about 3.6 pC from
+  VIN within about 90 ns, all of it through the photodiode's 1 kOhm, since the macro had no
+  reservoir on VIN. Fix: 64 pF of MIM from VIN to VSS in gb_top; the same run then gives 17.0 mV,
+  with 100 periods to the window and 13.6 % efficiency.
+
+### Run cost (DR-20), three attempts
+
+The limit is 4 CPU s a CK period for a `top` run on an idle core. A 100 us scratch copy of the
+typical `top` deck (`ngspice -b`, one thread, other runs on the machine) took 288.7 CPU s for
+33408 time points, 33333 of which the 3 ns largest step alone would give: the step limit, not
+the circuit's edges, sets the number of points, and each point costs about 8.6 ms (6069
+equations, 3.2 iterations).
+- Attempt 1, KLU in place of the sparse solver: about 5.0 CPU s a period at typical (from 7 to 16
+  in the first landing, which had a larger logic and a faster ring).
+- Attempt 2, device bypass: faster (68 against 107 CPU s for 40 us) but a false operating point
+  (above), so rejected.
+- Attempt 3, Gear integration in place of the trapezoidal rule: 307.2 CPU s for the same 100 us
+  (576 rejected points against 46), so no gain.
+The 3 ns step is kept because 5 ns let the kit flops jump state (see "Logic and flow"). The row
+top_cpu is reported; the last figure is in the README.
+
 ### main_typical, attempt 1 (CI run of the first landing, schematic): missed
 
 What ran: `top` at typical, 0 and 100 nA, and at slow_cold and fast_hot, from 0.80 V.
