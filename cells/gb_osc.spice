@@ -55,27 +55,35 @@ XMn A N Y VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98
 XMp A P Y VH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 .ends gb_osc_tg
 
-* toggle flop on the rising edge of C, Q cleared while R is high
-.subckt gb_osc_toggle C CB R Q QB VH VSS
-Xt1 QB m CB C VH VSS gb_osc_tg
-Xi1 m mb VH VSS gb_osc_inv
+* D flop on the rising edge of C, both latches cleared while R is high (RB its complement)
+.subckt gb_osc_dff D C CB R RB Q VH VSS
+Xt1 D m CB C VH VSS gb_osc_tg
+Xn1 m RB mb VH VSS gb_osc_nand2
 Xi2 mb mf VH VSS gb_osc_inv
 Xt2 mf m C CB VH VSS gb_osc_tg
 Xt3 mb s C CB VH VSS gb_osc_tg
-Xn1 s R Q VH VSS gb_osc_nor2
-Xi3 Q QB VH VSS gb_osc_inv
-Xt4 QB s CB C VH VSS gb_osc_tg
-.ends gb_osc_toggle
+Xn2 s R Q VH VSS gb_osc_nor2
+Xi3 Q qb VH VSS gb_osc_inv
+Xt4 qb s CB C VH VSS gb_osc_tg
+.ends gb_osc_dff
 
-* phase driver: NMOS pull-down, bootstrapped NMOS pull-up; SB high pulls P low
+* phase driver: bootstrapped NMOS pull-down and pull-up; SB high pulls P low
 .subckt gb_osc_drive VIN P SB VH VSS
-XMd P SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=7.16 ps=7.16
+Xi SB sbb VH VSS gb_osc_inv
+* pull-down: its gate is charged to v2 and then lifted by VIN through the cap
+XMd P gd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
+XMkp kd sbb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XMkn kd sbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCd bd kd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMcd bd gd VH bd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsd gd sbb bd bd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMzd gd sbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-up, bootstrapped by P itself
 XMu VIN gu P VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* bootstrap, ten times the pull-up gate
 XCb bt P sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XMc bt gu VH bt sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XMs gu SB bt bt sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XMz gu SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XMc bt gu VH bt sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs gu SB bt bt sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMz gu SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gb_osc_drive
 
 * cross-coupled doubler cell: flying nodes FA, FB on plates PA, PB, output VH
@@ -89,6 +97,19 @@ XMnb fb fa VIN VIN sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.5 ad={0.29*wn} as={0.2
 XMpa fa fb VH VH sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
 XMpb fb fa VH VH sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
 .ends gb_osc_doubler
+
+* level-up of a slow VIN-level signal to v2, no static current once switched
+.subckt gb_osc_up A Y YB VIN VH VSS
+XMip ab A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMin ab A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the pull-ups are starved by the input itself, so the VIN-gated NMOS wins at ss
+XMna YB A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnb Y ab VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsa ma A VH VH sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMxa YB Y ma VH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsb mb ab VH VH sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMxb Y YB mb VH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends gb_osc_up
 
 .subckt gb_osc VIN EN SKIP RAILOK OVP P1 P2 CK VSS
 
@@ -107,11 +128,12 @@ XMk2p kick enb k1 VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 XMk1n kick enb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XCk v2 kick sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* release the ring and the reference once v2 is about VIN + 0.25 V (ss) or VIN + 0.05 V (ff); latched
+* release the ring and the reference once v2 is about VIN + 0.25 V (ss) or VIN + 0.05 V (ff); latched,
+* and held off while EN is low (at ff the detector's PMOS alone would release it asleep)
 XMd1 vok VIN v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMd2 vok VIN vd VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMd3 vd mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
-Xd4 vok mainb v2 VSS gb_osc_inv
+Xd4 vok en2 mainb v2 VSS gb_osc_nand2
 Xd5 mainb main v2 VSS gb_osc_inv
 * clear the release latch while asleep: it powered up set when VIN rose under a low EN
 XMrst main enb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
@@ -120,7 +142,7 @@ XMrst main enb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=
 XMr1 vn vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMr2a vp vn rs VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMr2b vp vn rs VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XRr rs VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=1400
+XRr rs VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=1900
 XMr3 vp vp v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMr4 vn vp v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 
@@ -128,22 +150,27 @@ XMr4 vn vp v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.9
 XMrc1 vp main v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMrc2 vn mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 
-* start-up leg, on from the release until the reference's NMOS side carries a quarter of its PMOS side; once only
+* start-up leg, on from the release until the reference's NMOS side carries a twentieth of its PMOS side; once only
 XMs1 st main v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMs2 st vp s2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMs2b s2 stb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMs3 st vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.487 as=0.487 pd=4.52 ps=4.52
+XMs3 st vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMleg vp st lgm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMlgm lgm main VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMlgm lgm main lgv VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+* VIN on the long gate keeps the leg near the reference's own current, so the reference
+* overshoots little (L = 40 um in two devices left the reference unstarted at ss, 0 C)
+XMlgv lgv VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.98 ps=1.98
 Xs4 st stb v2 VSS gb_osc_inv
 Xs5 main stb cntrst v2 VSS gb_osc_nand2
+Xs6 cntrst cntrstb v2 VSS gb_osc_inv
 
-* soft start: the NMOS bias and with it the ring's frequency ramp up over tens of us
-XCss vn VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* soft start: the NMOS bias, and with it the ring's frequency, settles over a few us
+XCss vn VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* ring
-Xs0 r4 r0 vp vn v2 VSS gb_osc_stage
-Xs1 r0 r1 vp vn v2 VSS gb_osc_stage
+* ring; stages 0 and 1 carry the taps, so they get more current, and stage 1 is the fastest so
+* that the window and CK high (four transitions of stages 2, 3, 4 and 0 each) both exceed 0.4 T
+Xs0 r4 r0 vp vn v2 VSS gb_osc_stage wp=2.2 wn=2.6
+Xs1 r0 r1 vp vn v2 VSS gb_osc_stage wp=3.6 wn=5
 Xs2 r1 r2 vp vn v2 VSS gb_osc_stage
 Xs3 r2 r3 vp vn v2 VSS gb_osc_stage
 Xs4 r3 r4 vp vn v2 VSS gb_osc_stage
@@ -157,34 +184,33 @@ XMf3 r3 mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 p
 
 * tap buffers, starved so a slow ring edge draws no crowbar current
 Xb0 r0 t0 vp vn v2 VSS gb_osc_stage
-Xb2 r2 t2 vp vn v2 VSS gb_osc_stage
-Xb4 r4 t4 vp vn v2 VSS gb_osc_stage
+Xb1 r1 t1 vp vn v2 VSS gb_osc_stage
 Xa0 t0 a0 v2 VSS gb_osc_inv
 Xa0b a0 a0b v2 VSS gb_osc_inv
-Xa2 t2 a2 v2 VSS gb_osc_inv
-Xa2b a2 a2b v2 VSS gb_osc_inv
+Xa1 t1 a1 v2 VSS gb_osc_inv
+Xa1b a1 a1b v2 VSS gb_osc_inv
 
-* count ring periods on CK's falling edge once the leg is off: P1 and CK after twelve, pump after thirteen
-Xg1 a0b gob gclkb v2 VSS gb_osc_nand2
-Xg2 gclkb gclk v2 VSS gb_osc_inv
-Xc1 gclk gclkb cntrst q1 q1b v2 VSS gb_osc_toggle
-Xc2 q1b q1 cntrst q2 q2b v2 VSS gb_osc_toggle
-Xc3 q2b q2 cntrst q3 q3b v2 VSS gb_osc_toggle
-Xc4 q3b q3 cntrst q4 q4b v2 VSS gb_osc_toggle
-Xr1 q3 q4 readyb v2 VSS gb_osc_nand2
-Xr2 readyb ready v2 VSS gb_osc_inv
-Xr3 q1 q3 q4 gob v2 VSS gb_osc_nand3
+* wait ten or more ring periods once the leg is off, until v2 and the ring have settled: a mirror
+* of the reference charges 100 fF to an inverter's threshold, then ready is taken as r1 falls, so
+* the first CK pulse is whole. A smooth ramp, not a count of ring edges, so the wait does not
+* depend on how finely the simulator resolves the ring
+XMt1 tm vp v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMt2 tm cntrst VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XCt tm VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xt1 tm tmb v2 VSS gb_osc_inv
+Xt2 tmb tmh v2 VSS gb_osc_inv
+Xg1 a1b gclkb v2 VSS gb_osc_inv
+Xc1 tmh a1b gclkb cntrst cntrstb ready v2 VSS gb_osc_dff
+Xr2 ready readyb v2 VSS gb_osc_inv
 
-* CK at v2 swing, from the first ring edge after ready
-Xk1 a0 ready ckb v2 VSS gb_osc_nand2
+* CK high while r1 is high and r0 low (0.6 T to T after CK falls); ready rises at 0.1 T, so the first CK pulse is whole
+Xk1 a1 a0b ready ckb v2 VSS gb_osc_nand3
 XMkp CK ckb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMkn CK ckb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 
-* RAILOK and OVP up to v2; the long PMOS is nearly off at VSG = v2 - VIN and its NMOS wins
-XMup1 rokb RAILOK v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMun1 rokb RAILOK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMup2 ovpb OVP v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMun2 ovpb OVP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+* RAILOK and OVP up to v2, no static current once switched; SKIP comes at the rail
+Xu1 RAILOK rok2 rokb VIN v2 VSS gb_osc_up
+Xu2 OVP ovp2 ovpb VIN v2 VSS gb_osc_up
 XMup3 skipb SKIP v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMun3 skipb SKIP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 
@@ -195,32 +221,35 @@ XMh3 hold ovpb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd
 XMh4 hold rokb hn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMh5 hold skipb hn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMh6 hn ovpb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
-Xh7 hold gob runok v2 VSS gb_osc_nor2
+Xh7 hold readyb runok v2 VSS gb_osc_nor2
 
-* run latch, transparent while r2 is high, closes as r2 falls (0.2 T after CK)
+* SKIP latch, transparent while r1 is high, closes as r1 falls (0.1 T after CK falls); cleared until ready
 XMl1 l1 runok v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMl2 lb a2b l1 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMl3 lb a2 l2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMl2 lb a1b l1 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMl3 lb a1 l2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMl4 l2 runok VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
-Xl5 lb lf v2 VSS gb_osc_inv
+Xl5 lb readyb lf v2 VSS gb_osc_nor2
 XMl6 l3 lf v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMl7 lb a2 l3 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMl8 lb a2b l4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMl7 lb a1 l3 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMl8 lb a1b l4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMl9 l4 lf VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 
-* pump window, r2 low and r4 high: 0.2 T to 0.4 T after CK falls
-Xw1 a2 t4 lb win v2 VSS gb_osc_nor3
+* pump window while r1 is low and r0 high (0.1 T to 0.5 T)
+Xw1 a1b a0 lf pcb v2 VSS gb_osc_nand3
+Xw2 pcb pc v2 VSS gb_osc_inv
 
-* non-overlap gap: the window delayed by a slow inverter into 40 fF
-XMd1p wdm win v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMd1n wdm win VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XCd wdm VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-Xd2 wdm wind v2 VSS gb_osc_inv
+* P2 high from pc rising plus a short starved fall to pc falling plus a longer starved rise, so
+* that it outlasts the window; P1 rises a short starved fall after P2 falls
+Xx1 pc x1 vp vn v2 VSS gb_osc_stage wp=8 wn=12
+Xx2 x1 x2 v2 VSS gb_osc_inv
+Xp1 x2 sb2 v2 VSS gb_osc_inv
+Xx3 sb2 x3 vp vn v2 VSS gb_osc_stage wp=8 wn=14
+Xp2 pc x3 mainb sb1b v2 VSS gb_osc_nor3
+Xp3 sb1b sb1 v2 VSS gb_osc_inv
 
-* phase commands: P1 falls with the window and rises after the gap; P2 the reverse
-Xp1 win wind readyb h1 v2 VSS gb_osc_nor3
-Xp2 h1 sb1 v2 VSS gb_osc_inv
-Xp3 win wind sb2 v2 VSS gb_osc_nand2
+* hold the gap stages until the reference runs
+XMf5 x1 main v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMf6 x3 mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 
 * phase drivers
 Xdr1 VIN P1 sb1 v2 VSS gb_osc_drive
@@ -233,11 +262,9 @@ XMqap pa da VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.
 XMqan pa da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMqbp pb db VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMqbn pb db VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
-
 Xq3 VIN pa pb v2 gb_osc_doubler c=16 wn=10
 
 * second doubler on the phases, refills v2 while the pump runs
-Xq4 VIN P1 P2 v2 gb_osc_doubler
-
+Xq8 VIN P1 P2 v2 gb_osc_doubler
 
 .ends gb_osc
