@@ -115,16 +115,31 @@ fast_hot, first landing).
 ### Clock generation and level shift
 
 gb_osc runs everything but its phase drivers' outputs on an internal rail v2 of about 2 VIN: a PTAT
-reference (I = n Vt ln 2 / R, R an xhigh poly resistor of 1400 um), a five-stage ring starved by it,
-the release counter, the SKIP latch, the pump window and the phase commands. A cross-coupled doubler
+reference (I = n Vt ln 2 / R, R an xhigh poly resistor of 1900 um), a five-stage ring starved by it,
+the release logic, the SKIP latch, the pump window and the phase commands. A cross-coupled doubler
 clocked by the ring keeps v2 up, and a second one on P1 and P2 refills it while the pump runs. On EN
 a 3 pF capacitor from a VIN-level kick node to v2 lifts v2 to about 1.7 VIN before anything runs
-from it. A detector then releases the ring from its held state, a start-up leg pulls the
-reference's PMOS side until its NMOS side carries a quarter of it (once), and a four-bit ripple
-counter counts twelve ring periods before P1 rises and CK is passed on, and one more before the
-first pump cycle. The window is r2 low and r4 high, 0.2 T to 0.4 T after CK falls; the SKIP latch
-is transparent while r2 is high. CK leaves at v2 swing, so gb_lvl is a plain inverter chain on the
-rail whose input PMOS (regular, L = 0.35 um) stays off at VSG = VDDH - v2.
+from it. A detector then releases the ring from its held state, and a start-up leg pulls the
+reference's PMOS side until its NMOS side carries a twentieth of it (once). The leg's current is
+limited by a long NMOS gated at VIN, so that the reference overshoots little. A mirror of the
+reference then charges 100 fF to an inverter's threshold (about ten ring periods), and a D flop
+takes ready as r1 falls, so that the first CK pulse is whole. Every latch is cleared while EN is
+low: the release latch by enb, the D flop's master and slave by the leg's reset, the SKIP latch
+until ready. Stage 1 of the ring is the fastest, and the contract's timing comes from the taps r0
+and r1 (T/2 - d1 each, about 0.42 T):
+
+| Event | Taps | Time after CK falls |
+|---|---|---|
+| SKIP latch closes | r1 falls | about 0.08 T |
+| Pump window (P1 low, P2 high) | r1 low, r0 high | 0.08 T to 0.5 T |
+| CK rises (strobe) | r1 high, r0 low | 0.58 T |
+
+P2 rises a short starved delay after the window opens and falls after it closes, and P1 rises a
+short starved delay after P2 falls. Both phase drivers are NMOS only: the pull-up's gate is
+bootstrapped from P itself, and the pull-down's gate is charged to v2 and lifted by VIN through a
+32 fF capacitor. RAILOK and OVP reach v2 through cross-coupled level-ups that draw no static
+current. CK leaves at v2 swing, so gb_lvl is a plain inverter chain on the rail whose input PMOS
+(regular, L = 0.35 um) stays off at VSG = VDDH - v2.
 
 Failures met on the way, each a scratch run of `benches/osc.sp` unless named:
 
@@ -153,42 +168,67 @@ Failures met on the way, each a scratch run of `benches/osc.sp` unless named:
   not run from the 0.5 V that v2 has at slow_cold during the start; the logic is lvt again.
 - **gb_lvl's output edge was 9.8 ns at slow_cold** with one inverter after the input stage. Fix:
   two more minimum inverters; 3.6 ns.
+- **The release latch powered up set** when VIN rose from 0 under a low EN (the whole circuit at
+  typical, findings of the integration), and the kick node sat at 0.2 V. Fix: main is pulled low
+  by enb (XMrst), the kick's pull-down is 4 um wide, and the detector's NAND is held off by en2.
+- **The ripple counter's state and with it the start time depended on the time step** (69 % at
+  typical). Fix: a smooth wait, a mirror of the reference charging 100 fF, and one D flop whose
+  master and slave are both cleared until the leg is off; 0.12 % at typical, 5.1 % at fast_hot.
+- **The short CK pulse at typical** (0.139 T) was the count's first pulse. Fix: ready is taken by
+  the D flop as r1 falls, so CK starts with a whole pulse; 0.408 T at typical.
+- **A leg limited by two 20 um NMOS gated at VIN never started the reference at slow_cold** (vp
+  fell 1.5 mV/us, vn stayed at 0 for 100 us). Without the limit the reference started there, but
+  it overshot at the other corners (ck_min_pulse 0.312 T at typical, 0.174 T at fast_hot, start
+  step 45.5 % at typical). One 20 um NMOS gave 0.424 T and 1.8 % at typical, 0.373 T and 14.3 % at
+  fast_hot. One 8 um NMOS is kept (figures below).
 
-Figures (osc: `signoff sim signoff/gemboost.toml osc --corner CORNER`; lvl: `signoff sim signoff/gemboost.toml lvl --corner CORNER`). The lvl crossings
-(`--corner slow_cold --at vdd=0.5`, `--corner fast_hot --at vdd=0.38`) gave 55.5 and 3.0 ns, 3.6
-and 0.78 ns, 12.6 and 20.7 fC. The osc crossings were not run. gb_osc alone asleep takes 19 nA at
-0.20 V, ff, 70 C (a scratch run, EN low), over its 5 nA budget; the whole circuit meets R5 with
-24.9 nA (`signoff sim ... sleep --corner fast_hot --at vdd=0.2`).
+Figures of commit 449ea51 (osc: `signoff sim signoff/gemboost.toml osc --corner CORNER`,
+schematic). The lvl figures are the first pass's (`signoff sim signoff/gemboost.toml lvl --corner
+CORNER`); gb_lvl and CK's swing have not changed since. The lvl crossings (`--corner slow_cold --at
+vdd=0.5`, `--corner fast_hot --at vdd=0.38`) gave 55.5 and 3.0 ns, 3.6 and 0.78 ns, 12.6 and 20.7
+fC. The osc crossings were not run. A scratch copy of the whole-circuit deck at typical (light
+from dark at 1 us through the photodiode model, EN from gb_wake, first landing's other blocks, 80
+us) with this gb_osc started: WAKE at 20 us, CK from 45 us, the pump running and VOUT rising from
+0.76 V. At slow_cold CK runs at 283.6 kHz but the run gives no start
+time or edge, so signoff takes no value from it.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| osc t_start_us | 5.48 | none | 4.39 |
-| osc f_khz | 567 | 247 | 625 |
-| osc edge_pct | 5.33 | none | 4.83 |
-| osc ck_min_pulse | 0.139 | 0.46 | 0.453 |
-| osc iawake_na | 123 | 32 | 310 |
-| osc t_start_step_pct | 69 | none | 63 |
+| osc t_start_us | 28.7 | none | 7.72 |
+| osc f_khz | 559 | 283.6 (printed) | 611 |
+| osc edge_pct | 4.05 | none | 4.23 |
+| osc ck_min_pulse | 0.408 | none | 0.329 |
+| osc iawake_na | 123.9 | 8.6 (printed) | 297.8 |
+| osc t_start_step_pct | 0.12 | none | 5.07 |
 | lvl delay_ns | 8.6 | 54.9 | 2.9 |
 | lvl edge_ns | 0.84 | 3.6 | 0.75 |
 | lvl qrail_fc | 13.7 | 12.5 | 20.4 |
 
 Missed, with what was tried:
 
-- **The pump does not run at slow_cold.** gb_osc starts there (CK at 247 kHz after about 100 us)
-  but v2 reaches only 0.55 V, so the phase pull-downs (gates at v2) cannot move 8 pF within the
-  window and P1 never falls below 10 % of VIN: no t_start_us, no edge. The same low v2 keeps CK
-  under 300 kHz (osc_frequency), since the lvt switches at VSG = 0.55 V limit the starved edges.
-  Tried: wider starving devices (243 kHz); an L = 0.5 um switch PMOS with a stronger doubler (the
-  start then failed at slow_cold and fast_hot took 415 nA); a wider window gate (171 kHz, CK
-  pulse 0.33 T). Open: a stronger doubler at ss, or the phase pull-downs on a bootstrapped gate.
-- **The SKIP and RAILOK level-ups were dead at slow_cold** with regular PMOS (L = 0.35 um) at
-  v2 = 0.55 V, so the pump was held for good. Fix: lvt PMOS (L = 4 um for RAILOK and OVP, whose
-  gates stop at VIN; L = 1 um for SKIP, whose gate goes to the rail).
-- **A short CK pulse at typical** (0.139 T, row osc_ck_min_pulse) came with the lvt level-ups; a
-  scratch run before them gave 0.415. Not traced yet. The start time also moves with the time
-  step (69 % at typical, 63 % at fast_hot, row osc_start_step).
-- **osc_awake_current at typical** (123 nA against 50 nA; 310 nA at fast_hot against 300 nA). Every v2 node costs twice its charge at
-  VIN; the ring, its tap buffers and the doubler's own parasitics take most of it.
+- **The pump does not run at slow_cold.** v2 sits at 0.57-0.61 V there before the pump runs and
+  sags to 0.45-0.5 V once it does, and the bootstrapped NMOS pull-ups have only about v2 of gate
+  drive: P1 rose by 0.16 V and P2 by 0.23 V in a pulse (scratch run, 150 us), while the
+  bootstrapped pull-downs did swing the phases to 0. No third full-swing P1 edge is found, so
+  oscillator_startup, osc_phase_edge and osc_start_step have no value at slow_cold. Tried, each a
+  scratch run at slow_cold: the pull-up 24 um wide with a 1.15 pF bootstrap (the start came 30 us
+  later and v2 still sagged to 0.45 V); the ring doubler's plate drivers three times wider with
+  its 0.5 pF flying capacitors made 1.15 pF and a wait twice as long (at slow_cold the reference
+  then started only at 190 us and no pump cycle came by 250 us; at fast_hot the awake current rose
+  to 438 nA and the start step to 83 %). Open: a higher v2 at ss, 0 C, from a
+  doubler that does not cost current at ff.
+- **osc_frequency at slow_cold.** The ring runs at 230-260 kHz before the pump starts and at
+  about 185 kHz once it runs (scratch runs), and the bench prints 283.6 kHz with the pump not
+  swinging. A shorter reference resistor (1400 um) moved it by less than 15 %, since the stages
+  are limited by v2 as much as by the reference; ring switches 1 um wide made it slower (136 kHz).
+- **osc_ck_min_pulse at fast_hot** (0.329 T). The first CK pulses are short while v2 and the
+  reference settle after the leg (in a scratch run of a variant with a faster stage 1 they rose
+  from 0.32 T to 0.45 T over eight periods). A
+  wait twice as long (200 fF) with stage 1 half as fast again gave 0.404 T at fast_hot but a start
+  step of 21 % there and 38 % at typical, and 308 nA at fast_hot; it was not kept.
+- **osc_awake_current at typical** (123.9 nA against 50 nA; 297.8 nA at fast_hot meets its 300 nA).
+  Every v2 node costs twice its charge at VIN; the ring, its tap buffers and the doubler's own
+  parasitics take most of it. Not worked on in this pass.
 
 ## Pump, divider, wake-up and power-on (gb_stage, gb_pump, gb_div, gb_wake, gb_por)
 
