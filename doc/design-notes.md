@@ -120,9 +120,9 @@ the release logic, the SKIP latch, the pump window and the phase commands. A cro
 clocked by the ring keeps v2 up, and a second one on P1 and P2 refills it while the pump runs. On EN
 a 3 pF capacitor from a VIN-level kick node to v2 lifts v2 to about 1.7 VIN before anything runs
 from it. A detector then releases the ring from its held state, and a start-up leg pulls the
-reference's PMOS side until its NMOS side carries a twentieth of it (once). The leg's current is
+reference's PMOS side until its NMOS side carries about 1/85 of it (once). The leg's current is
 limited by a long NMOS gated at VIN, so that the reference overshoots little. A mirror of the
-reference then charges 100 fF to an inverter's threshold (about ten ring periods), and a D flop
+reference then charges 100 fF to an inverter's threshold, and a D flop
 takes ready as r1 falls, so that the first CK pulse is whole. Every latch is cleared while EN is
 low: the release latch by enb, the D flop's master and slave by the leg's reset, the SKIP latch
 until ready. Stage 1 of the ring is the fastest, and the contract's timing comes from the taps r0
@@ -182,51 +182,60 @@ Failures met on the way, each a scratch run of `benches/osc.sp` unless named:
   step 45.5 % at typical). One 20 um NMOS gave 0.424 T and 1.8 % at typical, 0.373 T and 14.3 % at
   fast_hot. One 8 um NMOS is kept (figures below).
 
-Figures of commit 449ea51 (osc: `signoff sim signoff/gemboost.toml osc --corner CORNER`,
-schematic). The lvl figures are the first pass's (`signoff sim signoff/gemboost.toml lvl --corner
+Figures of commit e59d010 (osc: `signoff sim signoff/gemboost.toml osc --corner CORNER`,
+schematic; the timing bench: `signoff sim signoff/gemboost.toml timing --corner fast_hot`). The lvl figures are the first pass's (`signoff sim signoff/gemboost.toml lvl --corner
 CORNER`); gb_lvl and CK's swing have not changed since. The lvl crossings (`--corner slow_cold --at
 vdd=0.5`, `--corner fast_hot --at vdd=0.38`) gave 55.5 and 3.0 ns, 3.6 and 0.78 ns, 12.6 and 20.7
 fC. The osc crossings were not run. A scratch copy of the whole-circuit deck at typical (light
 from dark at 1 us through the photodiode model, EN from gb_wake, first landing's other blocks, 80
-us) with this gb_osc started: WAKE at 20 us, CK from 45 us, the pump running and VOUT rising from
-0.76 V. At slow_cold CK runs at 283.6 kHz but the run gives no start
-time or edge, so signoff takes no value from it.
+us) with this gb_osc started: WAKE at 20 us, CK from 61 us, the pump running and VOUT rising from
+0.75 V (with 449ea51's leg, CK from 45 us). At slow_cold no CK comes within the bench's 250 us
+(with 449ea51's leg CK ran at 283.6 kHz there, but the phases did not swing).
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| osc t_start_us | 28.7 | none | 7.72 |
-| osc f_khz | 559 | 283.6 (printed) | 611 |
-| osc edge_pct | 4.05 | none | 4.23 |
-| osc ck_min_pulse | 0.408 | none | 0.329 |
-| osc iawake_na | 123.9 | 8.6 (printed) | 297.8 |
-| osc t_start_step_pct | 0.12 | none | 5.07 |
+| osc t_start_us | 45.2 | none | 9.82 |
+| osc f_khz | 559 | none | 609 |
+| osc edge_pct | 4.58 | none | 4.12 |
+| osc ck_min_pulse | 0.458 | none | 0.409 |
+| osc iawake_na | 123.9 | 3.2 (printed) | 297.7 |
+| osc t_start_step_pct | 7.95 | none | 63.4 |
 | lvl delay_ns | 8.6 | 54.9 | 2.9 |
 | lvl edge_ns | 0.84 | 3.6 | 0.75 |
 | lvl qrail_fc | 13.7 | 12.5 | 20.4 |
 
 Missed, with what was tried:
 
-- **The pump does not run at slow_cold.** v2 sits at 0.57-0.61 V there before the pump runs and
-  sags to 0.45-0.5 V once it does, and the bootstrapped NMOS pull-ups have only about v2 of gate
-  drive: P1 rose by 0.16 V and P2 by 0.23 V in a pulse (scratch run, 150 us), while the
-  bootstrapped pull-downs did swing the phases to 0. No third full-swing P1 edge is found, so
-  oscillator_startup, osc_phase_edge and osc_start_step have no value at slow_cold. Tried, each a
-  scratch run at slow_cold: the pull-up 24 um wide with a 1.15 pF bootstrap (the start came 30 us
-  later and v2 still sagged to 0.45 V); the ring doubler's plate drivers three times wider with
-  its 0.5 pF flying capacitors made 1.15 pF and a wait twice as long (at slow_cold the reference
-  then started only at 190 us and no pump cycle came by 250 us; at fast_hot the awake current rose
-  to 438 nA and the start step to 83 %). Open: a higher v2 at ss, 0 C, from a
-  doubler that does not cost current at ff.
+- **gb_osc does not start at slow_cold.** With e59d010's early end of the start-up leg the
+  reference, whose bias lines carry an estimated 0.4 pF, takes 100-200 us to settle there (scratch
+  runs), and no CK comes within 250 us. With a stronger leg the ring runs, but the pump does not:
+  v2 sits at 0.57-0.61 V before the pump runs and sags to 0.45-0.5 V once it does, and the
+  bootstrapped NMOS pull-ups have only about v2 of gate drive. P1 rose by 0.16 V and P2 by 0.23 V
+  in a pulse (scratch run, 150 us), while the bootstrapped pull-downs did swing the phases to 0.
+  No third full-swing P1 edge is found, so oscillator_startup, osc_phase_edge and osc_start_step
+  have no value at slow_cold. Tried, each a scratch run at slow_cold: the pull-up 24 um wide with
+  a 1.15 pF bootstrap (the first pump cycle swung P2 to 0.36 V and P1 back to 0.38 V, the second
+  did not raise P2, and v2 sagged to 0.48 V); the ring doubler's plate drivers three times wider,
+  its flying capacitors 1.15 pF instead of 0.5 pF, and a wait twice as long (the reference then
+  started only at 190 us and no pump cycle came by 250 us; at fast_hot the awake current rose to
+  438 nA and the start step to 83 %). Open: a higher v2 at ss, 0 C, from a doubler that does not
+  cost current at ff, and lighter bias lines.
 - **osc_frequency at slow_cold.** The ring runs at 230-260 kHz before the pump starts and at
-  about 185 kHz once it runs (scratch runs), and the bench prints 283.6 kHz with the pump not
-  swinging. A shorter reference resistor (1400 um) moved it by less than 15 %, since the stages
+  about 185 kHz once it runs (scratch runs); with 449ea51's leg the bench printed 283.6 kHz with
+  the pump not swinging. A shorter reference resistor (1400 um) moved it by less than 15 %, since the stages
   are limited by v2 as much as by the reference; ring switches 1 um wide made it slower (136 kHz).
-- **osc_ck_min_pulse at fast_hot** (0.329 T). The first CK pulses are short while v2 and the
-  reference settle after the leg (in a scratch run of a variant with a faster stage 1 they rose
-  from 0.32 T to 0.45 T over eight periods). A
-  wait twice as long (200 fF) with stage 1 half as fast again gave 0.404 T at fast_hot but a start
-  step of 21 % there and 38 % at typical, and 308 nA at fast_hot; it was not kept.
-- **osc_awake_current at typical** (123.9 nA against 50 nA; 297.8 nA at fast_hot meets its 300 nA).
+- **osc_start_step at fast_hot** (63.4 %: 3.59 us with a 1 us largest step against 9.82 us).
+  The wait ends at the D flop on an r1 edge, so a start time of ten periods moves by whole
+  periods, and the leg's end depends on the step as well. How early the leg ends traded this
+  against the first CK pulses at fast_hot (width of the leg's sense NMOS XMs3, then ck_min_pulse
+  and the start step at typical and fast_hot): 8 um, 0.408 and 0.329 T, 0.12 and 5.07 %
+  (449ea51); 24 um, 0.374 T at fast_hot (scratch run); 36 um, 0.458 and 0.409 T, 7.95 and 63.4 % (kept); 48 um, 0.429
+  T and 31.2 % at fast_hot; 60 um, 0.535 and 0.435 T, 77.5 and 4.37 %. With the 8 um sense the
+  reference overshot after the leg and the first CK periods were up to 23 % short (1.25 against
+  1.63 us at fast_hot); with 60 um it settled from below. A wait twice as long (200 fF) with
+  stage 1 half as fast again gave 0.404 T at fast_hot but a start step of 21 % there and 38 % at
+  typical.
+- **osc_awake_current at typical** (123.9 nA against 50 nA; 297.7 nA at fast_hot meets its 300 nA).
   Every v2 node costs twice its charge at VIN; the ring, its tap buffers and the doubler's own
   parasitics take most of it. Not worked on in this pass.
 
