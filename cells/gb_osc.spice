@@ -193,13 +193,15 @@ Xa1 t1 a1 v2 VSS gb_osc_inv
 Xa1b a1 a1b v2 VSS gb_osc_inv
 
 * wait ten or more ring periods once the leg is off, until v2 and the ring have settled: a mirror
-* of the reference charges 100 fF to an inverter's threshold, then ready is taken as r1 falls, so
+* of the reference charges 130 fF to an inverter's threshold, then ready is taken as r1 falls, so
 * the first CK pulse is whole. A smooth ramp, not a count of ring edges, so the wait does not
 * depend on how finely the simulator resolves the ring
 XMt1 tm vp v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMt2 tm cntrst VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XCt tm VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCt tm VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 Xt1 tm tmb v2 VSS gb_osc_inv
+* snap the ramp through the threshold: a slow D input let the flop take ready early in long steps
+XMtf tm tmb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 Xt2 tmb tmh v2 VSS gb_osc_inv
 Xg1 a1b gclkb v2 VSS gb_osc_inv
 Xc1 tmh a1b gclkb cntrst cntrstb ready v2 VSS gb_osc_dff
