@@ -192,7 +192,7 @@ Xa0b a0 a0b v2 VSS gb_osc_inv
 Xa1 t1 a1 v2 VSS gb_osc_inv
 Xa1b a1 a1b v2 VSS gb_osc_inv
 
-* wait ten or more ring periods once the leg is off, until v2 and the ring have settled: a mirror
+* wait once the leg is off, until v2 and the ring have settled: a mirror
 * of the reference charges 130 fF to an inverter's threshold, then ready is taken as r1 falls, so
 * the first CK pulse is whole. A smooth ramp, not a count of ring edges, so the wait does not
 * depend on how finely the simulator resolves the ring

@@ -122,7 +122,7 @@ a 3 pF capacitor from a VIN-level kick node to v2 lifts v2 to about 1.7 VIN befo
 from it. A detector then releases the ring from its held state, and a start-up leg pulls the
 reference's PMOS side until its NMOS side carries about 1/85 of it (once). The leg's current is
 limited by a long NMOS gated at VIN, so that the reference overshoots little. A mirror of the
-reference then charges 100 fF to an inverter's threshold, and a D flop
+reference then charges 130 fF to an inverter's threshold (snapped by a feedback PMOS), and a D flop
 takes ready as r1 falls, so that the first CK pulse is whole. Every latch is cleared while EN is
 low: the release latch by enb, the D flop's master and slave by the leg's reset, the SKIP latch
 until ready. Stage 1 of the ring is the fastest, and the contract's timing comes from the taps r0
@@ -182,31 +182,41 @@ Failures met on the way, each a scratch run of `benches/osc.sp` unless named:
   step 45.5 % at typical). One 20 um NMOS gave 0.424 T and 1.8 % at typical, 0.373 T and 14.3 % at
   fast_hot. One 8 um NMOS is kept (figures below).
 
-Figures of commit e59d010 (osc: `signoff sim signoff/gemboost.toml osc --corner CORNER`,
-schematic; the timing bench: `signoff sim signoff/gemboost.toml timing --corner fast_hot`). The lvl figures are the first pass's (`signoff sim signoff/gemboost.toml lvl --corner
-CORNER`); gb_lvl and CK's swing have not changed since. The lvl crossings (`--corner slow_cold --at
-vdd=0.5`, `--corner fast_hot --at vdd=0.38`) gave 55.5 and 3.0 ns, 3.6 and 0.78 ns, 12.6 and 20.7
-fC. The osc crossings were not run. A scratch copy of the whole-circuit deck at typical (light
-from dark at 1 us through the photodiode model, EN from gb_wake, first landing's other blocks, 80
-us) with this gb_osc started: WAKE at 20 us, CK from 61 us, the pump running and VOUT rising from
-0.75 V (with 449ea51's leg, CK from 45 us). At slow_cold no CK comes within the bench's 250 us
-(with 449ea51's leg CK ran at 283.6 kHz there, but the phases did not swing).
+Figures of commit 3b318ef, schematic (osc: `signoff sim signoff/gemboost.toml osc --corner
+CORNER`). At slow_cold no CK comes within the bench's 250 us (with 449ea51's leg CK ran at 283.6
+kHz there, but the phases did not swing). The lvl figures are the first pass's (`signoff sim
+signoff/gemboost.toml lvl --corner CORNER`), since gb_lvl and CK's swing have not changed. The lvl
+crossings (`--corner slow_cold --at vdd=0.5`, `--corner fast_hot --at vdd=0.38`) gave 55.5 and
+3.0 ns, 3.6 and 0.78 ns, 12.6 and 20.7 fC. The osc crossings were not run.
+
+The timing bench at fast_hot (`signoff sim signoff/gemboost.toml timing --corner fast_hot`) gave
+min_phase_t 0.409 T, no overlap, no CK period whose pump cycles differ from what SKIP asked
+for, and a longest gap of 34.5 ns over 80 periods (0.409 T with 449ea51 and 0.410 T with
+e59d010).
+
+A scratch copy of the whole-circuit deck at typical (light from dark at 1 us through the
+photodiode model, EN from gb_wake, the first landing's other blocks, 80 us) started with this
+gb_osc: WAKE at 20 us, CK from 70 us, the pump running and VOUT rising again from 0.734 V, RAILOK
+high throughout (CK came from 45 us with 449ea51 and from 61 us with e59d010). The whole circuit
+asleep takes 29.9 nA at 0.20 V, ff, 70 C (`signoff sim signoff/gemboost.toml sleep --corner
+fast_hot --at vdd=0.2`), inside R5's 50 nA. gb_osc's own asleep current was not measured in this
+pass (19 nA in the first, against its 5 nA budget).
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| osc t_start_us | 45.2 | none | 9.82 |
-| osc f_khz | 559 | none | 609 |
-| osc edge_pct | 4.58 | none | 4.12 |
-| osc ck_min_pulse | 0.458 | none | 0.409 |
-| osc iawake_na | 123.9 | 3.2 (printed) | 297.7 |
-| osc t_start_step_pct | 7.95 | none | 63.4 |
+| osc t_start_us | 53.2 | none | 11.5 |
+| osc f_khz | 558 | none | 608 |
+| osc edge_pct | 3.98 | none | 4.10 |
+| osc ck_min_pulse | 0.446 | none | 0.423 |
+| osc iawake_na | 123.9 | 3.2 (printed) | 296.9 |
+| osc t_start_step_pct | 0.67 | none | 35.0 |
 | lvl delay_ns | 8.6 | 54.9 | 2.9 |
 | lvl edge_ns | 0.84 | 3.6 | 0.75 |
 | lvl qrail_fc | 13.7 | 12.5 | 20.4 |
 
 Missed, with what was tried:
 
-- **gb_osc does not start at slow_cold.** With e59d010's early end of the start-up leg the
+- **gb_osc does not start at slow_cold.** With the early end of the start-up leg (e59d010) the
   reference, whose bias lines carry an estimated 0.4 pF, takes 100-200 us to settle there (scratch
   runs), and no CK comes within 250 us. With a stronger leg the ring runs, but the pump does not:
   v2 sits at 0.57-0.61 V before the pump runs and sags to 0.45-0.5 V once it does, and the
@@ -222,20 +232,26 @@ Missed, with what was tried:
   cost current at ff, and lighter bias lines.
 - **osc_frequency at slow_cold.** The ring runs at 230-260 kHz before the pump starts and at
   about 185 kHz once it runs (scratch runs); with 449ea51's leg the bench printed 283.6 kHz with
-  the pump not swinging. A shorter reference resistor (1400 um) moved it by less than 15 %, since the stages
-  are limited by v2 as much as by the reference; ring switches 1 um wide made it slower (136 kHz).
-- **osc_start_step at fast_hot** (63.4 %: 3.59 us with a 1 us largest step against 9.82 us).
-  The wait ends at the D flop on an r1 edge, so a start time of ten periods moves by whole
-  periods, and the leg's end depends on the step as well. How early the leg ends traded this
+  the pump not swinging. A shorter reference resistor (1400 um) moved it by less than 15 %,
+  since the stages are limited by v2 as much as by the reference; ring switches 1 um wide made it
+  slower (136 kHz).
+- **osc_start_step at fast_hot** (35.0 %: 7.50 us with a 1 us largest step against 11.5 us).
+  With e59d010 it was 63.4 %: the ramp crossed its inverter's threshold slowly, and in 1 us steps
+  the D flop took ready at 6 us with the ramp at 0.35 V, then lost it (scratch run). A feedback
+  PMOS now snaps the ramp through the threshold, and ready comes at the same time with either
+  step. What still moves the start by about two periods was not found; the leg's sense node and
+  the detector's output also cross inverter thresholds slowly. A start of a few periods moves by
+  whole periods, so this row is hardest at fast_hot. How early the leg ends traded this
   against the first CK pulses at fast_hot (width of the leg's sense NMOS XMs3, then ck_min_pulse
   and the start step at typical and fast_hot): 8 um, 0.408 and 0.329 T, 0.12 and 5.07 %
-  (449ea51); 24 um, 0.374 T at fast_hot (scratch run); 36 um, 0.458 and 0.409 T, 7.95 and 63.4 % (kept); 48 um, 0.429
-  T and 31.2 % at fast_hot; 60 um, 0.535 and 0.435 T, 77.5 and 4.37 %. With the 8 um sense the
+  (449ea51); 24 um, 0.374 T at fast_hot (scratch run); 36 um, 0.458 and 0.409 T, 7.95 and
+  63.4 % (kept, e59d010); 48 um, 0.429 T and 31.2 % at fast_hot; 60 um, 0.535 and 0.435 T, 77.5
+  and 4.37 %. With the 8 um sense the
   reference overshot after the leg and the first CK periods were up to 23 % short (1.25 against
   1.63 us at fast_hot); with 60 um it settled from below. A wait twice as long (200 fF) with
   stage 1 half as fast again gave 0.404 T at fast_hot but a start step of 21 % there and 38 % at
   typical.
-- **osc_awake_current at typical** (123.9 nA against 50 nA; 297.7 nA at fast_hot meets its 300 nA).
+- **osc_awake_current at typical** (123.9 nA against 50 nA; 296.9 nA at fast_hot meets its 300 nA).
   Every v2 node costs twice its charge at VIN; the ring, its tap buffers and the doubler's own
   parasitics take most of it. Not worked on in this pass.
 
