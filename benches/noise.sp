@@ -16,7 +16,7 @@ Vinn gn vref 0
 * pair, tail switch (CLK high) and tail on VREF
 XM1 xd gp s 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XM2 yd gn s 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XMT s vdd f 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+XMT s vdd f 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XMB f vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=2 ps=2
 
 * mid-code half unit on Y through its cascode; VB as the bias gives it at tt

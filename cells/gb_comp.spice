@@ -118,8 +118,9 @@ XM2 Y GN S VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.
 * tail: nfet_01v8_lvt 0.42/16 on VREF (about 70 nA at tt, 38 nA at ss, 0 C), against the
 * replica's 0.42/20 devices; the shorter device gains less with temperature, which flattens the
 * LSB's n Vt slope a little. Switched at its drain, whose charge then about matches what S needs
-* to fall to its level in the decision.
-XMT S CLKT F VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+* to fall to its level in the decision. The switch is 0.84/0.5: a minimum regular device (sigma Vt
+* about 55 mV in the kit) took the tail out of saturation at ss, 0 C in one sample of 20.
+XMT S CLKT F VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XMB F INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=2 ps=2
 * latch: lvt 0.84/0.5, since regular devices at ss, 0 C sit below threshold at the metastable
 * point (hvt pull-ups left P and Q at 0.5 V for 500 ns there)
@@ -197,21 +198,23 @@ XWXC XS SXC DC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=2 p
 XWZC VDD SZC DC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=2 ps=2
 * dummy, so XS and YS carry the same switch drains
 XWYC YS VSS DC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=2 ps=2
-* XS and YS follow X and Y until the latch has decided, then go to the rail, so the units never
-* see X and Y fall to ground. The decision is latched until CLK falls (EV low), and the rail
-* switch closes two gates after the pass gates open: with EV straight from P and Q, the rail
-* switch fed X and Y through the closing pass gate, Q rose again and EV oscillated at ff, 70 C.
+* XS and YS follow X and Y until the latch has decided, then are held up, so the units never see
+* X and Y fall to ground. The decision is latched until CLK falls (EV low): with EV straight from
+* P and Q, the hold fed X and Y through the closing pass gate, Q rose again and EV oscillated at
+* ff, 70 C.
 XEN P Q DN VDD VSS gb_comp_nand2
 XEL1 DN DONE EV VDD VSS gb_comp_nor2
 XEL2 CLKB EV DONE VDD VSS gb_comp_nor2
 XEI EV EVB VDD VSS gb_comp_inv
-XED EVB EVD VDD VSS gb_comp_inv
 XXN X EV XS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XXP X EVB XS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XYN Y EV YS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XYP Y EVB YS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XXR XS EVD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
-XYR YS EVD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+* hold: lvt followers to about VDD - 0.4 V, below the pass gates' PMOS gate level. Rail switches
+* here left those PMOS at Vgs = 0, leaking up to 75 nA into X and Y at ff, 70 C, which held the
+* losing side at 0.5 V and the latch undecided.
+XXR VDD EVB XS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
+XYR VDD EVB YS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
 * wire load estimate
 C_xs XS VSS 1f
 * wire load estimate

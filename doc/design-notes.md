@@ -141,27 +141,27 @@ device; an LSB is two devices. The trim is sign and magnitude about mid code: co
 m + 1/2 LSB from Y, code 15 - m sinks m + 1/2 LSB from X, and CAL = 1 adds half an LSB on X, so
 the SAR ends within half an LSB. Every unit conducts all the time, into XS, YS or the rail,
 through switches whose gates swing to INN (0.6 V) and so also act as the units' cascodes. XS and
-YS follow X and Y through lvt pass gates until the latch has decided, and are then held at the
-rail until CLK falls.
+YS follow X and Y through lvt pass gates until the latch has decided, and are then held at about
+VDD - 0.4 V by lvt followers until CLK falls.
 
 Figures from `signoff sim signoff/gemboost.toml offset --corner CORNER` (20 samples, schematic)
 and `signoff sim ... comp --corner CORNER` (nominal, schematic):
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| residual after the SAR, worst (R3, limit 3 mV) | 2.55 mV | 2.11 mV (19 of 20) | 2.80 mV (18 of 20) |
-| raw offset sigma, mid code (limit 8 mV) | 5.56 mV | 5.66 mV | 5.81 mV |
-| LSB at codes 15-16 (2.7-3.6 mV) | 2.45-3.36 mV | 2.30-3.42 mV | 2.95-3.61 mV |
-| LSB at codes 0-1 | 2.69-4.97 mV | 2.91-7.94 mV | 0.41-7.19 mV |
-| mid-code DNL (limit 0.25 LSB) | 0.076 LSB | 0.081 LSB | 0.176 LSB |
-| range, smaller end (limit 40 mV) | 41.3 mV | 34.7 mV | 39.2 mV |
-| decision at 1 mV (limit 660 ns at slow_cold) | 279 ns | 610 ns | 171 ns |
-| energy a decision at 500 kHz | 138 fJ | 85 fJ | 298 fJ |
-| idle current (CLK low) | 51 nA | 27 nA | 89 nA |
-| charge into INP, decision (0.3 us) / high phase | 1.0 / 3.4 fC | 0.9 / 2.8 fC | 1.1 / 1.5 fC |
+| residual after the SAR, worst (R3, limit 3 mV) | 1.86 mV | 1.48 mV | 2.83 mV |
+| raw offset sigma, mid code (limit 8 mV) | 5.58 mV | 5.54 mV | 5.77 mV |
+| LSB at codes 15-16 (2.7-3.6 mV) | 2.64-3.17 mV | 2.30-2.83 mV | 3.11-3.70 mV |
+| LSB at codes 0-1 | 3.53-6.00 mV | 2.66-4.47 mV | 1.34-7.53 mV |
+| mid-code DNL (limit 0.25 LSB) | 0.130 LSB | 0.107 LSB | 0.164 LSB |
+| range, smaller end (limit 40 mV) | 42.3 mV | 32.6 mV | 41.1 mV |
+| decision at 1 mV (limit 660 ns at slow_cold) | 286 ns | 589 ns | 177 ns |
+| energy a decision at 500 kHz | 140 fJ | 89 fJ | 241 fJ |
+| idle current (CLK low) | 51 nA | 28 nA | 89 nA |
+| charge into INP, decision (0.3 us) / high phase | 1.1 / 3.4 fC | 0.8 / 2.7 fC | 2.6 / 4.1 fC |
 
-The samples missing at slow_cold and fast_hot fail the bench at the end of the trim range (see
-Open). The comparator has 196 MOSFETs; per CK period about 15 internal nodes switch (clock, S,
+All 20 samples give their figures at each corner since the tail switch and the hold of XS and YS
+were changed (see below). The comparator has 194 MOSFETs; per CK period about 15 internal nodes switch (clock, S,
 F, X, Y, P, Q, XS, YS and the done latch; the output latch only when the decision changes). The
 `comp` deck at typical (22.8 us of comparator time, about 11 periods) took 4.8 CPU seconds.
 
@@ -210,6 +210,20 @@ F, X, Y, P, Q, XS, YS and the done latch; the output latch only when the decisio
   Y (code 0 at -43.7 mV and code 31 at +45.0 mV after it, nominal).
 - **The SR latch was slow at ss, 0 C**: P and Q fall only to about 0.3 V there, where an hvt
   pull-up gives 0.2 nA. Fix: regular-Vt pull-ups on the P and Q inputs.
+- **Slow_cold sample 17 never flipped at code 0, down to -445 mV** (offset bench, slow_cold, 20
+  samples). A transient of that sample at code 0 showed a tail current of 21 nA against 37 nA
+  nominal: the minimum regular tail switch (0.42/0.15) had a threshold of 1.00 V against 0.88 V
+  nominal, with 0.855 V on its gate, so F sat at 0.04 V and the tail was out of saturation. The
+  kit scales the threshold mismatch of a minimum regular NMOS to a sigma of about 55 mV. With the
+  tail starved, the 15.5 LSB of units on X outweighed the whole tail. Fix: a 0.84/0.5 switch
+  (sigma about 8 mV), which gives that sample 41 nA.
+- **Fast_hot samples 9 and 16 left the latch undecided at code 1** (OUTN at 0.24-0.32 V when
+  read). A transient of sample 9 at -52.9 mV showed that once the done signal had opened the pass
+  gates and pulled XS and YS to the rail, the lvt PMOS pass devices (gate at the rail, Vgs = 0)
+  leaked 35-75 nA from XS and YS into X and Y; the losing side stayed at 0.54 V against the pair,
+  and Q, fed by its latch PMOS's 11 nA off current through M4, stayed at 0.59 V. Fix: XS and YS
+  are held by lvt followers to about VDD - 0.4 V, below the PMOS gate level; the units' cascodes
+  stay in saturation there.
 - **The offset bench's bisection found false thresholds** (steps of exactly 2.98 mV): its first
   decision at each code followed a code change and was a transition decision. Fix: the
   bisection holds the code from the period before; the SAR's decisions keep their code changes,
@@ -217,13 +231,12 @@ F, X, Y, P, Q, XS, YS and the done latch; the output latch only when the decisio
 
 ### Open
 
+- The range at slow_cold is 32.6 mV in the worst sample (limit 40 mV): the LSB there is 2.30-2.83
+  mV, and 15.5 of them do not reach 40 mV.
 - The trim's bias is static: 51 nA idle at typical (32 unit devices of about 1.2 nA, the replica
-  and the mirror), 89 nA at fast_hot, against the comparator's budget of 20 nA in all; 138 fJ a
+  and the mirror), 89 nA at fast_hot, against the comparator's budget of 20 nA in all; 140 fJ a
   decision at typical, about 92 fJ of it the bias (limit 40 fJ). A unit switched with the clock
   would avoid it but disturbs VB (above).
-- The end of the trim range fails in 3 of 60 samples, so those samples give no figures: slow_cold
-  sample 17 does not flip at code 0 down to -445 mV, and in fast_hot samples 9 and 16 the latch
-  stays undecided at code 1 near -52 mV (OUTN at 0.3 V when read). The cause is not isolated.
 - The LSB of a sample scatters by about 7% (sigma at typical), from the half unit (3.8%), the
   mirror (3.5%) and the tail against its replica (2.5%), so the 2.7-3.6 mV window cannot hold
   for 20 samples at every corner without larger devices; the end-of-range steps compress
