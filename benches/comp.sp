@@ -16,16 +16,18 @@ RTAP vtap tap 2.2meg
 XCTAP tap 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=50
 Vkick tap INP 0
 
-* CLK: a kit inverter from 5 ns edges, period 2 us, strobes at 0.3 and 2.3 us
-VCKI cki 0 PWL(0 {vrail} 0.3u {vrail} 0.305u 0 1.3u 0 1.305u {vrail} 2.3u {vrail} 2.305u 0 3.3u 0 3.305u {vrail})
+* CLK: a kit inverter from 5 ns edges, period 2 us, strobes from 0.3 us
+VCKI cki 0 PULSE({vrail} 0 0.3u 5n 5n 0.995u 2u)
 XCK cki 0 0 vdd vdd CLK sky130_fd_sc_hd__inv_1
 
-* RSTN released at 0.1 us; CAL = 0, TRIM = 10000
+* RSTN released at 0.1 us and pulsed low before the second strobe; a CAL pulse after it, so the
+* comparator is in regulation after a calibration from the second strobe on; TRIM = 10000
 VRSI rsi 0 PWL(0 {vrail} 0.1u {vrail} 0.105u 0 1.8u 0 1.805u {vrail} 1.9u {vrail} 1.905u 0)
 XRS rsi 0 0 vdd vdd RSTN sky130_fd_sc_hd__inv_1
 VLO lo 0 0
 VHI hi 0 {vrail}
-XCAL hi 0 0 vdd vdd CAL sky130_fd_sc_hd__inv_1
+VCALI cali 0 PWL(0 {vrail} 1.95u {vrail} 1.955u 0 2.1u 0 2.105u {vrail})
+XCAL cali 0 0 vdd vdd CAL sky130_fd_sc_hd__inv_1
 XT4 lo 0 0 vdd vdd TRIM4 sky130_fd_sc_hd__inv_1
 XT3 hi 0 0 vdd vdd TRIM3 sky130_fd_sc_hd__inv_1
 XT2 hi 0 0 vdd vdd TRIM2 sky130_fd_sc_hd__inv_1
@@ -69,14 +71,15 @@ echo "thr_mv = $&thrmv"
 set thrv = "$&thr"
 
 * decide 1 mV below and above it; measure the second strobe: Q falling below, and OUTP rising
-* above (RSTN clears the output latch before that strobe), so the slower side counts
+* above (RSTN clears the output latch before that strobe), so the slower side counts. Energy and
+* idle current are taken over the fourth period, once the unselected groups are off.
 let vt = 0.6 + $thrv - 1e-3
 alter vtap dc = $&vt
-tran 20n 4.2u
+tran 20n 8.3u
 meas tran tclk when v(clk)=$vrs/2 rise=2
 meas tran tlow when v(xdut.q)=$vrs/2 fall=1 from=2.3u
-meas tran qdd integ i(vddc) from=2.3u to=4.2u
-meas tran idle avg i(vddc) from=1.95u to=2.25u
+meas tran qdd integ i(vddc) from=6.3u to=8.3u
+meas tran idle avg i(vddc) from=7.8u to=8.25u
 let staticna = -idle * 1e9
 set staticv = "$&staticna"
 let tdown = tlow - tclk

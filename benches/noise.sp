@@ -19,11 +19,15 @@ XM2 yd gn s 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.1
 XMT s vdd f 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XMB f vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=2 ps=2
 
-* mid-code half unit on Y through its cascode; VB as the bias gives it at tt
-Vvb vb 0 0.30
+* mid-code half unit on Y through its cascode, four unit devices two over two; VB as the bias
+* gives it at tt
+Vvb vb 0 0.29
 Vsel sel 0 0.6
 XWH yd sel dh 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=2 ps=2
-XUH dh vb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XUH1 dh vb hm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XUH2 dh vb hm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XUH3 hm vb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XUH4 hm vb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * ammeters
 Vix x xd 0

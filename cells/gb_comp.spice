@@ -35,6 +35,30 @@ XP1 p A VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2
 XP2 Y B p VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
 .ends gb_comp_norl
 
+* dump select on INN: high when the bit and TRIM4 differ. The pull-ups take rail-level inputs,
+* which turn the lvt PMOS fully off; fed from SX and SY (at INN) they sat at Vgs = 0 and leaked
+* up to 90 nA out of INN at ff, 70 C, which moved INN by 0.9 mV with each selected group.
+.subckt gb_comp_selz A AB S SB SX SY Z VL VSS
+XN1 Z SX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+XN2 Z SY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+XP1 p1 AB VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+XP2 Z S p1 VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+XP3 p2 A VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+XP4 Z SB p2 VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+.ends gb_comp_selz
+
+* the same, held low while OFF is high
+.subckt gb_comp_selzo A AB S SB SX SY OFF Z VL VSS
+XN1 Z SX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+XN2 Z SY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+XN3 Z OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+XP0 p0 OFF VL VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+XP1 p1 AB p0 VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+XP2 Z S p1 VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+XP3 p2 A p0 VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+XP4 Z SB p2 VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+.ends gb_comp_selzo
+
 * SR latch gate: A from the StrongARM (the same pin on both sides, for equal loads on P and Q),
 * B cross-coupled, C the clear; 0.84 um pull-ups for the rising edge at ss, 0 C, the one on A
 * regular Vt, since P and Q fall only to about 0.3 V there, where an hvt device gives 0.2 nA
@@ -86,9 +110,9 @@ C_gp GP VSS 1f
 C_gn GN VSS 1f
 
 * ---- bias ----
-* replica of the tail: sixteen nfet_01v8_lvt 0.42/20 in series on VREF (about 3.6 nA at tt),
-* copied at 0.34 into DB; the units and DB are replicas, so only the ratio to the tail
-* sets the LSB
+* replica of the tail: sixteen nfet_01v8_lvt 0.42/20 in series on VREF (about 3.5 nA at tt),
+* copied at 0.41 into each diode; the units and diodes are replicas, so only the ratio to the
+* tail sets the LSB (PD 9.8/20 centres it at 3.1 mV, tt)
 XR1 RP INN R1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
 XR2 R1 INN R2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
 XR3 R2 INN R3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
@@ -106,10 +130,32 @@ XR14 R13 INN R14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218
 XR15 R14 INN R15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
 XR16 R15 INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
 * mirror: lvt, since a regular pfet at a few nA needs about 0.85 V and leaves the replica in
-* triode; 232 and 80 um2, as its ratio sets the LSB of every sample (about 3.5%)
-XPD RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.6 l=20 ad=3.364 as=3.364 pd=24.36 ps=24.36
-XPM VB RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XDB VB VB VSS VSS gb_comp_half
+* triode. One copy and one diode for the fine units (VB) and one each for the 4 and 8 LSB groups
+* (VB2, VB3), which are switched off in regulation when not selected: a group that switches off
+* kicks its own gate node by some 40 mV (its drains fall to 0 V, where the kit gives 43 fF of
+* gate-drain capacitance a device), and that node takes some 100 us to recover. Copies 8/40 and
+* diodes of four unit devices, as their ratios set the LSB and the group weights of every sample
+* (a single 4/16 device carries 13-29% more than a 2/8 one, by corner, a stack of two 7%).
+XPD RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.8 l=20 ad=2.842 as=2.842 pd=20.38 ps=20.38
+XPM1 PM1 RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM2 VB RP PM1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM3 PM3 RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM4 VB2 RP PM3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM5 PM5 RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM6 VB3 RP PM5 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* diodes: two unit devices in parallel over two, the ratio of one
+XDB1 VB VB DM VSS gb_comp_half
+XDB2 VB VB DM VSS gb_comp_half
+XDB3 DM VB VSS VSS gb_comp_half
+XDB4 DM VB VSS VSS gb_comp_half
+XDC1 VB2 VB2 DM2 VSS gb_comp_half
+XDC2 VB2 VB2 DM2 VSS gb_comp_half
+XDC3 DM2 VB2 VSS VSS gb_comp_half
+XDC4 DM2 VB2 VSS VSS gb_comp_half
+XDD1 VB3 VB3 DM3 VSS gb_comp_half
+XDD2 VB3 VB3 DM3 VSS gb_comp_half
+XDD3 DM3 VB3 VSS VSS gb_comp_half
+XDD4 DM3 VB3 VSS VSS gb_comp_half
 
 * ---- StrongARM ----
 * input pair: 2/1 (sigma Vt 3.9 mV a device), weak inversion at about 35 nA a side at tt
@@ -148,11 +194,19 @@ C_s S VSS 1f
 * ---- trim ----
 * Sign and magnitude about mid code: code 16 + m sinks m + 1/2 LSB units from Y, code 15 - m
 * sinks m + 1/2 from X, and CAL = 1 adds half a unit on X, so the threshold is (code - 15.5) LSB
-* in regulation and half an LSB lower in calibration. Every unit conducts all the time, into XS,
-* YS or the rail, so no unit's drain ever leaves its 0.1-0.3 V cascode level. A unit whose drain
-* falls to 0 V (switched off, or dragged down as X and Y fall after the decision) couples about
-* 40 fF into VB, which holds for hundreds of microseconds: a code change during the SAR then moved
-* the threshold by up to 14 mV.
+* in regulation and half an LSB lower in calibration. A unit in use conducts all the time, into
+* XS, YS or the rail, so its drain never leaves its 0.1-0.3 V cascode level: a unit whose drain
+* falls to 0 V couples about 40 fF into its bias node, which then holds for hundreds of
+* microseconds (a code change during the SAR moved the threshold by up to 14 mV). The 4 and 8 LSB
+* groups sit on bias nodes of their own and are switched off in regulation after a calibration
+* when not selected, which saves their 29 nA at tt; they are on from a reset until CAL falls, so
+* their nodes have settled by the SAR.
+
+* calibrated: set by CAL, cleared by RSTN low
+XK1 CALB KR KS VDD VSS gb_comp_nand2
+XK2 RSTN KS KR VDD VSS gb_comp_nand2
+* OFFC: regulation after a calibration
+XK3 KR CAL OFFC VDD VSS gb_comp_nor2
 XB0 TRIM0 TRIM0B VDD VSS gb_comp_inv
 XB1 TRIM1 TRIM1B VDD VSS gb_comp_inv
 XB2 TRIM2 TRIM2B VDD VSS gb_comp_inv
@@ -168,10 +222,10 @@ XSX0 TRIM0 TRIM4 SX0 INN VSS gb_comp_norl
 XSX1 TRIM1 TRIM4 SX1 INN VSS gb_comp_norl
 XSX2 TRIM2 TRIM4 SX2 INN VSS gb_comp_norl
 XSX3 TRIM3 TRIM4 SX3 INN VSS gb_comp_norl
-XSZ0 SX0 SY0 SZ0 INN VSS gb_comp_norl
-XSZ1 SX1 SY1 SZ1 INN VSS gb_comp_norl
-XSZ2 SX2 SY2 SZ2 INN VSS gb_comp_norl
-XSZ3 SX3 SY3 SZ3 INN VSS gb_comp_norl
+XSZ0 TRIM0 TRIM0B TRIM4 TRIM4B SX0 SY0 SZ0 INN VSS gb_comp_selz
+XSZ1 TRIM1 TRIM1B TRIM4 TRIM4B SX1 SY1 SZ1 INN VSS gb_comp_selz
+XSZ2 TRIM2 TRIM2B TRIM4 TRIM4B SX2 SY2 OFFC SZ2 INN VSS gb_comp_selzo
+XSZ3 TRIM3 TRIM3B TRIM4 TRIM4B SX3 SY3 OFFC SZ3 INN VSS gb_comp_selzo
 XSYH TRIM4B SYH INN VSS gb_comp_invl
 XSXH TRIM4 SXH INN VSS gb_comp_invl
 XSXC CALB SXC INN VSS gb_comp_invl
@@ -179,19 +233,20 @@ XSZC CAL SZC INN VSS gb_comp_invl
 * steering switches: regular Vt, W/L in proportion to their units' current (by L, to keep the
 * drains on X and Y small), so every selected drain sits at 0.1-0.25 V; with lvt switches at
 * L = 0.15 it reached 0.35 V at ff, 70 C, the cascodes left saturation as Y fell to its trip
-* level, and a 1 LSB group on Y acted as 0.6 LSB
+* level, and a 1 LSB group on Y acted as 0.6 LSB. The 8 LSB switches are 0.84/0.3, since at
+* 0.42/0.5 their drain fell to 47 mV at ss, 0 C and the group lost 9% in triode.
 XWX0 XS SX0 D0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=2 ps=2
 XWY0 YS SY0 D0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=2 ps=2
 XWZ0 VDD SZ0 D0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=2 ps=2
 XWX1 XS SX1 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=2 ps=2
 XWY1 YS SY1 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=2 ps=2
 XWZ1 VDD SZ1 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=2 ps=2
-XWX2 XS SX2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=2 ps=2
-XWY2 YS SY2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=2 ps=2
-XWZ2 VDD SZ2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=2 ps=2
-XWX3 XS SX3 D3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
-XWY3 YS SY3 D3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
-XWZ3 VDD SZ3 D3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
+XWX2 XS SX2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
+XWY2 YS SY2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
+XWZ2 VDD SZ2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
+XWX3 XS SX3 D3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XWY3 YS SY3 D3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XWZ3 VDD SZ3 D3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XWXH XS SXH DH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=2 ps=2
 XWYH YS SYH DH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=2 ps=2
 XWXC XS SXC DC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=2 ps=2
@@ -226,32 +281,36 @@ XU1a D1 VB VSS VSS gb_comp_half
 XU1b D1 VB VSS VSS gb_comp_half
 XU1c D1 VB VSS VSS gb_comp_half
 XU1d D1 VB VSS VSS gb_comp_half
-XU2a D2 VB VSS VSS gb_comp_half
-XU2b D2 VB VSS VSS gb_comp_half
-XU2c D2 VB VSS VSS gb_comp_half
-XU2d D2 VB VSS VSS gb_comp_half
-XU2e D2 VB VSS VSS gb_comp_half
-XU2f D2 VB VSS VSS gb_comp_half
-XU2g D2 VB VSS VSS gb_comp_half
-XU2h D2 VB VSS VSS gb_comp_half
-XU3a D3 VB VSS VSS gb_comp_half
-XU3b D3 VB VSS VSS gb_comp_half
-XU3c D3 VB VSS VSS gb_comp_half
-XU3d D3 VB VSS VSS gb_comp_half
-XU3e D3 VB VSS VSS gb_comp_half
-XU3f D3 VB VSS VSS gb_comp_half
-XU3g D3 VB VSS VSS gb_comp_half
-XU3h D3 VB VSS VSS gb_comp_half
-XU3i D3 VB VSS VSS gb_comp_half
-XU3j D3 VB VSS VSS gb_comp_half
-XU3k D3 VB VSS VSS gb_comp_half
-XU3l D3 VB VSS VSS gb_comp_half
-XU3m D3 VB VSS VSS gb_comp_half
-XU3n D3 VB VSS VSS gb_comp_half
-XU3o D3 VB VSS VSS gb_comp_half
-XU3p D3 VB VSS VSS gb_comp_half
-* half units: mid code and CAL
-XUH DH VB VSS VSS gb_comp_half
+XU2a D2 VB2 VSS VSS gb_comp_half
+XU2b D2 VB2 VSS VSS gb_comp_half
+XU2c D2 VB2 VSS VSS gb_comp_half
+XU2d D2 VB2 VSS VSS gb_comp_half
+XU2e D2 VB2 VSS VSS gb_comp_half
+XU2f D2 VB2 VSS VSS gb_comp_half
+XU2g D2 VB2 VSS VSS gb_comp_half
+XU2h D2 VB2 VSS VSS gb_comp_half
+XU3a D3 VB3 VSS VSS gb_comp_half
+XU3b D3 VB3 VSS VSS gb_comp_half
+XU3c D3 VB3 VSS VSS gb_comp_half
+XU3d D3 VB3 VSS VSS gb_comp_half
+XU3e D3 VB3 VSS VSS gb_comp_half
+XU3f D3 VB3 VSS VSS gb_comp_half
+XU3g D3 VB3 VSS VSS gb_comp_half
+XU3h D3 VB3 VSS VSS gb_comp_half
+XU3i D3 VB3 VSS VSS gb_comp_half
+XU3j D3 VB3 VSS VSS gb_comp_half
+XU3k D3 VB3 VSS VSS gb_comp_half
+XU3l D3 VB3 VSS VSS gb_comp_half
+XU3m D3 VB3 VSS VSS gb_comp_half
+XU3n D3 VB3 VSS VSS gb_comp_half
+XU3o D3 VB3 VSS VSS gb_comp_half
+XU3p D3 VB3 VSS VSS gb_comp_half
+* half units: mid code (four devices two over two, which carry 7% more than one device in this
+* kit and halve the mismatch of the mid-code step) and CAL
+XUH1 DH VB HM VSS gb_comp_half
+XUH2 DH VB HM VSS gb_comp_half
+XUH3 HM VB VSS VSS gb_comp_half
+XUH4 HM VB VSS VSS gb_comp_half
 XUC DC VB VSS VSS gb_comp_half
 
 * ---- output latch ----

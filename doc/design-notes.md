@@ -135,35 +135,45 @@ Likely causes, not yet shown by a run of their own:
 
 gb_comp is a StrongARM with an nfet_01v8_lvt pair on continuous-time gates and a 5-bit current
 trim. The tail is an nfet_01v8_lvt 0.42/16 on VREF, switched at its drain. The trim units are
-nfet_01v8_lvt 2/8 devices in weak inversion on a bias VB, which a replica of the tail (sixteen
-0.42/20 devices in series on VREF) sets through an lvt PMOS mirror and a diode of one unit
-device; an LSB is two devices. The trim is sign and magnitude about mid code: code 16 + m sinks
-m + 1/2 LSB from Y, code 15 - m sinks m + 1/2 LSB from X, and CAL = 1 adds half an LSB on X, so
-the SAR ends within half an LSB. Every unit conducts all the time, into XS, YS or the rail,
-through switches whose gates swing to INN (0.6 V) and so also act as the units' cascodes. XS and
-YS follow X and Y through lvt pass gates until the latch has decided, and are then held at about
-VDD - 0.4 V by lvt followers until CLK falls.
+nfet_01v8_lvt 2/8 devices in weak inversion; an LSB is two devices. A replica of the tail
+(sixteen 0.42/20 devices in series on VREF) feeds an lvt PMOS diode, whose three copies each
+drive a diode of four unit devices: VB for the 1 and 2 LSB groups, the mid-code half unit and the
+CAL half unit, VB2 for the 4 LSB group and VB3 for the 8 LSB group. The trim is sign and
+magnitude about mid code: code 16 + m sinks m + 1/2 LSB from Y, code 15 - m sinks m + 1/2 LSB
+from X, and CAL = 1 adds half an LSB on X, so the SAR ends within half an LSB. A unit in use
+conducts all the time, into XS, YS or the rail, through switches whose gates swing to INN (0.6 V)
+and so also act as the units' cascodes. XS and YS follow X and Y through lvt pass gates until the
+latch has decided, and are then held at about VDD - 0.4 V by lvt followers until CLK falls.
+
+In regulation after a calibration, the 4 and 8 LSB groups are off unless selected (their cascodes
+all off, so their drains fall to 0 V). A latch set by CAL and cleared by RSTN keeps them on from a
+reset until CAL falls, so they are settled through the SAR, and each sits on its own bias node, so
+switching one off disturbs no unit in use. After a reset their nodes take about 100 us to settle
+(a scratch transient at tt: VB2 and VB3 5-10 mV high 20 us after the reset, within 1 mV after
+100 us); in the start-up sequence RSTN is low far longer than that.
 
 Figures from `signoff sim signoff/gemboost.toml offset --corner CORNER` (20 samples, schematic)
-and `signoff sim ... comp --corner CORNER` (nominal, schematic):
+and `signoff sim ... comp --corner CORNER` (nominal, schematic; energy and idle current in
+regulation after a CAL pulse):
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| residual after the SAR, worst (R3, limit 3 mV) | 1.86 mV | 1.48 mV | 2.83 mV |
-| raw offset sigma, mid code (limit 8 mV) | 5.58 mV | 5.54 mV | 5.77 mV |
-| LSB at codes 15-16 (2.7-3.6 mV) | 2.64-3.17 mV | 2.30-2.83 mV | 3.11-3.70 mV |
-| LSB at codes 0-1 | 3.53-6.00 mV | 2.66-4.47 mV | 1.34-7.53 mV |
-| mid-code DNL (limit 0.25 LSB) | 0.130 LSB | 0.107 LSB | 0.164 LSB |
-| range, smaller end (limit 40 mV) | 42.3 mV | 32.6 mV | 41.1 mV |
-| decision at 1 mV (limit 660 ns at slow_cold) | 286 ns | 589 ns | 177 ns |
-| energy a decision at 500 kHz | 140 fJ | 89 fJ | 241 fJ |
-| idle current (CLK low) | 51 nA | 28 nA | 89 nA |
-| charge into INP, decision (0.3 us) / high phase | 1.1 / 3.4 fC | 0.8 / 2.7 fC | 2.6 / 4.1 fC |
+| residual after the SAR, worst (R3, limit 3 mV) | 1.64 mV | 2.30 mV | 2.27 mV |
+| raw offset sigma, mid code (limit 8 mV) | 5.65 mV | 5.56 mV | 5.56 mV |
+| LSB at codes 15-16 (2.7-3.6 mV) | 2.98-3.45 mV | 2.70-3.39 mV | 3.52-4.14 mV |
+| LSB at codes 0-1 | 4.09-5.31 mV | 1.75-4.81 mV | 1.69-8.59 mV |
+| mid-code DNL (limit 0.25 LSB) | 0.083 LSB | 0.167 LSB | 0.137 LSB |
+| range, smaller end (limit 40 mV) | 45.8 mV | 41.0 mV | 46.9 mV |
+| decision at 1 mV (limit 660 ns at slow_cold) | 290 ns | 599 ns | 180 ns |
+| energy a decision at 500 kHz | 97 fJ | 64 fJ | 162 fJ |
+| idle current (CLK low) | 20.4 nA | 12.2 nA | 36.0 nA |
+| charge into INP, decision (0.3 us) / high phase | 1.1 / 3.4 fC | 0.7 / 2.6 fC | 2.6 / 4.1 fC |
 
-All 20 samples give their figures at each corner since the tail switch and the hold of XS and YS
-were changed (see below). The comparator has 194 MOSFETs; per CK period about 15 internal nodes switch (clock, S,
-F, X, Y, P, Q, XS, YS and the done latch; the output latch only when the decision changes). The
-`comp` deck at typical (22.8 us of comparator time, about 11 periods) took 4.8 CPU seconds.
+At typical the idle current is the replica and its copies (8.4 nA), the 1 and 2 LSB groups and
+the CAL half unit (10.2 nA, dumped at mid code) and the mid-code half unit (1.9 nA); it costs
+about 120 nA at VIN. The comparator has 237 MOSFETs; per CK period about 15 internal nodes switch
+(clock, S, F, X, Y, P, Q, XS, YS and the done latch; the output latch only when the decision
+changes).
 
 ### Failures and fixes
 
@@ -224,6 +234,35 @@ F, X, Y, P, Q, XS, YS and the done latch; the output latch only when the decisio
   and Q, fed by its latch PMOS's 11 nA off current through M4, stayed at 0.59 V. Fix: XS and YS
   are held by lvt followers to about VDD - 0.4 V, below the PMOS gate level; the units' cascodes
   stay in saturation there.
+- **The trim's static current could not be cut by switching the units with the clock**
+  (analysis and a scratch AC run). The kit's model gives a 2/8 unit 43 fF of gate-drain
+  capacitance at Vds = 0 (5 fF at 0.1 V), so bringing a unit's drain from 0 V up to its cascode
+  level takes about 3 fC, more than the 2.4 fC its 1.2 nA carries in a whole 2 us period, and
+  the charge lands on the shared bias node, some 40 mV for all units at once, as the node has no
+  more capacitance than the units' gates. Biasing the units only from before the strobe, with
+  VB sampled or decoupled, meets the same charge. Fix: the groups that matter only for large
+  offsets (4 and 8 LSB, 29 nA at tt) are switched off by code in regulation, each on its own
+  bias node, so a group that switches off kicks only its own node (scratch transient at tt: VB
+  unchanged to 10 uV while VB2 and VB3 fell 20 mV). A long scratch run at code 20, tt, gave the
+  same threshold (13.56 mV) after 60 periods with the 8 LSB group off and with it on.
+- **The 1 LSB group stepped 3.9 mV on X and 1.8 mV on Y at ff, 70 C** (scratch threshold curve,
+  nominal; the first landing saw 3.9 and 2.3 mV). An ideal 4 nA sink on XS or YS moved the
+  threshold by the same 3.0 mV either way, so the core was symmetric. INN sat at 0.5991 V with the
+  group selected and at 0.6000 V with it dumped: the dump selects on INN took INN-level inputs,
+  whose lvt PMOS then sat at Vgs = 0 and leaked about 90 nA out of INN at ff, 70 C, a 0.9 mV shift
+  of the reference with each selected group. Fix: dump selects whose pull-ups take the rail-level
+  trim signals; the steps are 2.77-3.01 mV after it.
+- **The 8 LSB group lost 9% at ss, 0 C** (scratch operating point at code 31): its 0.42/0.5
+  cascode switches left its drain at 47 mV, where the units are in triode. Fix: 0.84/0.3 switches
+  (drain about 90 mV at ss, 0 C) and 0.42/0.5 for the 4 LSB group.
+- **Device geometry moves the current in this kit**: at one VB a 4/16 device carries 1.21 (tt),
+  1.29 (ss) and 1.13 (ff) times a 2/8 one, and a stack of two 2/8 devices 0.537 times (scratch
+  operating points). So the diodes and the mid-code half unit are made of 2/8 devices, two over
+  two, which carry 7% more than one device at every corner; the groups' steps are that much
+  smaller than the mid-code step.
+- **The comp bench's idle current read 28.6 nA at slow_cold**: its window began 100 ns after CLK
+  fell, where XS and YS are still being pulled back up at ss, 0 C (the done latch resets about
+  200 ns after CLK falls there). The window is now the last 450 ns of the period.
 - **The offset bench's bisection found false thresholds** (steps of exactly 2.98 mV): its first
   decision at each code followed a code change and was a transition decision. Fix: the
   bisection holds the code from the period before; the SAR's decisions keep their code changes,
@@ -231,15 +270,15 @@ F, X, Y, P, Q, XS, YS and the done latch; the output latch only when the decisio
 
 ### Open
 
-- The range at slow_cold is 32.6 mV in the worst sample (limit 40 mV): the LSB there is 2.30-2.83
-  mV, and 15.5 of them do not reach 40 mV.
-- The trim's bias is static: 51 nA idle at typical (32 unit devices of about 1.2 nA, the replica
-  and the mirror), 89 nA at fast_hot, against the comparator's budget of 20 nA in all; 140 fJ a
-  decision at typical, about 92 fJ of it the bias (limit 40 fJ). A unit switched with the clock
-  would avoid it but disturbs VB (above).
-- The LSB of a sample scatters by about 7% (sigma at typical), from the half unit (3.8%), the
-  mirror (3.5%) and the tail against its replica (2.5%), so the 2.7-3.6 mV window cannot hold
-  for 20 samples at every corner without larger devices; the end-of-range steps compress
-  (LSB at codes 0-1 up to 9.6 mV at ff, 70 C), though the range is met.
-- Kickback into INP is 0.9-1.1 fC in the decision but up to 3.4 fC over the high phase, as X
-  and Y collapse (limit 2 fC).
+- Energy a decision is 97 fJ at typical (limit 40 fJ), about 37 fJ of it static (20.4 nA) and
+  60 fJ the charging of X, Y, XS, YS, P or Q (30 fJ), the done latch and its pass gates (12 fJ),
+  the clock (8 fJ) and the followers (5 fJ). The idle current is 20.4 nA against the comparator's
+  20 nA budget, which must also cover the dynamic part.
+- The mid-code LSB follows n Vt: the nominal LSB is 2.95 mV at slow_cold, 3.10 mV at typical and
+  3.80 mV at fast_hot (scratch threshold curves), 1.29 times as large at fast_hot as at slow_cold,
+  while the window is 1.33 wide, so with a sample scatter of about 4.5% (sigma) the 20 samples at
+  fast_hot lie at 3.52-4.14 mV. The units and the tail are matched devices at one gate voltage,
+  so their ratio does not change with temperature; a ratio falling as 1/T would need a second
+  bias regime.
+- Kickback into INP is 0.7-2.6 fC in the decision but up to 4.1 fC over the high phase, as X and
+  Y collapse (limit 2 fC).
