@@ -1,19 +1,4 @@
-// gb_ctrl: calibration and pulse-skip control of gemboost (the gb_logic cell).
-//
-// Runs from the rail (VDD) at the comparator clock CLK (gb_lvl's CKR). The comparator strobes on
-// CLK rising; this logic registers its decision CMP on CLK falling, so every register here is
-// clocked by clk_n = ~CLK. Reset RSTN is asynchronous, active low, and comes from gb_rstup.
-//
-// RUN   TRIM = 10000 (mid code), CAL = 0, SKIP = 0: the pump free-runs until the first trip,
-//       two successive high decisions (TAP above VREF).
-// SET1  CAL = 1 (comparator inputs shorted to VREF), SKIP = 1 (pump held): one settle period.
-// SAR   five decisions, MSB first: a trial bit is kept when CMP = 1 (the threshold is still
-//       below zero, and a higher code raises it); the next lower bit is then tried.
-// SET2  CAL = 0, SKIP = 1: one settle period while the comparator input returns to TAP.
-// REG   SKIP = CMP each period: a high decision holds the next pump cycle (pulse skipping).
-//
-// The SAR registers (TRIM, bit index) are clocked through a clock gate that is open only in SAR,
-// so after calibration only the state and skip registers toggle.
+// gb_ctrl: calibration and pulse-skip control
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -25,86 +10,79 @@ module gb_ctrl (
     output wire       CAL,
     output wire       SKIP
 );
-  localparam logic [2:0] RUN = 3'd0, SET1 = 3'd1, SAR = 3'd2, SET2 = 3'd3, REG = 3'd4;
+  // State codes. Bit 2 is SKIP itself. Every step inside calibration changes one of bits 1:0, so
+  // the decoded CAL cannot glitch. The SAR step is the trim's trial bit (its lowest set bit), so
+  // one code covers all five decisions. The unused code goes to RUN.
+  localparam logic [2:0]
+    RUN  = 3'b000, RUNH = 3'b001, SET1 = 3'b101, SAR = 3'b100, SET2 = 3'b110, REGH = 3'b111, REGL = 3'b011;
 
+  logic [1:0] sync;
   logic [2:0] state;
-  logic       prev_hi;   // first-trip filter: last decision in RUN was high
-  logic       cal_q;
-  logic       skip_q;
   logic [4:0] trim_q;
-  logic [2:0] bit_q;     // SAR bit under trial, 4 down to 0
+  wire ck, gclk;
+  wire rst_n = sync[1];
 
-  wire clk_n = ~CLK;
+  // SAR registers: clocked in RUN and calibration, gated off once calibrated
+  wire sar_on = !(state == SET2 || state == REGH || state == REGL);
 
-  // ---- control registers: always clocked ----------------------------------------------------
-  always_ff @(posedge clk_n or negedge RSTN) begin
-    if (!RSTN) begin
-      state   <= RUN;
-      prev_hi <= 1'b0;
-      cal_q   <= 1'b0;
-      skip_q  <= 1'b0;
-    end else begin
-      case (state)
-        RUN: begin
-          prev_hi <= CMP;
-          if (CMP && prev_hi) begin
-            state  <= SET1;
-            cal_q  <= 1'b1;
-            skip_q <= 1'b1;
-          end
-        end
-        SET1: state <= SAR;
-        SAR: if (bit_q == 3'd0) begin
-          state <= SET2;
-          cal_q <= 1'b0;
-        end
-        SET2: state <= REG;
-        REG:  skip_q <= CMP;
-        default: begin  // unused codes return to a safe held state and recalibrate
-          state  <= RUN;
-          cal_q  <= 1'b0;
-          skip_q <= 1'b1;
-        end
-      endcase
-    end
-  end
+  gb_clock u_clock (.CLK(CLK), .GATE(sar_on), .CK(ck), .GCLK(gclk));
 
-  // ---- SAR registers: clock-gated, open only in SAR --------------------------------------------
-  wire sar_en = (state == SAR);
-  wire gclk;
-  gb_icg u_icg (.CLK(clk_n), .GATE(sar_en), .GCLK(gclk));
+  // reset: asserted at once, released on the second registering edge (RSTN is the first D,
+  // 1 whenever that flop is out of reset, so no tie cell is needed)
+  always_ff @(posedge ck or negedge RSTN)
+    if (!RSTN) sync <= 2'b00;
+    else       sync <= {sync[0], RSTN};
 
-  always_ff @(posedge gclk or negedge RSTN) begin
-    if (!RSTN) begin
-      trim_q <= 5'b10000;
-      bit_q  <= 3'd4;
-    end else begin
-      // decide the bit under trial, then put up the next one
-      if (!CMP) trim_q[bit_q] <= 1'b0;
-      if (bit_q != 3'd0) begin
-        trim_q[bit_q-3'd1] <= 1'b1;
-        bit_q              <= bit_q - 3'd1;
-      end
-    end
-  end
+  // trial bit: the lowest set bit of the trim; the last decision is on bit 0, or on none at all
+  // (a trim of 00000 after a flip), so calibration ends within five decisions from any trim
+  wire [4:0] below_clear = {~|trim_q[3:0], ~|trim_q[2:0], ~|trim_q[1:0], ~trim_q[0], 1'b1};
+  wire [4:0] trial = trim_q & below_clear;
+  wire last = trim_q[0] | ~|trim_q[4:1];
+
+  always_ff @(posedge ck or negedge rst_n)
+    if (!rst_n) state <= RUN;
+    else case (state)
+      RUN:        state <= CMP ? RUNH : RUN;
+      RUNH:       state <= CMP ? SET1 : RUN;
+      SET1:       state <= SAR;
+      SAR:        state <= last ? SET2 : SAR;
+      SET2:       state <= REGH;
+      REGH, REGL: state <= CMP ? REGH : REGL;
+      default:    state <= RUN;
+    endcase
+
+  // SAR, MSB first: the trial bit takes the decision and the next bit down becomes the trial;
+  // every other state loads mid code
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) trim_q <= 5'b10000;
+    else if (state == SAR)
+      for (int i = 0; i < 5; i++) trim_q[i] <= trial[i] ? CMP : (trim_q[i] | (i < 4 ? trial[i + 1] : 1'b0));
+    else trim_q <= 5'b10000;
 
   assign TRIM = trim_q;
-  assign CAL  = cal_q;
-  assign SKIP = skip_q;
+  assign CAL  = state[2] & !state[1];
+  assign SKIP = state[2];
 endmodule
 
-// Integrated clock gate: the kit's latch-based gate in synthesis, its behaviour otherwise.
-module gb_icg (
+// Clock: CLK inverted once, then a buffer to the ungated flops and the clock gate to the SAR
+// flops. The buffer and the gate are both two stages from clk_n, so their edges stay close.
+module gb_clock (
     input  wire CLK,
     input  wire GATE,
+    output wire CK,
     output wire GCLK
 );
+  wire clk_n;
 `ifdef SYNTHESIS
-  sky130_fd_sc_hd__dlclkp_1 u_gate (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));
+  sky130_fd_sc_hd__clkinv_1 u_inv  (.A(CLK), .Y(clk_n));
+  sky130_fd_sc_hd__clkbuf_1 u_buf  (.A(clk_n), .X(CK));
+  sky130_fd_sc_hd__dlclkp_1 u_gate (.CLK(clk_n), .GATE(GATE), .GCLK(GCLK));
 `else
-  logic en_l;
-  always_latch if (!CLK) en_l = GATE;
-  assign GCLK = CLK & en_l;
+  logic enable;
+  assign clk_n = ~CLK;
+  assign CK = clk_n;
+  always_latch if (!clk_n) enable = GATE;
+  assign GCLK = clk_n & enable;
 `endif
 endmodule
 

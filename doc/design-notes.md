@@ -13,45 +13,182 @@ or an extracted layout.
   budget is given against the falling edge, where gb_ctrl registers, so it does not depend on the
   waveform (`flow/constraint.sdc`).
 - **Yosys stopped on `soft` and `inside` in the model.** Both are SystemVerilog keywords; renamed.
+- **The first landing's logic lost itself (DR-13).** Symptom: in `top`, SKIP high with CAL low for
+  good at typical, and a trim stepping with CAL low at fast_hot. Cause: Yosys re-encoded the state
+  one-hot and dropped the default branch (27 of 32 codes with no exit), the RTL's own default went
+  to RUN with SKIP = 1, which RUN never cleared, the RUN flop sat behind its own clock inverter,
+  RSTN released on whatever edge came first, and a new calibration kept the old SAR bits. Fix:
+  `synth -nofsm`, so the state register is kept as written; SKIP is bit 3 of the state register,
+  every unused code goes to RUN (0000), and RUN, RUNH and the unused codes load TRIM = 10000 through
+  the clock gate, which is closed only in SET2 and REG. Each step inside calibration changes one
+  bit of bits 2:0, so the decoded CAL is a two-level function that cannot glitch. The clock is CLK
+  through one clkinv_1, then a clkbuf_1 to the seven ungated flops and a dlclkp_1 to the five trim
+  flops, both two stages from the inverter. Reset is asserted at once and released by a
+  three-flop synchroniser (RSTN is its first D, so no tie cell). The result is 46 cells (557
+  MOSFETs, 340 of them in the 12 flops), against 53 cells and 713 MOSFETs before (`make logic`).
+- **The recovery test** (`signoff sim signoff/gemboost.toml logic`, gate level with the kit's
+  functional models) finds 130 legal states by a search from reset over both CMP values, then
+  starts 3152 cases (every code of the state register, every one-bit flip of every legal state, CMP
+  held at 0 and at 1): 0 are outside a legal state after three edges, and 0 hold SKIP high for
+  more than eight edges with CMP at 0. The same test counted 238 unrecovered cases when the default
+  branch kept its code, and 812 when REGH could not leave itself (scratch runs on mutated RTL).
+- **Flow** (`signoff sim signoff/gemboost.toml flow`): setup slack 29.787 ns, hold slack 0.1201 ns,
+  0 routing violations with the new netlist.
+- **gb_osc, gb_lvl, gb_rstup and gb_logic on transistors** (`signoff sim signoff/gemboost.toml seq
+  --corner typical`, schematic, with this landing's gb_osc and gb_lvl): 59 registering edges from
+  enable, 0 mismatches against the RTL, the SAR ends at 10110 as the pattern answers. The earliest
+  state-flop change comes 6.36 ns after the gated clock's edge, so the SAR flops cannot take a new
+  state on the edge that makes it, and all outputs settle within 23 ns of CKR falling. The first
+  CKR falling edge comes 0.3 us after enable, 6.6 us before the second (gb_osc's start); the
+  synchroniser takes it as one of its three edges.
+- **At fast_hot the seq bench disagreed with the RTL** (305 of 317 edges, this landing's first
+  run). Cause: a time-step artefact of the combined deck, not the circuit. In every case a kit
+  flop's master latch jumped to its other state within one step of 2-3 ns that followed steps of
+  6-10 ns, at one of gb_osc's slow ring edges (its ring and tap nodes moving tens of mV a step).
+  The flop's clock pins, D and RESET_B stayed steady, VDDH and ground are ideal sources in the
+  deck, and three identical trim flops in the same state jumped in the same step. Where it happens
+  moves with the numerics. Scratch runs of the seq deck at fast_hot to 8-12 us, with this landing's
+  clock path, put the first jump at 7.40 us (trapezoidal) and 7.26 us (Gear), and none with a
+  charge tolerance (chgtol) of 1e-15 or 1e-16. With wip-clock's gb_osc and gb_lvl and the first
+  logic, to 40 us: 3 jumps with a 10 ns maximum step and chgtol 1e-15 (Sparse or KLU, at the same
+  times), 4 with 5 ns, 1 or 2 with chgtol 1e-16, Gear or a 0.5 fF shunt on every node, and none
+  with 2 ns (none in 90 us either). Fix: the seq deck keeps its maximum step at 2 ns, with KLU.
+- **The logic still dominated the CPU time of a bench.** The seq bench (180 us, 59 CK periods,
+  10 ns maximum step) took 272 CPU s with gb_logic and 57.9 s with it replaced by its loads (both
+  at typical, `/usr/bin/time` around the run), with about the same number of time points (22340
+  and 21701): the cost is the evaluation of its 557 MOSFETs at every step, about 3.6 CPU s a
+  period at this step limit.
+- **Fewer flops and cells (second pass).** The state register is three bits, SKIP its bit 2 (RUN
+  000, RUNH 001, SET1 101, SAR 100, SET2 110, REGH 111, REGL 011; 010 goes to RUN). One SAR code
+  covers all five decisions: the trial bit is the trim's lowest set bit, which takes the decision
+  while the bit below becomes the trial. The last decision is the one on bit 0, or on none for a
+  trim of 00000 after a flip, so calibration ends within five decisions from any trim. The
+  synchroniser is two flops, so the logic leaves reset on the second clean edge and then needs two
+  more high decisions before it can act. The result is 38 cells, 463 MOSFETs, 284 of them in 10
+  flops (`make logic`), against 46 cells, 557 and 340 in 12. The trim flops keep their reset:
+  the reset test checks every output with CLK still unknown, which a flop without reset fails.
+- **Recovery and flow with the new netlist** (`signoff sim signoff/gemboost.toml logic` and
+  `... flow`): 0 failures, 0 unknown outputs, 130 legal states, 2616 cases and 0 unrecovered, 0
+  held longer than one calibration; the test has teeth (a scratch mutant whose SAR ends only on
+  bit 0 left 12 cases unrecovered, 6 of them held). Flow setup slack 27.973 ns, hold slack 0.0833
+  ns, 0 routing violations.
+- **CPU of the logic on transistors** (scratch copies of the seq deck at typical that print the
+  transient's CPU time at the first CKR edge and at the end, with gb_logic, with the first
+  landing's gb_logic, and with its loads instead; KLU). Over the 21 clocked periods, at a 10 ns
+  maximum step: 47.9 s with this gb_logic (periods of 1.72 us), 49.4 s with the first one and
+  12.3 s with its loads (both 1.30 and 1.28 us). Per simulated us the logic alone costs 0.86 s,
+  against 1.34 s for the first one, so about 1.5 s a period at 1.72 us. At a 3 ns maximum step it
+  costs 1.19 s/us (68.2, 71.1 and 18.5 s), about 2.0 s a period. The two period lengths are
+  gb_osc's: its first CK edge came at 14.2 us with this logic and at 3.6 us in the other two runs,
+  and its ring stayed about 30 % slower after the late start, with the same SKIP (low) until the
+  first edge.
+
+- **The seq bench runs only its pattern (second pass).** The CMP table holds the synchroniser's
+  two edges, RUN with a single high (no trip), two highs, SET1, the SAR answers 1 0 1 1 0, SET2
+  and seven edges of REG, and the run stops (ngspice `stop when`) at the 22nd CKR rising edge, once
+  the 21st registering edge has settled. The maximum step is 3 ns: in the scratch runs above (the
+  first logic, wip-clock's clock path, fast_hot, to 90 us) 2, 3 and 4 ns left every flop alone and
+  5 ns gave four jumps in 40 us. `top` runs with a 20 ns maximum step, so its logic may meet the
+  same jumps. Figures from `signoff sim signoff/gemboost.toml seq --corner CORNER` (schematic,
+  wip-clock's gb_osc and gb_lvl of fea6098, `/usr/bin/time` around the run):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| mismatches (of 21 edges) | 0 | 0 | 0 |
+| first registering edge (us) | 15.05 | 98.26 | 6.59 |
+| run ends (us) | 50.4 | 177.3 | 38.8 |
+| t_out_ns, latest output after CKR falls | 20.3 | 315 | 3.75 |
+| hold_margin_ns | 5.24 | 90.9 | 1.06 |
+| CPU s | 131.5 | 259.3 | 121.6 |
+
+  The SAR ends at 10110 at every corner, as the pattern answers. At slow_cold the outputs settle
+  315 ns after CKR falls (CAL, one gate after the state flops, whose clock-to-Q is about 100-125 ns at ss,
+  0 C, 0.855 V): more than the tens of ns of the clock contract, though within the 0.15 T before
+  gb_osc's SKIP latch closes.
 
 ## Clock generation, level shift and reset (gb_osc, gb_lvl, gb_rstup)
 
-Figures from `signoff sim` of the benches named, on the schematic.
+Figures from `signoff sim` of the benches named, or from scratch runs of the same decks, on the
+schematic. gb_rstup works at every corner (t_fall_us 2.2, 5.6 and 2.8 us at typical, slow_cold and
+fast_hot, first landing).
 
-- **The phase pull-down could not run from VIN.** At 0.38 V, ss, 0 C, nfet_01v8_lvt gives 0.5 nA/um
-  at L = 0.15 um and 4-7 nA/um at L = 0.5-1 um, so 8 pF edges of 5% of T would need about 3000 um
-  of gate. Fix: the phase drivers' gates swing to an internal rail v2 of about 2 VIN (6-13 uA/um).
-- **No lvt PMOS works across the corners.** pfet_01v8_lvt on at ss (VSG = 0.38 V) against off at ff
-  (VSG = 0) differs only 1.4-2.7 times (off current 20-130 nA/um at ff). No lvt PMOS can hold a
-  phase low, bias a mirror from VIN, or act as a sleep header at both corners (the architecture's
-  EN header of DR-10 does not set the asleep current by itself). Fix: NMOS-only phase drivers (a
-  pull-down with its gate on v2 and a bootstrapped NMOS follower as pull-up), so that the asleep
-  leakage is that of NMOS that are off: 0.59 nA asleep at 0.20 V, ff, 70 C (a scratch run of gb_osc
-  alone).
-- **The ring is slower at ff than at tt.** With strong switches at ff each starved stage waits for
-  a full input swing; per unit of starving current it is 2.4 times slower than at tt (with an ideal
-  bias: 343, 495 and 242 kHz at ss, tt and ff). Open: a sharpening stage or a retuned bias.
-- **The v2 doubler did not start.** Its cross-coupled precharge NMOS saw only about VIN of gate
-  drive, with body effect, and once v2 fell below VIN the v2-gated stages could not turn their PMOS
-  off. Fix: precharge NMOS with body at VIN, L = 0.15 um and wide; the doubler driven from the VIN
-  domain; v2 held at VIN while EN is low.
-- **A core wholly on v2 deadlocked at start-up.** The whole core on v2 with a MOS-resistor beta
-  multiplier (resistor gated from v2) gave corner-tolerant ring frequencies with v2 forced, but its
-  resistor is off while v2 is near VIN, so the bias never starts. Open: this is the route to the
-  slow and fast corners; gb_osc has for now a fixed bias (a fully-on long lvt PMOS) with no start-up
-  path and no deliberate soft start (the v2 build-up of about 50 us acts as one).
-- **Shorted nodes in a trial netlist.** SPICE node names are case-insensitive (A = a): distinct names.
-- **pfet_01v8 W = 0.42 um, L = 20 um stops BSIM4's parameter check at ss**; and a regular pfet of
-  L >= 0.35 um has |Vth| near 0.9 V, almost off at VSG <= 0.76 V.
-- **gb_lvl's falling output edge is slow** (172 ns at typical): one edge of the level latch waits for
-  the current-limited recharge of its long-L loads; an SR output latch did not help, since both
-  nodes are low at each switch. At slow_cold the loads beat a 0.38 V input and it fails (open).
+### Clock generation and level shift
 
-Status of the first cut: gb_osc works at typical only (335 kHz, `osc` t_start_us 62.9), not at
-slow_cold (its ring runs at about 5 kHz: the fixed bias falls about 100 times) and at fast_hot runs
-at 1.73 MHz, over the 1.5 MHz budget; awake with no pump cycles it takes 151 nA at typical, three
-times its 50 nA budget. gb_lvl works at typical and fast_hot, not at slow_cold. gb_rstup works at
-every corner (t_fall_us 2.2, 5.6 and 2.8 us at typical, slow_cold and fast_hot).
+gb_osc runs everything but its phase drivers' outputs on an internal rail v2 of about 2 VIN: a PTAT
+reference (I = n Vt ln 2 / R, R an xhigh poly resistor of 1400 um), a five-stage ring starved by it,
+the release counter, the SKIP latch, the pump window and the phase commands. A cross-coupled doubler
+clocked by the ring keeps v2 up, and a second one on P1 and P2 refills it while the pump runs. On EN
+a 3 pF capacitor from a VIN-level kick node to v2 lifts v2 to about 1.7 VIN before anything runs
+from it. A detector then releases the ring from its held state, a start-up leg pulls the
+reference's PMOS side until its NMOS side carries a quarter of it (once), and a four-bit ripple
+counter counts twelve ring periods before P1 rises and CK is passed on, and one more before the
+first pump cycle. The window is r2 low and r4 high, 0.2 T to 0.4 T after CK falls; the SKIP latch
+is transparent while r2 is high. CK leaves at v2 swing, so gb_lvl is a plain inverter chain on the
+rail whose input PMOS (regular, L = 0.35 um) stays off at VSG = VDDH - v2.
+
+Failures met on the way, each a scratch run of `benches/osc.sp` unless named:
+
+- **No lvt PMOS can mirror a current from VIN.** At the same VSG, pfet_01v8_lvt carries about 220
+  times more at ff, 70 C than at ss, 0 C (W/L = 1/2: 0.07 nA/um at VSG = 0.28 V, ss, against
+  2.4 nA/um at 0.09 V, ff), while a diode at ff needs VSG >= 4 Vt and one at ss must fit under
+  0.38 V with the NMOS below it. Fix: the reference and the ring on v2, where the PMOS has 0.76 V.
+- **A 0.5 pF doubler let v2 sag to 0.73 V at typical** (the ring at 252 kHz). Fix: larger flying
+  capacitors; v2 is 0.78 V at typical, 0.72-0.79 V at fast_hot, 0.56 V at slow_cold now.
+- **v2 collapsed below VIN at fast_hot** (0.28 V) when a strong leg made the ring run at 5-9 MHz:
+  once v2 < VIN the doubler's VIN-side PMOS plate drivers, gated at v2 level, no longer turn off and
+  the doubler stops. Fix: nothing runs from v2 until the kick has lifted it (the detector), and the
+  leg is weak and turns itself off.
+- **At slow_cold nothing ran from v2 = VIN**: every lvt device there gives 1-4 nA/um, so the bias
+  lines (100-400 fF) took 50-100 us to move and the ring ran at 5-15 us a period; v2 never rose.
+  A boot oscillator at VIN with its own small doubler was tried and lifted v2 by only 0.13 V in
+  250 us (its cross-coupled precharge has only VIN - 0.1 V of gate drive at ss). Fix: the kick.
+- **The counter raced and the leg turned off too early** when the leg left the ring at 1-8 MHz for
+  its first periods; at typical the reference then died (vn 3 mV). Fix: the leg ends on the
+  reference's own currents, and the count starts after it.
+- **A large-step run flipped a frozen transmission-gate flop** at fast_hot (10 ns maximum step, the
+  master and slave nodes jumped to 0.7 V within one step at a fast edge); with 2 ns it did not.
+  Not fixed: the osc row osc_start_step at fast_hot (19.4 %) shows the start's sensitivity to the
+  step.
+- **Regular-Vt logic on v2 halved the awake current** (tt 110 to 68 nA, ff 302 to 228 nA) but does
+  not run from the 0.5 V that v2 has at slow_cold during the start; the logic is lvt again.
+- **gb_lvl's output edge was 9.8 ns at slow_cold** with one inverter after the input stage. Fix:
+  two more minimum inverters; 3.6 ns.
+
+Figures (osc: `signoff sim signoff/gemboost.toml osc --corner CORNER`; lvl: `signoff sim signoff/gemboost.toml lvl --corner CORNER`). The lvl crossings
+(`--corner slow_cold --at vdd=0.5`, `--corner fast_hot --at vdd=0.38`) gave 55.5 and 3.0 ns, 3.6
+and 0.78 ns, 12.6 and 20.7 fC. The osc crossings were not run. gb_osc alone asleep takes 19 nA at
+0.20 V, ff, 70 C (a scratch run, EN low), over its 5 nA budget; the whole circuit meets R5 with
+24.9 nA (`signoff sim ... sleep --corner fast_hot --at vdd=0.2`).
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| osc t_start_us | 5.48 | none | 4.39 |
+| osc f_khz | 567 | 247 | 625 |
+| osc edge_pct | 5.33 | none | 4.83 |
+| osc ck_min_pulse | 0.139 | 0.46 | 0.453 |
+| osc iawake_na | 123 | 32 | 310 |
+| osc t_start_step_pct | 69 | none | 63 |
+| lvl delay_ns | 8.6 | 54.9 | 2.9 |
+| lvl edge_ns | 0.84 | 3.6 | 0.75 |
+| lvl qrail_fc | 13.7 | 12.5 | 20.4 |
+
+Missed, with what was tried:
+
+- **The pump does not run at slow_cold.** gb_osc starts there (CK at 247 kHz after about 100 us)
+  but v2 reaches only 0.55 V, so the phase pull-downs (gates at v2) cannot move 8 pF within the
+  window and P1 never falls below 10 % of VIN: no t_start_us, no edge. The same low v2 keeps CK
+  under 300 kHz (osc_frequency), since the lvt switches at VSG = 0.55 V limit the starved edges.
+  Tried: wider starving devices (243 kHz); an L = 0.5 um switch PMOS with a stronger doubler (the
+  start then failed at slow_cold and fast_hot took 415 nA); a wider window gate (171 kHz, CK
+  pulse 0.33 T). Open: a stronger doubler at ss, or the phase pull-downs on a bootstrapped gate.
+- **The SKIP and RAILOK level-ups were dead at slow_cold** with regular PMOS (L = 0.35 um) at
+  v2 = 0.55 V, so the pump was held for good. Fix: lvt PMOS (L = 4 um for RAILOK and OVP, whose
+  gates stop at VIN; L = 1 um for SKIP, whose gate goes to the rail).
+- **A short CK pulse at typical** (0.139 T, row osc_ck_min_pulse) came with the lvt level-ups; a
+  scratch run before them gave 0.415. Not traced yet. The start time also moves with the time
+  step (69 % at typical, 63 % at fast_hot, row osc_start_step).
+- **osc_awake_current at typical** (123 nA against 50 nA; 310 nA at fast_hot against 300 nA). Every v2 node costs twice its charge at
+  VIN; the ring, its tap buffers and the doubler's own parasitics take most of it.
 
 ## Pump, divider, wake-up and power-on (gb_stage, gb_pump, gb_div, gb_wake, gb_por)
 
@@ -93,6 +230,60 @@ Figures from `signoff sim` of the benches named, on the schematic.
 - **gb_por's OVP releases late at slow_cold** (at 0.87 V on a 65 mV/ms fall): its sense branch runs on
   picoamps there. Open; it matters only if OVP fires at slow_cold.
 
+## Power-on and reset (gb_por, gb_rstup)
+
+Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each corner, schematic.
+
+- **RAILOK could not follow a droop (DR-15).** Symptom: in `top`, RAILOK stayed high while VOUT fell
+  through 0.73 V at about 1 mV/us. Cause: the sense node was pulled down only by a sub-pA NMOS stack
+  (the hvt pull-up against an NMOS with its gate at VOUT/2 carries picoamps near the threshold), so
+  XR followed VOUT through the PMOS for tens of ms. Tried first, on scratch decks: scaling that fight
+  up to nA puts 3-6 nA in it at 0.90 V typical (12-28 nA at fast_hot) and leaves 0.15-0.6 nA at
+  the slow_cold falling threshold, and a 1.5 mV/us droop still took 11-22 us at typical and
+  slow_cold, because the node slides down slowly with the PMOS in triode; a sink with its gate at
+  VOUT/4 tracks the corners well (rise 0.83 V at all three) but needs W/L over a hundred for nA.
+  Fix: the hvt PMOS (VSG = VOUT) now works against a sink mirrored from a 20-device lvt PMOS stack
+  in strong inversion, whose current spreads about 6 times over the corners instead of hundreds,
+  and the second stage (FB, on VOUT) has a high threshold and small gates, so XR carries a few fF.
+  Hysteresis is an extra sink (2.6 times) switched by FB, which is also the positive feedback.
+  Four stack gates on VOUT/4 narrow the spread of the rise threshold; their gate charge shifted the
+  capacitive tap (OVP did not rise at slow_cold), so a MIM unit from that tap to VSS restores it.
+
+- **fast_hot took 21.6 nA** (first landing, `signoff sim ... por --corner fast_hot`), over the 10
+  nA of the budget: by branch (a scratch copy with ammeters), 7.2 nA in the reference stack, 7.6 in
+  its sink, 2.3 in the diode divider, 0.9 in FB's off pull-up, 0.2 in the OVP sense, and 3.4 nA
+  from VIN, almost all of it in off lvt PMOS (0.74 nA for each 0.42/1 at VSG = 0; the off lvt NMOS
+  leak 40 times less). Fix: a 40-device stack halves the reference, with eight gates on VOUT/4
+  (were four) and a second MIM unit on that tap, and the hvt sense 9/1 (was 18/1) keeps the
+  thresholds; the divider diodes are 0.42/20 (were 1/20); FB's pull-up is two
+  0.42/2 in series; the PMOS that are off in operation get their gates from VOUT-swing nodes (FB
+  for RAILOK, FBB = not FB for RSTV's NAND, OVPB now an inverter on VOUT), so VSG is VIN - VOUT
+  there; the sink is 0.9 and the hysteresis sink 2.9 (were 1 and 2.6). Tried on the way (scratch
+  runs of the por deck): the 40-device stack with the old sinks put RAILOK's fall in the droop only
+  57-58 mV under the rise at typical and fast_hot, since the stack's channel charge follows VOUT and
+  adds to the reference on a droop (RAILOK falls 8-11 mV early); a MIM from VOUT to the reference
+  node that cancels it overshot at 15-25 um and at slow_cold RAILOK then never fell in the droop (0.4
+  nA of reference there); a 0.42/4 WAKE pull-up in the NAND saved 0.6 nA but took RSTV 49 us to
+  fall after WAKE at slow_cold (12.6 us before), so it stays 0.42/1 and the output inverter is
+  smaller (10.4 us). The 10 nA is now the row por_current.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| railok_rise_v (V) | 0.811 | 0.867 | 0.713 |
+| railok_fall_v (V) | 0.735 | 0.780 | 0.636 |
+| railok_hyst_mv | 76.4 | 86.8 | 77.4 |
+| railok_droop_v, 1.5 mV/us (V) | 0.743 | 0.787 | 0.643 |
+| railok_fall_delay_us | 5.67 | 4.66 | 5.04 |
+| ovp_rise_v (V) | 1.063 | 1.048 | 1.017 |
+| iq_na at the corner's rail (0.90, 0.855, 0.945 V) | 3.26 | 2.07 | 9.41 |
+
+- **RAILOK falls a little early in the droop** (the table: railok_droop_v above railok_fall_v at
+  every corner, so railok_fall_delay_us is that lead, printed as a magnitude); in the droop it still
+  falls 68, 80 and 70 mV under the rise.
+- **gb_rstup is unchanged:** t_fall_us 2.21 / 5.61 / 2.76, released at each corner; the planted fault
+  tests/faults/rstup_out_on_vin.patch still applies to it, and with it applied rstup_release reads
+  0 at typical.
+
 ## The whole circuit (top)
 
 - **The transient stopped at 47.7 us (timestep too small at the photodiode's node).** Cause: the
@@ -106,6 +297,24 @@ Figures from `signoff sim` of the benches named, on the schematic.
   at 0 V (TAP 0, RAILOK high at once) and RSTN began released, with the logic's latches unresolved.
   Fix: the run starts from an operating point with VOUT held at 0.80 V by .ic (gmin stepping
   converges); TAP then starts at 0.533 V and RSTN low.
+
+- **Device bypass gave a false operating point.** With `.option bypass=1` (tried for speed, since a
+  40 us trial of `top` at typical took 68 CPU s with it and 107 s without), the operating point left
+  gb_por's OVP sense node at 0.36 V instead of 2.4 mV at VOUT = 0.80 V, so OVP was high and held the
+  pump, and TAP at 0.431 V instead of 0.533 V. Cause: bypass skips devices whose terminals moved
+  less than the tolerances, and the picoampere nodes of the dividers and sense branches are never
+  evaluated again. Fix: no bypass (scratch runs of the `top` deck at typical, schematic).
+- **gb_osc did not start in `top`** (scratch runs at typical): with VIN rising from the photodiode
+  under a low EN, gb_osc's release latch powered up set and its kick node sat at 0.2 V, so the kick
+  lifted its internal rail to only 0.56 V. The osc bench had VIN present from the start and did not
+  show it. Fix in gb_osc (every latch forced to its asleep state by EN), see "Clock generation and
+  level shift".
+
+- **The logic jumped state with no clock edge in `top`** (scratch run at typical, 20 ns largest
+  step): at 171.15 us all three state flops and the SKIP flop went from 000 to 111 in one step
+  while CKR sat low, and calibrations were cut short after one period. Cause: the same time-step
+  artefact as in the seq bench (see "Logic and flow"), a kit flop's latch converging to its other
+  state in a long step. Fix: `top` and `timing` keep their largest step at 3 ns.
 
 ### main_typical, attempt 1 (CI run of the first landing, schematic): missed
 
@@ -130,6 +339,19 @@ Likely causes, not yet shown by a run of their own:
   whole circuit, not only on the por bench.
 - The pump's net current at typical is low for a 335 kHz clock (gb_osc is below its 500 kHz
   target), which costs about 60 periods before the first trip.
+
+### main_typical, attempt 2 (this landing, schematic): met
+
+What changed: the repaired logic (state kept as written, one clock edge, synchronised reset),
+gb_por's nanoampere RAILOK, the new gb_osc and gb_lvl on an internal 2 VIN rail, gb_comp's current
+trim, and `top` at a 3 ns largest step with KLU and no device bypass. What ran: `signoff sim
+signoff/gemboost.toml top --corner typical --at iload=1e-7` (and `iload=0`), schematic.
+- 100 nA: CK from 38 us, first trip with TAP 1.8 mV above VREF, CAL for six periods (settle, then
+  1 0 0 0 0), trim 10000, in the window after 98 CK periods; VOUT within 34.1 mV of 0.90 V after
+  that; 14.0 % efficiency at 1.99 uA; VIN dips 36.9 mV at a pump edge; 5.0 CPU s a period.
+- 0 nA: in the window after 54 periods, 15.9 mV, trim 10000, 1.12 uA from VIN (R6's limit is
+  0.6 uA; on their own benches gb_osc takes 123 nA awake, and gb_comp 51 nA from the rail, which
+  costs about 0.3 uA at VIN).
 
 ## Comparator (gb_comp)
 
