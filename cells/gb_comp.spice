@@ -130,8 +130,9 @@ XR14 R13 INN R14 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218
 XR15 R14 INN R15 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
 XR16 R15 INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
 * mirror: lvt, since a regular pfet at a few nA needs about 0.85 V and leaves the replica in
-* triode. One copy and one diode for the fine units (VB) and one each for the 4 and 8 LSB groups
-* (VB2, VB3), which are switched off in regulation when not selected: a group that switches off
+* triode. One copy and one diode for the 1 LSB group and the mid-code half unit (VB) and one each
+* for the 2, 4 and 8 LSB groups (VB1, VB2, VB3; the CAL half unit is on VB3), which are switched
+* off in regulation when not selected: a group that switches off
 * kicks its own gate node by some 40 mV (its drains fall to 0 V, where the kit gives 43 fF of
 * gate-drain capacitance a device), and that node takes some 100 us to recover. Copies 8/40 and
 * diodes of four unit devices, as their ratios set the LSB and the group weights of every sample
@@ -143,6 +144,8 @@ XPM3 PM3 RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.5
 XPM4 VB2 RP PM3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPM5 PM5 RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPM6 VB3 RP PM5 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM7 PM7 RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM8 VB1 RP PM7 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * diodes: two unit devices in parallel over two, the ratio of one
 XDB1 VB VB DM VSS gb_comp_half
 XDB2 VB VB DM VSS gb_comp_half
@@ -156,6 +159,10 @@ XDD1 VB3 VB3 DM3 VSS gb_comp_half
 XDD2 VB3 VB3 DM3 VSS gb_comp_half
 XDD3 DM3 VB3 VSS VSS gb_comp_half
 XDD4 DM3 VB3 VSS VSS gb_comp_half
+XDE1 VB1 VB1 DM1 VSS gb_comp_half
+XDE2 VB1 VB1 DM1 VSS gb_comp_half
+XDE3 DM1 VB1 VSS VSS gb_comp_half
+XDE4 DM1 VB1 VSS VSS gb_comp_half
 
 * ---- StrongARM ----
 * input pair: 2/1 (sigma Vt 3.9 mV a device), weak inversion at about 35 nA a side at tt
@@ -197,10 +204,10 @@ C_s S VSS 1f
 * in regulation and half an LSB lower in calibration. A unit in use conducts all the time, into
 * XS, YS or the rail, so its drain never leaves its 0.1-0.3 V cascode level: a unit whose drain
 * falls to 0 V couples about 40 fF into its bias node, which then holds for hundreds of
-* microseconds (a code change during the SAR moved the threshold by up to 14 mV). The 4 and 8 LSB
-* groups sit on bias nodes of their own and are switched off in regulation after a calibration
-* when not selected, which saves their 29 nA at tt; they are on from a reset until CAL falls, so
-* their nodes have settled by the SAR.
+* microseconds (a code change during the SAR moved the threshold by up to 14 mV). The 2, 4 and 8 LSB
+* groups sit on bias nodes of their own and, with the CAL half unit, are switched off in
+* regulation after a calibration when not selected, which saves their 35 nA at tt; they are on
+* from a reset until CAL falls, so their nodes have settled by the SAR.
 
 * calibrated: set by CAL, cleared by RSTN low
 XK1 CALB KR KS VDD VSS gb_comp_nand2
@@ -223,13 +230,13 @@ XSX1 TRIM1 TRIM4 SX1 INN VSS gb_comp_norl
 XSX2 TRIM2 TRIM4 SX2 INN VSS gb_comp_norl
 XSX3 TRIM3 TRIM4 SX3 INN VSS gb_comp_norl
 XSZ0 TRIM0 TRIM0B TRIM4 TRIM4B SX0 SY0 SZ0 INN VSS gb_comp_selz
-XSZ1 TRIM1 TRIM1B TRIM4 TRIM4B SX1 SY1 SZ1 INN VSS gb_comp_selz
+XSZ1 TRIM1 TRIM1B TRIM4 TRIM4B SX1 SY1 OFFC SZ1 INN VSS gb_comp_selzo
 XSZ2 TRIM2 TRIM2B TRIM4 TRIM4B SX2 SY2 OFFC SZ2 INN VSS gb_comp_selzo
 XSZ3 TRIM3 TRIM3B TRIM4 TRIM4B SX3 SY3 OFFC SZ3 INN VSS gb_comp_selzo
 XSYH TRIM4B SYH INN VSS gb_comp_invl
 XSXH TRIM4 SXH INN VSS gb_comp_invl
 XSXC CALB SXC INN VSS gb_comp_invl
-XSZC CAL SZC INN VSS gb_comp_invl
+XSZC CAL OFFC SZC INN VSS gb_comp_norl
 * steering switches: regular Vt, W/L in proportion to their units' current (by L, to keep the
 * drains on X and Y small), so every selected drain sits at 0.1-0.25 V; with lvt switches at
 * L = 0.15 it reached 0.35 V at ff, 70 C, the cascodes left saturation as Y fell to its trip
@@ -277,10 +284,10 @@ C_ys YS VSS 1f
 * units: 1, 2, 4 and 8 LSB, each half unit its own instance (own mismatch draw)
 XU0a D0 VB VSS VSS gb_comp_half
 XU0b D0 VB VSS VSS gb_comp_half
-XU1a D1 VB VSS VSS gb_comp_half
-XU1b D1 VB VSS VSS gb_comp_half
-XU1c D1 VB VSS VSS gb_comp_half
-XU1d D1 VB VSS VSS gb_comp_half
+XU1a D1 VB1 VSS VSS gb_comp_half
+XU1b D1 VB1 VSS VSS gb_comp_half
+XU1c D1 VB1 VSS VSS gb_comp_half
+XU1d D1 VB1 VSS VSS gb_comp_half
 XU2a D2 VB2 VSS VSS gb_comp_half
 XU2b D2 VB2 VSS VSS gb_comp_half
 XU2c D2 VB2 VSS VSS gb_comp_half
@@ -311,7 +318,7 @@ XUH1 DH VB HM VSS gb_comp_half
 XUH2 DH VB HM VSS gb_comp_half
 XUH3 HM VB VSS VSS gb_comp_half
 XUH4 HM VB VSS VSS gb_comp_half
-XUC DC VB VSS VSS gb_comp_half
+XUC DC VB3 VSS VSS gb_comp_half
 
 * ---- output latch ----
 XL1 P OUTN VDD OUTP VDD VSS gb_comp_nand3

@@ -367,35 +367,37 @@ conducts all the time, into XS, YS or the rail, through switches whose gates swi
 and so also act as the units' cascodes. XS and YS follow X and Y through lvt pass gates until the
 latch has decided, and are then held at about VDD - 0.4 V by lvt followers until CLK falls.
 
-In regulation after a calibration, the 4 and 8 LSB groups are off unless selected (their cascodes
-all off, so their drains fall to 0 V). A latch set by CAL and cleared by RSTN keeps them on from a
-reset until CAL falls, so they are settled through the SAR, and each sits on its own bias node, so
-switching one off disturbs no unit in use. After a reset their nodes take about 100 us to settle
-(a scratch transient at tt: VB2 and VB3 5-10 mV high 20 us after the reset, within 1 mV after
-100 us); in the start-up sequence RSTN is low far longer than that.
+In regulation after a calibration, the 2, 4 and 8 LSB groups and the CAL half unit are off
+unless selected (their cascodes all off, so their drains fall to 0 V). A latch set by CAL and
+cleared by RSTN keeps them on from a reset until CAL falls, so they are settled through the SAR.
+The 1 LSB group and the mid-code half unit sit on VB, the 2, 4 and 8 LSB groups on VB1, VB2 and
+VB3 (the CAL half unit on VB3), so switching a group off disturbs no unit in use. After a reset
+their nodes take about 100 us to settle (a scratch transient at tt: VB2 and VB3 5-10 mV high 20 us
+after the reset, within 1 mV after 100 us); in the start-up sequence RSTN is low far longer than
+that.
 
-Figures from `signoff sim signoff/gemboost.toml offset --corner CORNER` (20 samples, schematic)
-and `signoff sim ... comp --corner CORNER` (nominal, schematic; energy and idle current in
-regulation after a CAL pulse):
+Figures from `signoff sim -j 2 signoff/gemboost.toml offset --corner CORNER` (20 samples,
+schematic), `signoff sim ... comp --corner CORNER` (nominal, schematic; energy and idle current in
+regulation after a CAL pulse) and `signoff sim ... noise --corner typical`:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| residual after the SAR, worst (R3, limit 3 mV) | 1.64 mV | 2.30 mV | 2.27 mV |
-| raw offset sigma, mid code (limit 8 mV) | 5.65 mV | 5.56 mV | 5.56 mV |
-| LSB at codes 15-16 (2.7-3.6 mV) | 2.98-3.45 mV | 2.70-3.39 mV | 3.52-4.14 mV |
-| LSB at codes 0-1 | 4.09-5.31 mV | 1.75-4.81 mV | 1.69-8.59 mV |
-| mid-code DNL (limit 0.25 LSB) | 0.083 LSB | 0.167 LSB | 0.137 LSB |
-| range, smaller end (limit 40 mV) | 45.8 mV | 41.0 mV | 46.9 mV |
+| residual after the SAR, worst (R3, limit 3 mV) | 1.88 mV | 1.88 mV | 2.55 mV |
+| raw offset sigma, mid code (limit 8 mV) | 5.89 mV | 5.80 mV | 5.82 mV |
+| LSB at codes 15-16 (2.7-3.6 mV) | 2.92-3.36 mV | 2.61-3.08 mV | 3.55-3.89 mV |
+| mid-code DNL (limit 0.25 LSB) | 0.077 LSB | 0.105 LSB | 0.137 LSB |
+| range, smaller end (limit 40 mV) | 43.8 mV | 40.4 mV | 46.6 mV |
 | decision at 1 mV (limit 660 ns at slow_cold) | 290 ns | 599 ns | 180 ns |
-| energy a decision at 500 kHz | 97 fJ | 64 fJ | 162 fJ |
-| idle current (CLK low) | 20.4 nA | 12.2 nA | 36.0 nA |
-| charge into INP, decision (0.3 us) / high phase | 1.1 / 3.4 fC | 0.7 / 2.6 fC | 2.6 / 4.1 fC |
+| energy a decision at 500 kHz | 87 fJ | 59 fJ | 135 fJ |
+| idle current (CLK low) | 14.7 nA | 9.1 nA | 26.8 nA |
+| charge into INP over the high phase | 3.4 fC | 2.6 fC | 4.1 fC |
+| input noise (.noise estimate) | 502 uV | | |
 
-At typical the idle current is the replica and its copies (8.4 nA), the 1 and 2 LSB groups and
-the CAL half unit (10.2 nA, dumped at mid code) and the mid-code half unit (1.9 nA); it costs
-about 120 nA at VIN. The comparator has 237 MOSFETs; per CK period about 15 internal nodes switch
-(clock, S, F, X, Y, P, Q, XS, YS and the done latch; the output latch only when the decision
-changes).
+Every sample at every corner gives its values (20 of 20). At typical the idle current is the
+replica and its four copies (about 9 nA), the 1 LSB group (dumped at mid code) and the mid-code
+half unit; it costs about 90 nA at VIN. The comparator has 247 MOSFETs; per CK period about 15
+internal nodes switch (clock, S, F, X, Y, P, Q, XS, YS and the done latch; the output latch only
+when the decision changes).
 
 ### Failures and fixes
 
@@ -485,6 +487,16 @@ changes).
 - **The comp bench's idle current read 28.6 nA at slow_cold**: its window began 100 ns after CLK
   fell, where XS and YS are still being pulled back up at ss, 0 C (the done latch resets about
   200 ns after CLK falls there). The window is now the last 450 ns of the period.
+- **Smaller latch devices stalled the latch at fast_hot** (offset bench, fast_hot, 20 samples;
+  sample 7 gave no decision at code 0, OUTN at 0.44 V). To save energy the latch had been cut
+  to 0.42/0.5 and the precharge, pass gates and followers made smaller. A transient of that
+  sample at code 0, 58.19 mV below VREF, showed X and Y at 0.33 and 0.30 V and P and Q at 0.75
+  and 0.79 V for 200 ns before they parted; with the 0.84/0.5 latch put back (all else the same)
+  every decision near that threshold was complete by the read. Fix: the latch stays 0.84/0.5.
+- **A smaller precharge, pass gates and followers cost R3 at fast_hot** (the same bench, with the
+  0.84/0.5 latch): sample 20 ended at 3.05 mV, and its step from code 0 to 1 was 0.44 mV against
+  3.56 mV with the larger devices; LSB 3.33-3.98 mV and energy 120 fJ at fast_hot (74 fJ
+  typical). Fix: the precharge (0.84/0.15), pass gates (0.84) and followers (0.42/0.5) stay.
 - **The offset bench's bisection found false thresholds** (steps of exactly 2.98 mV): its first
   decision at each code followed a code change and was a transition decision. Fix: the
   bisection holds the code from the period before; the SAR's decisions keep their code changes,
@@ -492,15 +504,10 @@ changes).
 
 ### Open
 
-- Energy a decision is 97 fJ at typical (limit 40 fJ), about 37 fJ of it static (20.4 nA) and
-  60 fJ the charging of X, Y, XS, YS, P or Q (30 fJ), the done latch and its pass gates (12 fJ),
-  the clock (8 fJ) and the followers (5 fJ). The idle current is 20.4 nA against the comparator's
-  20 nA budget, which must also cover the dynamic part.
-- The mid-code LSB follows n Vt: the nominal LSB is 2.95 mV at slow_cold, 3.10 mV at typical and
-  3.80 mV at fast_hot (scratch threshold curves), 1.29 times as large at fast_hot as at slow_cold,
-  while the window is 1.33 wide, so with a sample scatter of about 4.5% (sigma) the 20 samples at
-  fast_hot lie at 3.52-4.14 mV. The units and the tail are matched devices at one gate voltage,
-  so their ratio does not change with temperature; a ratio falling as 1/T would need a second
-  bias regime.
-- Kickback into INP is 0.7-2.6 fC in the decision but up to 4.1 fC over the high phase, as X and
-  Y collapse (limit 2 fC).
+- Energy a decision is 87 fJ at typical (limit 40 fJ), about 27 fJ of it static (14.7 nA). The
+  idle current is under the comparator's 20 nA budget, which must also cover the dynamic part.
+- The mid-code LSB follows n Vt: the nominal LSB is 2.86 mV at slow_cold and 3.61 mV at fast_hot
+  (scratch threshold curves), 1.26 times as large at fast_hot, while the window is 1.33 wide, so
+  with a sample scatter of about 4.5% (sigma) the 20 samples lie at 2.61-3.08 mV at slow_cold and
+  3.55-3.89 mV at fast_hot.
+- Kickback into INP is up to 4.1 fC over the high phase, as X and Y collapse (limit 2 fC).
