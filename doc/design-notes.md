@@ -358,9 +358,9 @@ signoff/gemboost.toml top --corner typical --at iload=1e-7` (and `iload=0`), sch
 gb_comp is a StrongARM with an nfet_01v8_lvt pair on continuous-time gates and a 5-bit current
 trim. The tail is an nfet_01v8_lvt 0.42/16 on VREF, switched at its drain. The trim units are
 nfet_01v8_lvt 2/8 devices in weak inversion; an LSB is two devices. A replica of the tail
-(sixteen 0.42/20 devices in series on VREF) feeds an lvt PMOS diode, whose three copies each
-drive a diode of four unit devices: VB for the 1 and 2 LSB groups, the mid-code half unit and the
-CAL half unit, VB2 for the 4 LSB group and VB3 for the 8 LSB group. The trim is sign and
+(sixteen 0.42/20 devices in series on VREF) feeds an lvt PMOS diode, whose four copies each
+drive a diode of four unit devices: VB for the 1 LSB group and the mid-code half unit, and VB1,
+VB2 and VB3 for the 2, 4 and 8 LSB groups (the CAL half unit is on VB3). The trim is sign and
 magnitude about mid code: code 16 + m sinks m + 1/2 LSB from Y, code 15 - m sinks m + 1/2 LSB
 from X, and CAL = 1 adds half an LSB on X, so the SAR ends within half an LSB. A unit in use
 conducts all the time, into XS, YS or the rail, through switches whose gates swing to INN (0.6 V)
@@ -370,11 +370,11 @@ latch has decided, and are then held at about VDD - 0.4 V by lvt followers until
 In regulation after a calibration, the 2, 4 and 8 LSB groups and the CAL half unit are off
 unless selected (their cascodes all off, so their drains fall to 0 V). A latch set by CAL and
 cleared by RSTN keeps them on from a reset until CAL falls, so they are settled through the SAR.
-The 1 LSB group and the mid-code half unit sit on VB, the 2, 4 and 8 LSB groups on VB1, VB2 and
-VB3 (the CAL half unit on VB3), so switching a group off disturbs no unit in use. After a reset
-their nodes take about 100 us to settle (a scratch transient at tt: VB2 and VB3 5-10 mV high 20 us
-after the reset, within 1 mV after 100 us); in the start-up sequence RSTN is low far longer than
-that.
+Each group has a bias node of its own, so switching one off disturbs no unit in use.
+After a reset their nodes take about 100 us to settle (a scratch transient at tt: VB2 and VB3
+5-10 mV high 20 us after the reset, within 1 mV after 100 us); in the start-up sequence RSTN is
+low far longer than that. From a rail ramp from 0 V (10 us, tt, scratch transient) the replica
+takes about 200 us to start, and VB to VB3 are within 1 mV after 490-580 us.
 
 Figures from `signoff sim -j 2 signoff/gemboost.toml offset --corner CORNER` (20 samples,
 schematic), `signoff sim ... comp --corner CORNER` (nominal, schematic; energy and idle current in
@@ -393,7 +393,10 @@ regulation after a CAL pulse) and `signoff sim ... noise --corner typical`:
 | charge into INP over the high phase | 3.4 fC | 2.6 fC | 4.1 fC |
 | input noise (.noise estimate) | 502 uV | | |
 
-Every sample at every corner gives its values (20 of 20). At typical the idle current is the
+Every sample at every corner gives its values (20 of 20). In the whole circuit (`signoff sim signoff/gemboost.toml
+top --corner typical --at iload=1e-7 --at vdd=0.45`, schematic) it calibrated to 10000 with TAP
+2.24 mV above VREF at the first trip, and VOUT was in the window after 103 CK periods and within
+32.9 mV of 0.90 V after that (8.2 CPU s a period for the whole run). At typical the idle current is the
 replica and its four copies (about 9 nA), the 1 LSB group (dumped at mid code) and the mid-code
 half unit; it costs about 90 nA at VIN. The comparator has 247 MOSFETs; per CK period about 15
 internal nodes switch (clock, S, F, X, Y, P, Q, XS, YS and the done latch; the output latch only
