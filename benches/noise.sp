@@ -21,13 +21,13 @@ XMB f vref 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=2 
 
 * mid-code half unit on Y through its cascode, four unit devices two over two; VB as the bias
 * gives it at tt
-Vvb vb 0 0.29
+Vvb vb 0 0.285
 Vsel sel 0 0.6
 XWH yd sel dh 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=2 ps=2
-XUH1 dh vb hm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XUH2 dh vb hm 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XUH3 hm vb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XUH4 hm vb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XUH1 dh vb hm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUH2 dh vb hm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUH3 hm vb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUH4 hm vb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ammeters
 Vix x xd 0

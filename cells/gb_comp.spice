@@ -77,11 +77,18 @@ XN A E B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 
 XP A EB B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
 .ends gb_comp_tg
 
-* trim half unit: nfet_01v8_lvt 2/8 in weak inversion on VB; an LSB is two of them (32 um2,
-* about 2.7% current mismatch)
+* trim half unit: nfet_01v8_lvt 4/16 in weak inversion; an LSB is two of them (128 um2)
 .subckt gb_comp_half D VB S VSS
-XU D VB S VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XU D VB S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends gb_comp_half
+
+* bias diode device: 2/8, not the units' 4/16. The kit gives a 4/16 device 1.29 times the
+* current of a 2/8 one at ss, 0 C and 1.13 times at ff, 70 C, so the units' share falls from
+* slow_cold to fast_hot and takes out most of the LSB's n Vt slope (nominal LSB 2.86 and 3.61 mV
+* with 2/8 units, 3.23 and 3.38 mV with these at PD 11.9/20).
+.subckt gb_comp_diode D VB S VSS
+XU D VB S VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
+.ends gb_comp_diode
 
 .subckt gb_comp INP INN CAL CLK RSTN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VDD VSS
 
@@ -111,8 +118,8 @@ C_gn GN VSS 1f
 
 * ---- bias ----
 * replica of the tail: sixteen nfet_01v8_lvt 0.42/20 in series on VREF (about 3.5 nA at tt),
-* copied at 0.41 into each diode; the units and diodes are replicas, so only the ratio to the
-* tail sets the LSB (PD 9.8/20 centres it at 3.1 mV, tt)
+* copied at 0.32 into each diode; the replica and the tail match, so the mirror ratio and the
+* units' share of the diode current set the LSB (PD 12.5/20 centres it in its window)
 XR1 RP INN R1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
 XR2 R1 INN R2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
 XR3 R2 INN R3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=2 ps=2
@@ -132,12 +139,11 @@ XR16 R15 INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218
 * mirror: lvt, since a regular pfet at a few nA needs about 0.85 V and leaves the replica in
 * triode. One copy and one diode for the 1 LSB group and the mid-code half unit (VB) and one each
 * for the 2, 4 and 8 LSB groups (VB1, VB2, VB3; the CAL half unit is on VB3), which are switched
-* off in regulation when not selected: a group that switches off
-* kicks its own gate node by some 40 mV (its drains fall to 0 V, where the kit gives 43 fF of
-* gate-drain capacitance a device), and that node takes some 100 us to recover. Copies 8/40 and
-* diodes of four unit devices, as their ratios set the LSB and the group weights of every sample
-* (a single 4/16 device carries 13-29% more than a 2/8 one, by corner, a stack of two 7%).
-XPD RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.8 l=20 ad=2.842 as=2.842 pd=20.38 ps=20.38
+* off in regulation when not selected: a group that switches off kicks its own gate node (its
+* drains fall to 0 V, where their gate-drain capacitance is largest), and that node takes
+* hundreds of microseconds to recover. Copies 8/40 and
+* diodes of four devices, as their ratios set the LSB and the group weights of every sample.
+XPD RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58
 XPM1 PM1 RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPM2 VB RP PM1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPM3 PM3 RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -146,23 +152,23 @@ XPM5 PM5 RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.5
 XPM6 VB3 RP PM5 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPM7 PM7 RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPM8 VB1 RP PM7 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* diodes: two unit devices in parallel over two, the ratio of one
-XDB1 VB VB DM VSS gb_comp_half
-XDB2 VB VB DM VSS gb_comp_half
-XDB3 DM VB VSS VSS gb_comp_half
-XDB4 DM VB VSS VSS gb_comp_half
-XDC1 VB2 VB2 DM2 VSS gb_comp_half
-XDC2 VB2 VB2 DM2 VSS gb_comp_half
-XDC3 DM2 VB2 VSS VSS gb_comp_half
-XDC4 DM2 VB2 VSS VSS gb_comp_half
-XDD1 VB3 VB3 DM3 VSS gb_comp_half
-XDD2 VB3 VB3 DM3 VSS gb_comp_half
-XDD3 DM3 VB3 VSS VSS gb_comp_half
-XDD4 DM3 VB3 VSS VSS gb_comp_half
-XDE1 VB1 VB1 DM1 VSS gb_comp_half
-XDE2 VB1 VB1 DM1 VSS gb_comp_half
-XDE3 DM1 VB1 VSS VSS gb_comp_half
-XDE4 DM1 VB1 VSS VSS gb_comp_half
+* diodes: two 2/8 devices in parallel over two
+XDB1 VB VB DM VSS gb_comp_diode
+XDB2 VB VB DM VSS gb_comp_diode
+XDB3 DM VB VSS VSS gb_comp_diode
+XDB4 DM VB VSS VSS gb_comp_diode
+XDC1 VB2 VB2 DM2 VSS gb_comp_diode
+XDC2 VB2 VB2 DM2 VSS gb_comp_diode
+XDC3 DM2 VB2 VSS VSS gb_comp_diode
+XDC4 DM2 VB2 VSS VSS gb_comp_diode
+XDD1 VB3 VB3 DM3 VSS gb_comp_diode
+XDD2 VB3 VB3 DM3 VSS gb_comp_diode
+XDD3 DM3 VB3 VSS VSS gb_comp_diode
+XDD4 DM3 VB3 VSS VSS gb_comp_diode
+XDE1 VB1 VB1 DM1 VSS gb_comp_diode
+XDE2 VB1 VB1 DM1 VSS gb_comp_diode
+XDE3 DM1 VB1 VSS VSS gb_comp_diode
+XDE4 DM1 VB1 VSS VSS gb_comp_diode
 
 * ---- StrongARM ----
 * input pair: 2/1 (sigma Vt 3.9 mV a device), weak inversion at about 35 nA a side at tt
@@ -203,11 +209,11 @@ C_s S VSS 1f
 * sinks m + 1/2 from X, and CAL = 1 adds half a unit on X, so the threshold is (code - 15.5) LSB
 * in regulation and half an LSB lower in calibration. A unit in use conducts all the time, into
 * XS, YS or the rail, so its drain never leaves its 0.1-0.3 V cascode level: a unit whose drain
-* falls to 0 V couples about 40 fF into its bias node, which then holds for hundreds of
-* microseconds (a code change during the SAR moved the threshold by up to 14 mV). The 2, 4 and 8 LSB
-* groups sit on bias nodes of their own and, with the CAL half unit, are switched off in
-* regulation after a calibration when not selected, which saves their 35 nA at tt; they are on
-* from a reset until CAL falls, so their nodes have settled by the SAR.
+* falls to 0 V kicks its bias node, which then holds for hundreds of microseconds (a code change
+* during the SAR moved the threshold by up to 14 mV). The 2, 4 and 8 LSB groups sit on bias nodes
+* of their own and, with the CAL half unit, are switched off in regulation after a calibration
+* when not selected, which saves most of the trim's current; they are on from a reset until CAL
+* falls, so their nodes have settled by the SAR.
 
 * calibrated: set by CAL, cleared by RSTN low
 XK1 CALB KR KS VDD VSS gb_comp_nand2
@@ -312,8 +318,8 @@ XU3m D3 VB3 VSS VSS gb_comp_half
 XU3n D3 VB3 VSS VSS gb_comp_half
 XU3o D3 VB3 VSS VSS gb_comp_half
 XU3p D3 VB3 VSS VSS gb_comp_half
-* half units: mid code (four devices two over two, which carry 7% more than one device in this
-* kit and halve the mismatch of the mid-code step) and CAL
+* half units: mid code (four devices two over two, which halve the mismatch of the mid-code
+* step) and CAL
 XUH1 DH VB HM VSS gb_comp_half
 XUH2 DH VB HM VSS gb_comp_half
 XUH3 HM VB VSS VSS gb_comp_half

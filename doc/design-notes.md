@@ -357,12 +357,15 @@ signoff/gemboost.toml top --corner typical --at iload=1e-7` (and `iload=0`), sch
 
 gb_comp is a StrongARM with an nfet_01v8_lvt pair on continuous-time gates and a 5-bit current
 trim. The tail is an nfet_01v8_lvt 0.42/16 on VREF, switched at its drain. The trim units are
-nfet_01v8_lvt 2/8 devices in weak inversion; an LSB is two devices. A replica of the tail
+nfet_01v8_lvt 4/16 devices in weak inversion; an LSB is two devices. A replica of the tail
 (sixteen 0.42/20 devices in series on VREF) feeds an lvt PMOS diode, whose four copies each
-drive a diode of four unit devices: VB for the 1 LSB group and the mid-code half unit, and VB1,
-VB2 and VB3 for the 2, 4 and 8 LSB groups (the CAL half unit is on VB3). The trim is sign and
-magnitude about mid code: code 16 + m sinks m + 1/2 LSB from Y, code 15 - m sinks m + 1/2 LSB
-from X, and CAL = 1 adds half an LSB on X, so the SAR ends within half an LSB. A unit in use
+drive a diode of four 2/8 devices: VB for the 1 LSB group and the mid-code half unit, and VB1,
+VB2 and VB3 for the 2, 4 and 8 LSB groups (the CAL half unit is on VB3). The units are larger
+than the diode devices on purpose: in this kit a 4/16 device carries 1.29 times the current of a
+2/8 one at slow_cold and 1.13 times at fast_hot, which takes most of the n Vt slope out of the
+LSB. The trim is sign and magnitude about mid code: code 16 + m sinks m + 1/2 LSB from Y, code
+15 - m sinks m + 1/2 LSB from X, and CAL = 1 adds half an LSB on X, so the SAR ends within half
+an LSB. A unit in use
 conducts all the time, into XS, YS or the rail, through switches whose gates swing to INN (0.6 V)
 and so also act as the units' cascodes. XS and YS follow X and Y through lvt pass gates until the
 latch has decided, and are then held at about VDD - 0.4 V by lvt followers until CLK falls.
@@ -371,10 +374,10 @@ In regulation after a calibration, the 2, 4 and 8 LSB groups and the CAL half un
 unless selected (their cascodes all off, so their drains fall to 0 V). A latch set by CAL and
 cleared by RSTN keeps them on from a reset until CAL falls, so they are settled through the SAR.
 Each group has a bias node of its own, so switching one off disturbs no unit in use.
-After a reset their nodes take about 100 us to settle (a scratch transient at tt: VB2 and VB3
-5-10 mV high 20 us after the reset, within 1 mV after 100 us); in the start-up sequence RSTN is
-low far longer than that. From a rail ramp from 0 V (10 us, tt, scratch transient) the replica
-takes about 200 us to start, and VB to VB3 are within 1 mV after 490-580 us.
+From a rail ramp from 0 V (10 us, tt, scratch transient) the replica takes about 200 us to
+start, and VB to VB3 are within 1 mV after 0.61-1.36 ms (0.49-0.58 ms with 2/8 units), as the
+larger units load the nodes with four times the gate area. VB3, with the 8 LSB group, is the
+slowest.
 
 Figures from `signoff sim -j 2 signoff/gemboost.toml offset --corner CORNER` (20 samples,
 schematic), `signoff sim ... comp --corner CORNER` (nominal, schematic; energy and idle current in
@@ -382,23 +385,25 @@ regulation after a CAL pulse) and `signoff sim ... noise --corner typical`:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| residual after the SAR, worst (R3, limit 3 mV) | 1.88 mV | 1.88 mV | 2.55 mV |
-| raw offset sigma, mid code (limit 8 mV) | 5.89 mV | 5.80 mV | 5.82 mV |
-| LSB at codes 15-16 (2.7-3.6 mV) | 2.92-3.36 mV | 2.61-3.08 mV | 3.55-3.89 mV |
-| mid-code DNL (limit 0.25 LSB) | 0.077 LSB | 0.105 LSB | 0.137 LSB |
-| range, smaller end (limit 40 mV) | 43.8 mV | 40.4 mV | 46.6 mV |
-| decision at 1 mV (limit 660 ns at slow_cold) | 290 ns | 599 ns | 180 ns |
-| energy a decision at 500 kHz | 87 fJ | 59 fJ | 135 fJ |
-| idle current (CLK low) | 14.7 nA | 9.1 nA | 26.8 nA |
+| residual after the SAR, worst (R3, limit 3 mV) | 1.78 mV | 1.91 mV | 1.20 mV |
+| raw offset sigma, mid code (limit 8 mV) | 5.89 mV | 5.80 mV | 5.81 mV |
+| LSB at codes 15-16 (2.7-3.6 mV) | 2.77-3.17 mV | 2.77-3.17 mV | 3.08-3.55 mV |
+| mid-code DNL (limit 0.25 LSB) | 0.052 LSB | 0.128 LSB | 0.098 LSB |
+| range, smaller end (limit 40 mV) | 41.2 mV | 40.7 mV | 41.7 mV |
+| decision at 1 mV (limit 660 ns at slow_cold) | 290 ns | 599 ns | 181 ns |
+| energy a decision at 500 kHz | 75 fJ | 58 fJ | 139 fJ |
+| idle current (CLK low) | 13.1 nA | 8.2 nA | 23.9 nA |
 | charge into INP over the high phase | 3.4 fC | 2.6 fC | 4.1 fC |
-| input noise (.noise estimate) | 502 uV | | |
+| input noise (.noise estimate) | 500 uV | | |
 
-Every sample at every corner gives its values (20 of 20). In the whole circuit (`signoff sim signoff/gemboost.toml
-top --corner typical --at iload=1e-7 --at vdd=0.45`, schematic) it calibrated to 10000 with TAP
-2.24 mV above VREF at the first trip, and VOUT was in the window after 103 CK periods and within
-32.9 mV of 0.90 V after that (8.2 CPU s a period for the whole run). At typical the idle current is the
-replica and its four copies (about 9 nA), the 1 LSB group (dumped at mid code) and the mid-code
-half unit; it costs about 90 nA at VIN. The comparator has 247 MOSFETs; per CK period about 15
+Every sample at every corner gives its values (20 of 20). In the whole circuit, with 2/8 units
+and PD 9.8/20 (`signoff sim signoff/gemboost.toml top --corner typical --at iload=1e-7 --at
+vdd=0.45`, schematic), it calibrated to 10000 with TAP 2.24 mV above VREF at the first trip, and
+VOUT was in the window after 103 CK periods and within 32.9 mV of 0.90 V after that (8.2 CPU s a
+period for the whole run).
+
+At typical the idle current is the replica and its four copies (about 8 nA), the 1 LSB group
+(dumped at mid code) and the mid-code half unit; it costs about 80 nA at VIN. The comparator has 247 MOSFETs; per CK period about 15
 internal nodes switch (clock, S, F, X, Y, P, Q, XS, YS and the done latch; the output latch only
 when the decision changes).
 
@@ -500,6 +505,13 @@ when the decision changes).
   0.84/0.5 latch): sample 20 ended at 3.05 mV, and its step from code 0 to 1 was 0.44 mV against
   3.56 mV with the larger devices; LSB 3.33-3.98 mV and energy 120 fJ at fast_hot (74 fJ
   typical). Fix: the precharge (0.84/0.15), pass gates (0.84) and followers (0.42/0.5) stay.
+- **The LSB followed n Vt** (offset bench, 20 samples: 2.61-3.08 mV at slow_cold and 3.55-3.89
+  mV at fast_hot against a window of 2.7-3.6 mV; nominal 2.86 and 3.61 mV in scratch threshold
+  curves). Units and diodes were the same 2/8 device, so the units' share of the replica current
+  was the same at every corner and the LSB rose with the temperature and the pair's inversion.
+  Fix: 4/16 units on diodes of 2/8 devices, which the kit gives 1.29 times a 2/8 device's current
+  at ss, 0 C and 1.13 times at ff, 70 C; the nominal LSB is then 3.23 mV at slow_cold and 3.38 mV at
+  fast_hot (PD 11.9/20), and PD 12.5/20 centres the samples in the window.
 - **The offset bench's bisection found false thresholds** (steps of exactly 2.98 mV): its first
   decision at each code followed a code change and was a transition decision. Fix: the
   bisection holds the code from the period before; the SAR's decisions keep their code changes,
@@ -507,10 +519,10 @@ when the decision changes).
 
 ### Open
 
-- Energy a decision is 87 fJ at typical (limit 40 fJ), about 27 fJ of it static (14.7 nA). The
+- Energy a decision is 75 fJ at typical (limit 40 fJ), about 24 fJ of it static (13.1 nA). The
   idle current is under the comparator's 20 nA budget, which must also cover the dynamic part.
-- The mid-code LSB follows n Vt: the nominal LSB is 2.86 mV at slow_cold and 3.61 mV at fast_hot
-  (scratch threshold curves), 1.26 times as large at fast_hot, while the window is 1.33 wide, so
-  with a sample scatter of about 4.5% (sigma) the 20 samples lie at 2.61-3.08 mV at slow_cold and
-  3.55-3.89 mV at fast_hot.
 - Kickback into INP is up to 4.1 fC over the high phase, as X and Y collapse (limit 2 fC).
+- The bias nodes take up to 1.4 ms to settle after the rail first comes up (scratch transient
+  at tt), over twice as long as with 2/8 units. The whole-circuit bench starts from an operating
+  point, so it does not show whether they have settled by the first calibration after a start
+  from 0 V.
