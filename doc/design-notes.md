@@ -396,16 +396,17 @@ regulation after a CAL pulse) and `signoff sim ... noise --corner typical`:
 | charge into INP over the high phase | 3.4 fC | 2.6 fC | 4.1 fC |
 | input noise (.noise estimate) | 500 uV | | |
 
-Every sample at every corner gives its values (20 of 20). In the whole circuit, with 2/8 units
-and PD 9.8/20 (`signoff sim signoff/gemboost.toml top --corner typical --at iload=1e-7 --at
-vdd=0.45`, schematic), it calibrated to 10000 with TAP 2.24 mV above VREF at the first trip, and
-VOUT was in the window after 103 CK periods and within 32.9 mV of 0.90 V after that (8.2 CPU s a
-period for the whole run).
+Every sample at every corner gives its values (20 of 20). In the whole circuit (`signoff sim
+signoff/gemboost.toml top --corner typical --at iload=1e-7 --at vdd=0.45`, schematic) it
+calibrated to 10000 with TAP 2.54 mV above VREF at the first trip, and VOUT was in the window
+after 100 CK periods and within 31.9 mV of 0.90 V after that (9.3 CPU s a period for the whole
+run; 2.24 mV, 103 periods, 32.9 mV and 8.2 s with 2/8 units).
 
 At typical the idle current is the replica and its four copies (about 8 nA), the 1 LSB group
-(dumped at mid code) and the mid-code half unit; it costs about 80 nA at VIN. The comparator has 247 MOSFETs; per CK period about 15
-internal nodes switch (clock, S, F, X, Y, P, Q, XS, YS and the done latch; the output latch only
-when the decision changes).
+(dumped at mid code) and the mid-code half unit; it costs about 80 nA at VIN. With the decisions,
+75 fJ at 500 kHz is 42 nA from the rail on average, about 250 nA at VIN. The comparator has 247
+MOSFETs; per CK period about 15 internal nodes switch (clock, S, F, X, Y, P, Q, XS, YS and the
+done latch; the output latch only when the decision changes).
 
 ### Failures and fixes
 
