@@ -444,35 +444,56 @@ signoff/gemboost.toml top --corner typical --at iload=1e-7` (and `iload=0`), sch
 
 gb_comp is a StrongARM with an nfet_01v8_lvt pair on continuous-time gates and a 5-bit current
 trim. The tail is an nfet_01v8_lvt 0.42/16 on VREF, switched at its drain. The trim units are
-nfet_01v8_lvt 2/8 devices in weak inversion on a bias VB, which a replica of the tail (sixteen
-0.42/20 devices in series on VREF) sets through an lvt PMOS mirror and a diode of one unit
-device; an LSB is two devices. The trim is sign and magnitude about mid code: code 16 + m sinks
-m + 1/2 LSB from Y, code 15 - m sinks m + 1/2 LSB from X, and CAL = 1 adds half an LSB on X, so
-the SAR ends within half an LSB. Every unit conducts all the time, into XS, YS or the rail,
-through switches whose gates swing to INN (0.6 V) and so also act as the units' cascodes. XS and
-YS follow X and Y through lvt pass gates until the latch has decided, and are then held at the
-rail until CLK falls.
+nfet_01v8_lvt 4/16 devices in weak inversion; an LSB is two devices. A replica of the tail
+(sixteen 0.42/20 devices in series on VREF) feeds an lvt PMOS diode, whose four copies each
+drive a diode of four 2/8 devices: VB for the 1 LSB group and the mid-code half unit, and VB1,
+VB2 and VB3 for the 2, 4 and 8 LSB groups (the CAL half unit is on VB3). The units are larger
+than the diode devices on purpose: in this kit a 4/16 device carries 1.29 times the current of a
+2/8 one at slow_cold and 1.13 times at fast_hot, which takes most of the n Vt slope out of the
+LSB. The trim is sign and magnitude about mid code: code 16 + m sinks m + 1/2 LSB from Y, code
+15 - m sinks m + 1/2 LSB from X, and CAL = 1 adds half an LSB on X, so the SAR ends within half
+an LSB. A unit in use
+conducts all the time, into XS, YS or the rail, through switches whose gates swing to INN (0.6 V)
+and so also act as the units' cascodes. XS and YS follow X and Y through lvt pass gates until the
+latch has decided, and are then held at about VDD - 0.4 V by lvt followers until CLK falls.
 
-Figures from `signoff sim signoff/gemboost.toml offset --corner CORNER` (20 samples, schematic)
-and `signoff sim ... comp --corner CORNER` (nominal, schematic):
+In regulation after a calibration, the 2, 4 and 8 LSB groups and the CAL half unit are off
+unless selected (their cascodes all off, so their drains fall to 0 V). A latch set by CAL and
+cleared by RSTN keeps them on from a reset until CAL falls, so they are settled through the SAR.
+Each group has a bias node of its own, so switching one off disturbs no unit in use.
+From a rail ramp from 0 V (10 us, tt, scratch transient) the replica takes about 200 us to
+start, and VB to VB3 are within 1 mV after 0.61-1.36 ms (0.49-0.58 ms with 2/8 units), as the
+larger units load the nodes with four times the gate area. VB3, with the 8 LSB group, is the
+slowest.
+
+Figures from `signoff sim -j 2 signoff/gemboost.toml offset --corner CORNER` (20 samples,
+schematic), `signoff sim ... comp --corner CORNER` (nominal, schematic; energy and idle current in
+regulation after a CAL pulse) and `signoff sim ... noise --corner typical`:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| residual after the SAR, worst (R3, limit 3 mV) | 2.55 mV | 2.11 mV (19 of 20) | 2.80 mV (18 of 20) |
-| raw offset sigma, mid code (limit 8 mV) | 5.56 mV | 5.66 mV | 5.81 mV |
-| LSB at codes 15-16 (2.7-3.6 mV) | 2.45-3.36 mV | 2.30-3.42 mV | 2.95-3.61 mV |
-| LSB at codes 0-1 | 2.69-4.97 mV | 2.91-7.94 mV | 0.41-7.19 mV |
-| mid-code DNL (limit 0.25 LSB) | 0.076 LSB | 0.081 LSB | 0.176 LSB |
-| range, smaller end (limit 40 mV) | 41.3 mV | 34.7 mV | 39.2 mV |
-| decision at 1 mV (limit 660 ns at slow_cold) | 279 ns | 610 ns | 171 ns |
-| energy a decision at 500 kHz | 138 fJ | 85 fJ | 298 fJ |
-| idle current (CLK low) | 51 nA | 27 nA | 89 nA |
-| charge into INP, decision (0.3 us) / high phase | 1.0 / 3.4 fC | 0.9 / 2.8 fC | 1.1 / 1.5 fC |
+| residual after the SAR, worst (R3, limit 3 mV) | 1.78 mV | 1.91 mV | 1.20 mV |
+| raw offset sigma, mid code (limit 8 mV) | 5.89 mV | 5.80 mV | 5.81 mV |
+| LSB at codes 15-16 (2.7-3.6 mV) | 2.77-3.17 mV | 2.77-3.17 mV | 3.08-3.55 mV |
+| mid-code DNL (limit 0.25 LSB) | 0.052 LSB | 0.128 LSB | 0.098 LSB |
+| range, smaller end (limit 40 mV) | 41.2 mV | 40.7 mV | 41.7 mV |
+| decision at 1 mV (limit 660 ns at slow_cold) | 290 ns | 599 ns | 181 ns |
+| energy a decision at 500 kHz | 75 fJ | 58 fJ | 139 fJ |
+| idle current (CLK low) | 13.1 nA | 8.2 nA | 23.9 nA |
+| charge into INP over the high phase | 3.4 fC | 2.6 fC | 4.1 fC |
+| input noise (.noise estimate) | 500 uV | | |
 
-The samples missing at slow_cold and fast_hot fail the bench at the end of the trim range (see
-Open). The comparator has 196 MOSFETs; per CK period about 15 internal nodes switch (clock, S,
-F, X, Y, P, Q, XS, YS and the done latch; the output latch only when the decision changes). The
-`comp` deck at typical (22.8 us of comparator time, about 11 periods) took 4.8 CPU seconds.
+Every sample at every corner gives its values (20 of 20). In the whole circuit (`signoff sim
+signoff/gemboost.toml top --corner typical --at iload=1e-7 --at vdd=0.45`, schematic) it
+calibrated to 10000 with TAP 2.54 mV above VREF at the first trip, and VOUT was in the window
+after 100 CK periods and within 31.9 mV of 0.90 V after that (9.3 CPU s a period for the whole
+run; 2.24 mV, 103 periods, 32.9 mV and 8.2 s with 2/8 units).
+
+At typical the idle current is the replica and its four copies (about 8 nA), the 1 LSB group
+(dumped at mid code) and the mid-code half unit; it costs about 80 nA at VIN. With the decisions,
+75 fJ at 500 kHz is 42 nA from the rail on average, about 250 nA at VIN. The comparator has 247
+MOSFETs; per CK period about 15 internal nodes switch (clock, S, F, X, Y, P, Q, XS, YS and the
+done latch; the output latch only when the decision changes).
 
 ### Failures and fixes
 
@@ -519,6 +540,66 @@ F, X, Y, P, Q, XS, YS and the done latch; the output latch only when the decisio
   Y (code 0 at -43.7 mV and code 31 at +45.0 mV after it, nominal).
 - **The SR latch was slow at ss, 0 C**: P and Q fall only to about 0.3 V there, where an hvt
   pull-up gives 0.2 nA. Fix: regular-Vt pull-ups on the P and Q inputs.
+- **Slow_cold sample 17 never flipped at code 0, down to -445 mV** (offset bench, slow_cold, 20
+  samples). A transient of that sample at code 0 showed a tail current of 21 nA against 37 nA
+  nominal: the minimum regular tail switch (0.42/0.15) had a threshold of 1.00 V against 0.88 V
+  nominal, with 0.855 V on its gate, so F sat at 0.04 V and the tail was out of saturation. The
+  kit scales the threshold mismatch of a minimum regular NMOS to a sigma of about 55 mV. With the
+  tail starved, the 15.5 LSB of units on X outweighed the whole tail. Fix: a 0.84/0.5 switch
+  (sigma about 8 mV), which gives that sample 41 nA.
+- **Fast_hot samples 9 and 16 left the latch undecided at code 1** (OUTN at 0.24-0.32 V when
+  read). A transient of sample 9 at -52.9 mV showed that once the done signal had opened the pass
+  gates and pulled XS and YS to the rail, the lvt PMOS pass devices (gate at the rail, Vgs = 0)
+  leaked 35-75 nA from XS and YS into X and Y; the losing side stayed at 0.54 V against the pair,
+  and Q, fed by its latch PMOS's 11 nA off current through M4, stayed at 0.59 V. Fix: XS and YS
+  are held by lvt followers to about VDD - 0.4 V, below the PMOS gate level; the units' cascodes
+  stay in saturation there.
+- **The trim's static current could not be cut by switching the units with the clock**
+  (analysis and a scratch AC run). The kit's model gives a 2/8 unit 43 fF of gate-drain
+  capacitance at Vds = 0 (5 fF at 0.1 V), so bringing a unit's drain from 0 V up to its cascode
+  level takes about 3 fC, more than the 2.4 fC its 1.2 nA carries in a whole 2 us period, and
+  the charge lands on the shared bias node, some 40 mV for all units at once, as the node has no
+  more capacitance than the units' gates. Biasing the units only from before the strobe, with
+  VB sampled or decoupled, meets the same charge. Fix: the groups that matter only for large
+  offsets (4 and 8 LSB, 29 nA at tt) are switched off by code in regulation, each on its own
+  bias node, so a group that switches off kicks only its own node (scratch transient at tt: VB
+  unchanged to 10 uV while VB2 and VB3 fell 20 mV). A long scratch run at code 20, tt, gave the
+  same threshold (13.56 mV) after 60 periods with the 8 LSB group off and with it on.
+- **The 1 LSB group stepped 3.9 mV on X and 1.8 mV on Y at ff, 70 C** (scratch threshold curve,
+  nominal; the first landing saw 3.9 and 2.3 mV). An ideal 4 nA sink on XS or YS moved the
+  threshold by the same 3.0 mV either way, so the core was symmetric. INN sat at 0.5991 V with the
+  group selected and at 0.6000 V with it dumped: the dump selects on INN took INN-level inputs,
+  whose lvt PMOS then sat at Vgs = 0 and leaked about 90 nA out of INN at ff, 70 C, a 0.9 mV shift
+  of the reference with each selected group. Fix: dump selects whose pull-ups take the rail-level
+  trim signals; the steps are 2.77-3.01 mV after it.
+- **The 8 LSB group lost 9% at ss, 0 C** (scratch operating point at code 31): its 0.42/0.5
+  cascode switches left its drain at 47 mV, where the units are in triode. Fix: 0.84/0.3 switches
+  (drain about 90 mV at ss, 0 C) and 0.42/0.5 for the 4 LSB group.
+- **Device geometry moves the current in this kit**: at one VB a 4/16 device carries 1.21 (tt),
+  1.29 (ss) and 1.13 (ff) times a 2/8 one, and a stack of two 2/8 devices 0.537 times (scratch
+  operating points). So the diodes and the mid-code half unit are made of 2/8 devices, two over
+  two, which carry 7% more than one device at every corner; the groups' steps are that much
+  smaller than the mid-code step.
+- **The comp bench's idle current read 28.6 nA at slow_cold**: its window began 100 ns after CLK
+  fell, where XS and YS are still being pulled back up at ss, 0 C (the done latch resets about
+  200 ns after CLK falls there). The window is now the last 450 ns of the period.
+- **Smaller latch devices stalled the latch at fast_hot** (offset bench, fast_hot, 20 samples;
+  sample 7 gave no decision at code 0, OUTN at 0.44 V). To save energy the latch had been cut
+  to 0.42/0.5 and the precharge, pass gates and followers made smaller. A transient of that
+  sample at code 0, 58.19 mV below VREF, showed X and Y at 0.33 and 0.30 V and P and Q at 0.75
+  and 0.79 V for 200 ns before they parted; with the 0.84/0.5 latch put back (all else the same)
+  every decision near that threshold was complete by the read. Fix: the latch stays 0.84/0.5.
+- **A smaller precharge, pass gates and followers cost R3 at fast_hot** (the same bench, with the
+  0.84/0.5 latch): sample 20 ended at 3.05 mV, and its step from code 0 to 1 was 0.44 mV against
+  3.56 mV with the larger devices; LSB 3.33-3.98 mV and energy 120 fJ at fast_hot (74 fJ
+  typical). Fix: the precharge (0.84/0.15), pass gates (0.84) and followers (0.42/0.5) stay.
+- **The LSB followed n Vt** (offset bench, 20 samples: 2.61-3.08 mV at slow_cold and 3.55-3.89
+  mV at fast_hot against a window of 2.7-3.6 mV; nominal 2.86 and 3.61 mV in scratch threshold
+  curves). Units and diodes were the same 2/8 device, so the units' share of the replica current
+  was the same at every corner and the LSB rose with the temperature and the pair's inversion.
+  Fix: 4/16 units on diodes of 2/8 devices, which the kit gives 1.29 times a 2/8 device's current
+  at ss, 0 C and 1.13 times at ff, 70 C; the nominal LSB is then 3.23 mV at slow_cold and 3.38 mV at
+  fast_hot (PD 11.9/20), and PD 12.5/20 centres the samples in the window.
 - **The offset bench's bisection found false thresholds** (steps of exactly 2.98 mV): its first
   decision at each code followed a code change and was a transition decision. Fix: the
   bisection holds the code from the period before; the SAR's decisions keep their code changes,
@@ -526,16 +607,10 @@ F, X, Y, P, Q, XS, YS and the done latch; the output latch only when the decisio
 
 ### Open
 
-- The trim's bias is static: 51 nA idle at typical (32 unit devices of about 1.2 nA, the replica
-  and the mirror), 89 nA at fast_hot, against the comparator's budget of 20 nA in all; 138 fJ a
-  decision at typical, about 92 fJ of it the bias (limit 40 fJ). A unit switched with the clock
-  would avoid it but disturbs VB (above).
-- The end of the trim range fails in 3 of 60 samples, so those samples give no figures: slow_cold
-  sample 17 does not flip at code 0 down to -445 mV, and in fast_hot samples 9 and 16 the latch
-  stays undecided at code 1 near -52 mV (OUTN at 0.3 V when read). The cause is not isolated.
-- The LSB of a sample scatters by about 7% (sigma at typical), from the half unit (3.8%), the
-  mirror (3.5%) and the tail against its replica (2.5%), so the 2.7-3.6 mV window cannot hold
-  for 20 samples at every corner without larger devices; the end-of-range steps compress
-  (LSB at codes 0-1 up to 9.6 mV at ff, 70 C), though the range is met.
-- Kickback into INP is 0.9-1.1 fC in the decision but up to 3.4 fC over the high phase, as X
-  and Y collapse (limit 2 fC).
+- Energy a decision is 75 fJ at typical (limit 40 fJ), about 24 fJ of it static (13.1 nA). The
+  idle current is under the comparator's 20 nA budget, which must also cover the dynamic part.
+- Kickback into INP is up to 4.1 fC over the high phase, as X and Y collapse (limit 2 fC).
+- The bias nodes take up to 1.4 ms to settle after the rail first comes up (scratch transient
+  at tt), over twice as long as with 2/8 units. The whole-circuit bench starts from an operating
+  point, so it does not show whether they have settled by the first calibration after a start
+  from 0 V.
