@@ -440,6 +440,21 @@ signoff/gemboost.toml top --corner typical --at iload=1e-7` (and `iload=0`), sch
   0.6 uA; on their own benches gb_osc takes 123 nA awake, and gb_comp 51 nA from the rail, which
   costs about 0.3 uA at VIN).
 
+### The whole circuit with the retimed gb_osc, gb_comp's lighter trim and the input reservoir
+
+What ran: `signoff sim signoff/gemboost.toml top --corner typical --at iload=1e-7` (and `iload=0`),
+and `--corner fast_hot --at iload=1e-7`, schematic, with the other runs of the machine beside them.
+- Typical, 100 nA: CK later than before (gb_osc now waits for its ready ramp), first trip with TAP
+  1.2 mV above VREF, decisions 1 0 0 0 0, trim 10000, in the window after 65 CK periods, within
+  29.4 mV of 0.90 V, 17.2 % efficiency at 1.59 uA, VIN dips 19.0 mV.
+- Typical, 0 nA: 34 periods, 13.0 mV, 0.785 uA from VIN (R6 is 0.6 uA).
+- Fast_hot, 0.50 V, 100 nA (with the comparator as it was before its lighter trim): the logic
+  calibrated more than once (19 decisions with CAL high) and ended at trim 10000; in the window
+  after 79 periods, but VOUT went 61.2 mV from 0.90 V and the efficiency was 5.1 % at 3.17 uA.
+  At 0.45 V: trim 00111, 125 periods, 51.0 mV, 7.65 %. Not traced yet.
+- Slow_cold: gb_osc gives no CK (see "Clock generation and level shift"), so neither `top` nor
+  the timing and seq benches have a value there.
+
 ## Comparator (gb_comp)
 
 gb_comp is a StrongARM with an nfet_01v8_lvt pair on continuous-time gates and a 5-bit current
