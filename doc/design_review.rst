@@ -143,12 +143,12 @@ landing; ``signoff sim`` is one bench run while designing.
    * - DR-19
      - minor
      - fast_hot: VIN dips 60-70 mV at every pump edge
-     - see the result
+     - a 64 pF MIM reservoir from VIN to VSS in gb_top
      - ``top`` prints vin_dip_mv
      - @DR19@
    * - DR-20
      - major
      - a ``top`` run took 7-16 CPU s a CK period and CI about 55 minutes
-     - a smaller logic, fewer edges in gb_osc, runs that stop once decided, device bypass in ``top``
+     - a smaller logic with its SAR registers clock-gated off, fewer edges in gb_osc, the KLU solver and a 3 ns largest step, runs that stop once VOUT has stayed in the window for 40 CK periods after calibration; device bypass was tried and left out (it gave a false operating point)
      - ``top`` prints cpu_s_per_period; the README gives each run's figure and the CI time
      - @DR20@

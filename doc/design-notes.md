@@ -295,6 +295,24 @@ Figures from `signoff sim` of the benches named, on the schematic.
 - **gb_por's OVP releases late at slow_cold** (at 0.87 V on a 65 mV/ms fall): its sense branch runs on
   picoamps there. Open; it matters only if OVP fires at slow_cold.
 
+### Crossings
+
+The blocks' shortest benches at sf and fs (0.38 V, 0 C and 0.50 V, 70 C), ss at 0.50 V and 0 C
+and ff at 0.38 V and 70 C are in `runs/crossings/` (schematic, nominal devices). What they found:
+
+- **gb_wake at sf, 0 C wakes at 0.490 V**, above the input, so the macro would never start there.
+  An open-loop DC sweep (Y held at VIN/2, asleep) shows the cause: the 2/8 lvt PMOS mirror cannot
+  carry the gate-T2 stack's current at sf, so the stack's drain G sits 1-5 mV above ground (66 mV
+  at tt, 18 mV at ss, 0 C) and the trip compares the mirror's PMOS current with M2's NMOS current,
+  not two NMOS currents, which is what made it process-independent on paper. With a 16/1 mirror G
+  sits at 31 mV at sf, 0 C and the trip there falls to 0.25 V on the bench, but at tt, ss and fs it
+  drops under 0.2 V (no wake found on the bench's ramp at slow_cold and fast_hot): the 28 % of the
+  typical trip that came from the weak mirror must then come from a larger unit ratio. Open.
+- **gb_wake at fs** keeps only 24 and 31 mV of hysteresis, and at 70 C WAKE sits at 137 mV with
+  0.20 V in; at sf, 70 C it does not fall asleep on the falling ramp. Open, with the trip.
+- **gb_lvl's output edge at sf, 0 C is 7.9 ns** against 5 ns. Open.
+- **gb_div draws 41 nA at fs, 70 C** against a 30 nA budget that no row holds. Open.
+
 ## Power-on and reset (gb_por, gb_rstup)
 
 Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each corner, schematic.
