@@ -473,6 +473,17 @@ and `--corner fast_hot --at iload=1e-7`, schematic, with the other runs of the m
 - Slow_cold: gb_osc gives no CK (see "Clock generation and level shift"), so neither `top` nor
   the timing and seq benches have a value there.
 
+### The CI run of 6c2c56e
+
+What ran: `.ci/run` on a clean clone (schematic). Typical is as above (65 and 34 CK periods,
+0.785 uA). At fast_hot, 0.50 V, 100 nA, CAL rose four times (72.0, 109.7, 194.8 and 222.7 us),
+each time with VOUT at 0.93-0.94 V after a stretch of about six periods with SKIP low, and the last
+calibration ended at trim 00000; VOUT then held 57 mV under 0.90 V. The logic must have left
+REGH/REGL for RUN between the calibrations, but RAILOK never had cause to fall (VOUT stayed above
+0.87 V), and the top bench writes neither RAILOK nor RSTN to its waveform file, so the cause is
+not found yet. The no-load run at fast_hot met the bench's 60-minute limit after 184 periods with
+VOUT at 0.81-0.83 V. The whole CI took 5,473 s.
+
 ## Comparator (gb_comp)
 
 gb_comp is a StrongARM with an nfet_01v8_lvt pair on continuous-time gates and a 5-bit current
