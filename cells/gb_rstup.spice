@@ -1,7 +1,7 @@
-* gb_rstup: fail-safe reset up-shift (design review DR-4)
-* RSTN (rail swing) is held low by a nA pull-up of the rail-side node rb; it goes high only while
-* RSTV and VIN both actively drive the two series input NMOS. Without VIN (or with RSTV low) the
-* input stack is off, rb is pulled to VDDH and RSTN falls. No static path beyond the nA pull.
+* gb_rstup: fail-safe reset up-shift
+
+* RSTN rises only while RSTV and VIN both drive the input stack; without either, the nA pull-up
+* lifts rb and RSTN falls (DR-4).
 .subckt gb_rstup VIN VDDH RSTV RSTN VSS
 * nA pull of rb towards reset: 20 series pfet_01v8_lvt W=0.42 L=20 with gates at VSS, one strongly
 * inverted 400 um long channel; current 1.4 nA (ss, 0 C) to 8.5 nA (ff, 70 C), spread about 6,

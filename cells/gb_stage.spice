@@ -1,24 +1,12 @@
-* gb_stage: one cross-coupled (Pelliconi-type) charge-pump stage, hand-written.
-* Ports: IN (stage input, p-well of the NMOS pair), OUT (stage output, n-well of the PMOS pair
-* and the deep n-well), P1, P2 (the two pump phases, 0..VIN), VSS (substrate).
-* Flying nodes A (on P1) and B (on P2). With P1 low / P2 high, A is charged from IN by MN1
-* (gate B) and B delivers to OUT through MP2 (gate A); the other half-cycle mirrors it. At
-* rest (P1 high, P2 low) A sits at OUT and B at IN, so only MN1 and MP2 leak, each with
-* VGS = 0 and |VDS| = the stage step.
-*
-* Sizing (DR-9). The NMOS is the starving switch: at ss, 0 C, VGS = 0.38 V nfet_01v8_lvt gives
-* only about 4 nA/um (pfet_01v8_lvt about 25 nA/um), and the fully-off current at ff, 70 C is
-* 11 pA/um for the NMOS against 15-17 nA/um for the PMOS. So the NMOS is made wide (its
-* leakage is cheap) and the PMOS just wide enough for R_on C <= T/10 at ss, 0 C.
-* L = 0.35 um for both: for the NMOS it is the best current per gate area (shorter lvt NMOS
-* has a higher threshold); for the PMOS, L = 0.5 um loses 4x of on current at ss for only a
-* slightly better on/off ratio, which cost 35% of the pump current at slow_cold.
-* Result (benches/stage.sp): R_on C = 301 ns (NMOS) and 301 ns (PMOS), 9.1% of T = 3.3 us at
-* slow_cold; reverse charge at rest 14 fC per 0.667 us period at fast_hot (30 fC at ff, 70 C,
-* 0.38 V). The pump's current at slow_cold is limited by the gate drive collapsing to the stage
-* step at the end of each transfer, not by R_on C: a stage of 4 x 12 / 2 x 5 um (R_on C 22%)
-* gave the same current there, 11% more at typical, and 28% less reverse charge at fast_hot.
-* Devices are drawn as parallel fingers (one finger: ad = as = 0.29 W, pd = ps = 2 (W + 0.58)).
+* gb_stage: cross-coupled charge-pump stage
+
+* At rest (P1 high, P2 low) A sits at OUT and B at IN, so only MN1 and MP2 leak, at VGS = 0.
+* The NMOS is the starving switch at ss, 0 C (about 4 nA/um at VGS = 0.38 V against 25 nA/um for
+* the lvt PMOS) and leaks little at ff, 70 C (11 pA/um against 15-17 nA/um), so it is wide and
+* the PMOS only wide enough for R_on C <= T/10 at ss, 0 C (DR-9).
+* L = 0.35 for both: shorter lvt NMOS has a higher threshold, and a PMOS at L = 0.5 lost 35 % of
+* the pump current at slow_cold.
+* Fingers: ad = as = 0.29 W, pd = ps = 2 (W + 0.58).
 .subckt gb_stage IN OUT P1 P2 VSS
 * MN1: IN -> A, gate B. 5 fingers x 13 um = 65 um: R_on C <= T/10 at ss, 0 C, VGS = 0.38 V.
 XMN1a A B IN IN sky130_fd_pr__nfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=27.16 ps=27.16
