@@ -1,68 +1,54 @@
-* gb_wake: wake-up detector, supplied from VIN, hand-written.
-* Ports: VIN (photodiode input, also the supply), WAKE (high above the wake threshold, swings
-* 0..VIN; drives gb_osc's EN and gb_por), VSS.
+* gb_wake: wake-up detector from VIN
 *
-* How it decides. A divider of three equal diode-connected pfet_01v8_lvt (body at source) gives
-* T2 = 2/3 VIN and T1 = 1/3 VIN. Two branches of the same nfet_01v8_lvt unit (4 um / 1 um)
-* compare their subthreshold currents through a PMOS mirror: M1 (gate T2, a series stack, weak)
-* feeds the mirror, M2 (gate T1, units in parallel, strong) pulls its output Y down. With
-* I = k beta exp((VG - Vth)/(n Vt)), Y rises where
-*     (2/3 - 1/3) VIN = n Vt ln(beta2/beta1)   ->   VIN* = 3 n Vt ln(beta2/beta1),
-* so the units' threshold cancels and the trip follows n Vt (PTAT) instead of the process.
-* Asleep: beta1 = unit/2 (two in series), beta2 = 7 units: ratio 14, VIN* about 0.28 V typical.
-* Awake (Schmitt action through YB): M1 becomes an 8-unit stack and M2 keeps 1 unit, ratio 8,
-* so the falling trip is 3 n Vt ln(14/8) = 50-65 mV lower (47-126 mV on the bench's ramp, the
-* slow corner's comparator lagging), and the awake branch current is a quarter of what it
-* would be (it grows as exp(2/3 VIN / n Vt) above the trip).
-* Every node of the comparator carries pA to nA: the divider is made capacitive with MIM units
-* across its diodes (sized with the gate loads of the taps), and the threshold is measured on
-* a slow ramp.
+* The comparator is nfet_01v8_lvt only: the lvt PMOS moves 0.3 V against the NMOS between sf and
+* fs, and any PMOS mirror is then either too weak to keep its NMOS saturated at sf, 0 C or leaks
+* more than the NMOS carries at fs, 70 C. MD, gate on T1 = VIN/3, works against MU, whose gate,
+* source and body are Y (its own p-well in deep n-well), so MU sources its VGS = 0 current with a
+* high output resistance. Both share one Vth, and Y falls where
+*     VIN/3 = n Vt ln(beta_u/beta_d)   ->   VIN* = 3 n Vt ln(beta_u/beta_d),
+* a PTAT threshold (beta_u/beta_d = 12: about 0.28 V typical on the bench's ramp).
+* Once awake, WAKE adds MH beside MD, so the falling threshold is 3 n Vt ln 2 (60-80 mV) lower.
 .subckt gb_wake VIN WAKE VSS
-* Divider: W/L = 2/20 each, 40 um2 (sigma(VSG) 1.7 mV), each in its own n-well, body at source.
-* It carries well under 1 nA at 0.5 V, ff, 70 C.
+
+* divider: three diode pfet_01v8_lvt, each in its own n-well, body at source
 XD1 T2 T2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XD2 T1 T1 T2 T2 sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XD3 VSS VSS T1 T1 sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* Divider capacitors: at slow_cold the diodes carry fA at VIN/3 each, so the taps follow VIN
-* through these. Unequal to balance the taps' gate loads (T1: 7 units, T2: 8 units): top
-* plates on the taps.
-XC1 T2 VIN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* divider capacitors
+* The diodes carry fA at slow_cold, so the taps follow a ramp through these. C1 is larger by
+* twice T2's load and C3 smaller by T1's (MD and MH gates), so that the taps sit at 1/3.
+XC1 T2 VIN sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XC2 T1 T2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XC3 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-* M1: eight units in series, gate T2. Asleep SB1 (gate YB) shorts the lower six: beta = unit/2.
-XM1a G T2 S1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM1b S1 T2 S2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM1c S2 T2 S3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM1d S3 T2 S4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM1e S4 T2 S5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM1f S5 T2 S6 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM1g S6 T2 S7 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM1h S7 T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* SB1, SB2: switches at VGS = VIN, against units at VGS = VIN/3..2VIN/3: 2 um / 0.5 um.
-XSB1 S2 YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* M2: one unit always, six more through SB2 while asleep.
-XM2a Y T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSB2 Y YB H VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XM2b H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM2c H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM2d H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM2e H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM2f H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM2g H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* Mirror: W/L = 2/8, 16 um2 each: its mismatch enters the trip times 3.
-XM3 G G VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XM4 Y G VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* Output: two inverters from VIN. The lvt PMOS leaks 0.3 nA/um at VSG = 0, ff, 70 C, so each
-* pull-up is long (L = 2) and each pull-down wide, to hold WAKE low down to VIN = 0.1 V; the
-* first one is small to keep Y's capacitance low.
-XI1P YB Y VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=2.16 ps=2.16
-XI1N YB Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XI2P WAKE YB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XI2N WAKE YB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* wire load estimate: C2's bottom plate and wiring on T2; wiring on T1, G, Y, YB
+XC3 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+
+* comparator
+* One wide device per side, not parallel units: each device adds the simulator's gmin
+* (1e-12 S) from drain to bulk, which at slow_cold is as large as a unit's current.
+XMU VIN Y Y Y sky130_fd_pr__nfet_01v8_lvt w=196 l=0.5 ad=28.4 as=28.4 pd=216 ps=216
+XMD Y T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.3 l=0.5 ad=4.73 as=4.73 pd=33.18 ps=33.18
+
+* hysteresis: MH beside MD through the switch SH while awake
+XSH Y WAKE H VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.3 l=0.5 ad=4.73 as=4.73 pd=33.18 ps=33.18
+
+* output stage
+* The same NMOS pair, pull-up at VGS = 0 in its own p-well and 12 times the pull-down: it
+* switches at n Vt ln 12 (about 75 mV of Y) at every corner and swings to both rails. An inverter
+* of lvt PMOS and NMOS can't: the PMOS leaks 5.7 nA per square at VSG = 0 at fs, 70 C, yet
+* passes under 5 pA per square at VSG = 0.2 V at sf, 0 C.
+XM2U VIN WAKE WAKE WAKE sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=29 as=29 pd=220 ps=220
+XM2D WAKE Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* wells of the pull-ups
+* Each pull-up has its own deep n-well tied to its p-well and source (Y, WAKE), about 20 x 20
+* um: a deep n-well at VIN would put the p-well junction (about 140 fF) between the node and
+* VIN, which the pull-up's few pA must swing. Deep n-well to substrate: kit diode.
+XDDY VSS Y sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+XDDW VSS WAKE sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+
+* wire load estimate
 CWT2 T2 VSS 25f
 CWT1 T1 VSS 5f
-CWG G VSS 3f
 CWY Y VSS 3f
-CWYB YB VSS 3f
 .ends gb_wake
