@@ -82,9 +82,12 @@ XMFP FP XR VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd
 XMFP2 FB XR FP VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XMFN FB XR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
 
-* OVP sense: MPO W/L = 1/8 against MNO W/L = 2/4, both gates on DA3
-XMPO XO DA3 VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XMNO XO DA3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* OVP sense: MPO W/L = 2/4 against MNO W/L = 3.2/2, both gates on DA3
+* At ss, 0 C this branch runs on pA, and XO fell so slowly that OVP released at 0.80 V. The
+* W/L are four times larger at about the same gate area (DA3's load), and XIO1N is small, so
+* OVP falls inside the regulation window there; the branch costs 0.2 nA more at fast_hot.
+XMPO XO DA3 VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMNO XO DA3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=7.56 ps=7.56
 
 * VIN side, lvt devices (they switch at 0.2 V); an input at or above VIN keeps the PMOS off, and
 * without VIN every output is low. An off lvt PMOS at VSG = 0 leaks 0.7 nA at fast_hot, so the
@@ -94,9 +97,9 @@ XIR1N RAILOK FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 p
 * FBB = RAILOK at VOUT swing, for the RSTV gate
 XFBP FBB FB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XFBN FBB FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
-* OVP: first inverter on VOUT with a long, narrow pull-up
+* OVP: first inverter on VOUT with a long, narrow pull-up and a small NMOS (XO's load)
 XIO1P OVPB XO VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XIO1N OVPB XO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XIO1N OVPB XO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XIO2P OVP OVPB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XIO2N OVP OVPB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * RSTV = WAKE AND RAILOK: NAND (series NMOS twice as wide) and an inverter; a small output
