@@ -286,32 +286,114 @@ Figures from `signoff sim` of the benches named, on the schematic.
   Fix: long, narrow pull-ups and wide pull-downs in its output inverters (WAKE 0.1-3 mV at 0.2 V).
 - **A DC sweep of gb_wake misleads:** its operating point starts awake; thresholds come only from
   transients.
-- **gb_wake awake takes 21-24 nA at fast_hot**, over its 20 nA budget (about 4 nA typical). Open.
+- **gb_wake awake takes 21-24 nA at fast_hot**, over its 20 nA budget (about 4 nA typical). Fixed by
+  the NMOS-only redesign under Crossings: 3.8 nA awake and 3.4 nA asleep at 0.20 V there.
 - **gb_por's models failed at slow_cold:** nfet_01v8 0.42/20 um failed gmin stepping (fix: L = 10);
   pfet_01v8_hvt 0.42/20 um stops at a model check (fix: W = 1).
 - **gb_por's OVP never switched** with its NMOS gate at 0.4-0.5 VOUT: near 1 V the hvt PMOS is in
   moderate inversion and the NMOS gains faster, so the detector was not monotonic. Fix: both gates
   at VOUT/4.
 - **gb_por's OVP releases late at slow_cold** (at 0.87 V on a 65 mV/ms fall): its sense branch runs on
-  picoamps there. Open; it matters only if OVP fires at slow_cold.
+  picoamps there. Fixed under Crossings (0.936 V).
 
 ### Crossings
 
 The blocks' shortest benches at sf and fs (0.38 V, 0 C and 0.50 V, 70 C), ss at 0.50 V and 0 C
-and ff at 0.38 V and 70 C are in `runs/crossings/` (schematic, nominal devices). What they found:
+and ff at 0.38 V and 70 C are in `runs/crossings/` (schematic, nominal devices, `signoff sim -j 1
+benches/crossings.toml BENCH --corner CORNER --samples 0 [--at vdd=V]`). Note that the continuous
+models' sf corner has the lvt PMOS slow (Vth 0.149 V higher) and the lvt NMOS fast, and fs the
+reverse (0.155 V lower). The first run found four misses; what was done about each follows.
 
-- **gb_wake at sf, 0 C wakes at 0.490 V**, above the input, so the macro would never start there.
-  An open-loop DC sweep (Y held at VIN/2, asleep) shows the cause: the 2/8 lvt PMOS mirror cannot
-  carry the gate-T2 stack's current at sf, so the stack's drain G sits 1-5 mV above ground (66 mV
-  at tt, 18 mV at ss, 0 C) and the trip compares the mirror's PMOS current with M2's NMOS current,
-  not two NMOS currents, which is what made it process-independent on paper. With a 16/1 mirror G
-  sits at 31 mV at sf, 0 C and the trip there falls to 0.25 V on the bench, but at tt, ss and fs it
-  drops under 0.2 V (no wake found on the bench's ramp at slow_cold and fast_hot): the 28 % of the
-  typical trip that came from the weak mirror must then come from a larger unit ratio. Open.
-- **gb_wake at fs** keeps only 24 and 31 mV of hysteresis, and at 70 C WAKE sits at 137 mV with
-  0.20 V in; at sf, 70 C it does not fall asleep on the falling ramp. Open, with the trip.
-- **gb_lvl's output edge at sf, 0 C is 7.9 ns** against 5 ns. Open.
-- **gb_div draws 41 nA at fs, 70 C** against a 30 nA budget that no row holds. Open.
+**gb_wake woke only at 0.490 V at sf, 0 C** (limit 0.22-0.37 V), kept 24 and 31 mV of hysteresis
+at fs, and sat at 137 mV while asleep at 0.20 V at fs, 70 C. Cause: the comparator weighed two NMOS
+currents through an lvt PMOS mirror. At the trip the mirror's diode needs a VSG under VIN - 0.1 V
+at sf, 0 C (there a 1/1 lvt PMOS passes 2.8 pA at 0.18 V, against 48 pA per square of the NMOS),
+and its leakage at VSG = 0 must stay under the NMOS current at fs, 70 C (5.7 nA per square against
+0.6 nA). The two bounds on the mirror's W/L are about 500 times apart, so no size serves both. A
+16/1 mirror moved the sf trip down but put the typical one under 0.2 V, since its own leakage then
+set the output. The output inverters had the same problem: a lvt PMOS that holds WAKE up at sf,
+0 C near 0.25 V leaks past its NMOS at fs, 70 C. Fix (5e44704): the comparator and the output
+stage use nfet_01v8_lvt only. The pull-down MD (gate on VIN/3) works against a pull-up MU whose
+gate, source and body are its output, in a p-well in deep n-well, so MU sources its VGS = 0 current
+with a high output resistance; both carry the same Vth, and the trip is 3 n Vt ln(beta_u/beta_d),
+PTAT. The output stage is the same pair with its input on Y and a fixed threshold near 75 mV.
+Failures on the way, each a scratch run of `benches/wake.sp`:
+
+- Nineteen parallel pull-up units put the trip at 0.36-0.38 V at slow_cold and fs_cold in an
+  open-loop DC sweep. Cause: ngspice's gmin (1e-12 S) from drain to bulk of each device, about
+  0.15 pA each, as large as a unit's VGS = 0 current at 0 C. Fix: one wide device per side.
+- An lvt PMOS and NMOS inverter chain after Y left WAKE high at the start at fs, 0 C and held it
+  high at sf, 0 C until 0.32 V. Fix: the NMOS-only output stage.
+- The deep n-well pull-ups were slow at fs and ss, 0 C (vwake 0.42 V at fs, 0 C with a four-stage
+  chain): about 0.034 pA per um of width there against about 1 fF per um of their own junction
+  and overlap capacitance. Fixes: two stages instead of four, and each pull-up's deep n-well tied to
+  its own p-well instead of VIN, so the p-well junction (about 140 fF) no longer swings (vwake 0.371
+  V at fs, 0 C). A lvt PMOS helper on WAKE woke at 0.303 V there but never let WAKE fall on the
+  way down at fs, 0 C, and was dropped. Last, the ratio was lowered from 14 to 12 (0.342 V).
+
+| Figure (`signoff sim -j 1 signoff/gemboost.toml wake --corner C`) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| vwake, 20 samples (V) | 0.260-0.290 | 0.296-0.324 | 0.286-0.320 |
+| vwake, nominal (`--samples 0`) (V) | 0.277 | 0.313 | 0.305 |
+| hyst_mv | 75.5 | 186.8 | 66.8 |
+| iq_sleep_na at 0.20 V | 0.18 | 0.014 | 3.4 |
+| iq_awake_na at 0.50 V | 0.16 | 0.012 | 3.8 |
+
+WAKE's rising edge now comes from a current source of a few pA at 0 C (1 ms or more into its 30 fF
+at slow_cold), where the inverter it replaced was faster; gb_osc's start from such an EN edge has
+not been run again. The whole circuit asleep takes 31.7 nA at 0.20 V, ff, 70 C (`signoff sim -j 1
+signoff/gemboost.toml sleep --corner fast_hot`, schematic), 29.9 nA before. The top bench was not
+run with this gb_wake.
+
+**gb_lvl's output edge was 7.86 ns at sf, 0 C** (limit 5 ns). Cause: the regular PMOS there has
+about 0.1 V of overdrive at 0.855 V (1.5 uA per um at L = 0.15), so the rising edge of CKR ends in a
+long linear tail. Each um of that PMOS leaks 3.2-3.5 nA at fs and ff, 70 C, which the rail-charge
+row (30 fC a period, 24.5 fC at fs, 70 C before) pays for. Attempts, each `lvl` at all nine
+corners and crossings:
+
+1. XMAP 0.84 and XMOP 1.68 um (were 0.42 and 0.84): 5.03 ns at sf, 0 C, but 5.13 ns at fs, 0 C
+   (the falling edge) and 28.8 fC at fs, 70 C.
+2. Also XMBN 0.84 and XMON 0.63 um: 5.13 ns at sf, 0 C, 1.90 ns at fs, 0 C, 29.8 fC at fs, 70 C,
+   28.5 fC at fast_hot. Kept (f3c0eb5).
+3. Also XMIP 1/0.5 (was 1/0.35) and, separately, a stack of two 1/0.35, to cut the input stage's
+   share of the charge: neither lowered it (the static current at fs, 70 C is the load's and
+   XMBP's PMOS), and the stack raised it to 32.3 fC. Dropped.
+
+A lvt PMOS passes 7 times more at sf, 0 C but leaks 100 times more at fs, 70 C. The edge stays
+missed at 5.13 ns (`signoff sim -j 1 benches/crossings.toml lvl --corner sf_cold --samples 0`).
+At the locked corners (`signoff sim -j 1 signoff/gemboost.toml lvl --corner C`): delay 9.8, 63.2 and
+3.3 ns, edge 0.80, 2.85 and 0.44 ns, rail charge 16.8, 15.4 and 28.5 fC at typical, slow_cold and
+fast_hot (13.7, 12.5 and 20.4 fC before).
+
+**gb_div drew 41.2 nA at fs, 70 C** (budget 30 nA, no row). Cause: at fs the lvt PMOS is 0.155 V
+faster than at ff. Attempt 1, W 2.6 and 2.4 um at L = 20: 29.2 and 27.4 nA, but the tap error over
+20 samples at typical grew to -2.76 to 3.12 mV (was -2.14 to 2.41 mV). Fix (ee3ed4b): each diode is
+two 4.8/20 devices in series with one gate, in the diode's own n-well: 23.9 nA at fs, 70 C, 11.5
+nA at fast_hot, tap error -1.35 to 1.19 mV (`signoff sim -j 1 signoff/gemboost.toml divider
+--corner typical`), divider_settle 0.38, 0.34 and 0.28 mV at the three corners.
+
+**gb_por's OVP fell only at 0.80 V at ss, 0.50 V, 0 C** (rise 1.047 V), and at 0.80 V at slow_cold
+too. Cause: XO, the OVP sense node, is pulled down by an nfet_01v8 with VGS = VOUT/4, a few pA at
+ss, 0 C, so XO followed VOUT down slowly. Attempts, each `por` at the three corners and the two
+crossings:
+
+1. MPO and MNO twice as wide and XIO1 smaller: OVP rose at 1.138 V at typical (limit 1.10), since
+   the larger gates on DA3 moved the capacitive tap.
+2. W/L twice as large at the same gate area (MPO 1.42/5.66, MNO 2.83/2.83): rise 1.083, 1.058 and
+   1.043 V, fall 0.906 V at slow_cold.
+3. W/L four times as large at the same gate area (MPO 2/4, MNO 3.2/2) and XIO1N 0.42/0.5: rise
+   1.068, 1.041 and 1.035 V, fall 1.020, 0.936 and 1.026 V at typical, slow_cold and fast_hot, and
+   0.936 V at ss, 0.50 V, 0 C, inside the regulation window; por_current 9.59 nA at fast_hot (9.41
+   before). Kept (2601aea).
+
+gb_por is not among the blocks run at sf and fs, but scratch runs of `por` there (`signoff sim
+-j 1 benches/crossings.toml por --corner C --samples 0`, 2601aea) show that its OVP compares an
+hvt PMOS with an NMOS: OVP rises at 0.908 V at fs, 0.50 V, 70 C, inside the regulation window, and
+not at all by 1.15 V at sf, 0.50 V, 70 C; RAILOK rises at 0.696 V at fs, 70 C. The first cell did
+the same (0.886 V and no OVP). Open.
+
+`benches/crossings.toml` now holds three rows of the project's own at the mixed corners:
+wake_threshold_mixed, wake_hysteresis_mixed and divider_current_mixed.
 
 ## Power-on and reset (gb_por, gb_rstup)
 
