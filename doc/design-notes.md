@@ -322,8 +322,9 @@ Failures on the way, each a scratch run of `benches/wake.sp`:
 - Nineteen parallel pull-up units put the trip at 0.36-0.38 V at slow_cold and fs_cold in an
   open-loop DC sweep. Cause: ngspice's gmin (1e-12 S) from drain to bulk of each device, about
   0.15 pA each, as large as a unit's VGS = 0 current at 0 C. Fix: one wide device per side.
-- An lvt PMOS and NMOS inverter chain after Y left WAKE high at the start at fs, 0 C and held it
-  high at sf, 0 C until 0.32 V. Fix: the NMOS-only output stage.
+- An lvt PMOS and NMOS inverter chain after Y left WAKE high at the start at fs, 0 C (200 mV at
+  0.20 V) and, NMOS leakage winning there, kept it low at sf, 0 C until 0.32 V. Fix: the
+  NMOS-only output stage.
 - The deep n-well pull-ups were slow at fs and ss, 0 C (vwake 0.42 V at fs, 0 C with a four-stage
   chain): about 0.034 pA per um of width there against about 1 fF per um of their own junction
   and overlap capacitance. Fixes: two stages instead of four, and each pull-up's deep n-well tied to
@@ -339,8 +340,8 @@ Failures on the way, each a scratch run of `benches/wake.sp`:
 | iq_sleep_na at 0.20 V | 0.18 | 0.014 | 3.4 |
 | iq_awake_na at 0.50 V | 0.16 | 0.012 | 3.8 |
 
-WAKE's rising edge now comes from a current source of a few pA at 0 C (1 ms or more into its 30 fF
-at slow_cold), where the inverter it replaced was faster; gb_osc's start from such an EN edge has
+WAKE's rising edge now comes from a current source of a few pA at 0 C (about 30 mV/ms at fs, 0 C on
+the bench), where the inverter it replaced was faster; gb_osc's start from such an EN edge has
 not been run again. The whole circuit asleep takes 31.7 nA at 0.20 V, ff, 70 C (`signoff sim -j 1
 signoff/gemboost.toml sleep --corner fast_hot`, schematic), 29.9 nA before. The top bench was not
 run with this gb_wake.
@@ -355,9 +356,9 @@ corners and crossings:
    (the falling edge) and 28.8 fC at fs, 70 C.
 2. Also XMBN 0.84 and XMON 0.63 um: 5.13 ns at sf, 0 C, 1.90 ns at fs, 0 C, 29.8 fC at fs, 70 C,
    28.5 fC at fast_hot. Kept (f3c0eb5).
-3. Also XMIP 1/0.5 (was 1/0.35) and, separately, a stack of two 1/0.35, to cut the input stage's
-   share of the charge: neither lowered it (the static current at fs, 70 C is the load's and
-   XMBP's PMOS), and the stack raised it to 32.3 fC. Dropped.
+3. To cut the input stage's share of the charge, a stack of two 1/0.35 for XMIP (with XMBP 0.84)
+   and then XMIP 1/0.5 (was 1/0.35): 32.3 and 30.0 fC at fs, 70 C, edge 5.14 ns at sf, 0 C. The
+   static current at fs, 70 C is the load's and XMBP's off PMOS, not XMIP's. Dropped.
 
 A lvt PMOS passes 7 times more at sf, 0 C but leaks 100 times more at fs, 70 C. The edge stays
 missed at 5.13 ns (`signoff sim -j 1 benches/crossings.toml lvl --corner sf_cold --samples 0`).
@@ -365,8 +366,8 @@ At the locked corners (`signoff sim -j 1 signoff/gemboost.toml lvl --corner C`):
 3.3 ns, edge 0.80, 2.85 and 0.44 ns, rail charge 16.8, 15.4 and 28.5 fC at typical, slow_cold and
 fast_hot (13.7, 12.5 and 20.4 fC before).
 
-**gb_div drew 41.2 nA at fs, 70 C** (budget 30 nA, no row). Cause: at fs the lvt PMOS is 0.155 V
-faster than at ff. Attempt 1, W 2.6 and 2.4 um at L = 20: 29.2 and 27.4 nA, but the tap error over
+**gb_div drew 41.2 nA at fs, 70 C** (budget 30 nA, no row). Cause: at fs the lvt PMOS threshold is
+0.155 V under typical, 0.065 V under ff. Attempt 1, W 2.6 and 2.4 um at L = 20: 29.2 and 27.4 nA, but the tap error over
 20 samples at typical grew to -2.76 to 3.12 mV (was -2.14 to 2.41 mV). Fix (ee3ed4b): each diode is
 two 4.8/20 devices in series with one gate, in the diode's own n-well: 23.9 nA at fs, 70 C, 11.5
 nA at fast_hot, tap error -1.35 to 1.19 mV (`signoff sim -j 1 signoff/gemboost.toml divider
