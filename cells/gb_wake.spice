@@ -33,18 +33,27 @@ XSH Y WAKE H VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 XMH H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.3 l=0.5 ad=4.73 as=4.73 pd=33.18 ps=33.18
 
 * output stage
-* The same NMOS pair, pull-up at VGS = 0 in its own p-well and 12 times the pull-down: it
-* switches at n Vt ln 12 (about 75 mV of Y) at every corner and swings to both rails. An inverter
-* of lvt PMOS and NMOS can't: the PMOS leaks 5.7 nA per square at VSG = 0 at fs, 70 C, yet
-* passes under 5 pA per square at VSG = 0.2 V at sf, 0 C.
+* Two pairs, each of one device type, so that each switches at a ratio and not at PMOS against
+* NMOS (the lvt PMOS leaks 5.7 nA per square at VSG = 0 at fs, 70 C, yet passes under 5 pA per
+* square at VSG = 0.2 V at sf, 0 C). The NMOS pair (XM2U at VGS = 0 in its own p-well, 12 times
+* XM2D) switches at n Vt ln 12 (about 75 mV) of Y and rules where the NMOS is fast. The PMOS pair
+* (XM2S at VGS = 0 in its own n-well, 20 times XM2P) switches at n Vt ln 20 (about 90 mV) under
+* VIN and rules where the PMOS is fast; XM2P also lifts WAKE in microseconds once Y has fallen,
+* where XM2U alone takes a millisecond at typical.
 XM2U VIN WAKE WAKE WAKE sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=29 as=29 pd=220 ps=220
 XM2D WAKE Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2P WAKE Y VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM2S VSS WAKE WAKE WAKE sky130_fd_pr__pfet_01v8_lvt w=8.4 l=4 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
 * wells of the pull-ups
-* Each pull-up has its own deep n-well tied to its p-well and source (Y, WAKE), about 20 x 20
-* um: a deep n-well at VIN would put the p-well junction (about 140 fF) between the node and
-* VIN, which the pull-up's few pA must swing. Deep n-well to substrate: kit diode.
-XDDY VSS Y sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+* MU's deep n-well is at VIN, so the p-well junction (about 300 um2, 140 fF) holds Y up with VIN
+* on a fast rise of the input, where MU alone (pA) would leave Y behind and WAKE would pulse.
+* XM2U's deep n-well is tied to its p-well (WAKE), so that this junction does not load WAKE's
+* slow rise at sf, 0 C. The kit diode pw2dn stalls ngspice with both terminals on signal
+* nodes, so only its capacitance is kept (its leakage is fA). Deep n-well to substrate: kit
+* diodes, about 20 x 20 um each.
+XDDY VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+CJPY Y VIN 140f
 XDDW VSS WAKE sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
 * wire load estimate
