@@ -7,7 +7,9 @@
 * high output resistance. Both share one Vth, and Y falls where
 *     VIN/3 = n Vt ln(beta_u/beta_d)   ->   VIN* = 3 n Vt ln(beta_u/beta_d),
 * a PTAT threshold (beta_u/beta_d = 12: about 0.28 V typical on the bench's ramp).
-* Once awake, WAKE adds MH beside MD, so the falling threshold is 3 n Vt ln 2 (60-80 mV) lower.
+* Once awake, WAKE adds MH (3/4 of MD) beside it, so the falling threshold is 3 n Vt ln 1.75
+* lower (50-70 mV on the bench at 27 and 70 C); more hysteresis left WAKE high to the end of the
+* bench's falling ramp in some mismatch samples at slow_cold.
 .subckt gb_wake VIN WAKE VSS
 
 * divider: three diode pfet_01v8_lvt, each in its own n-well, body at source
@@ -30,7 +32,7 @@ XMD Y T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.3 l=0.5 ad=4.73 as=4.73 pd=33.
 
 * hysteresis: MH beside MD through the switch SH while awake
 XSH Y WAKE H VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.3 l=0.5 ad=4.73 as=4.73 pd=33.18 ps=33.18
+XMH H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.2 l=0.5 ad=3.54 as=3.54 pd=24.98 ps=24.98
 
 * output stage
 * Two pairs, each of one device type, so that each switches at a ratio and not at PMOS against
