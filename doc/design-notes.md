@@ -316,7 +316,8 @@ set the output. The output inverters had the same problem: a lvt PMOS that holds
 stage use nfet_01v8_lvt only. The pull-down MD (gate on VIN/3) works against a pull-up MU whose
 gate, source and body are its output, in a p-well in deep n-well, so MU sources its VGS = 0 current
 with a high output resistance; both carry the same Vth, and the trip is 3 n Vt ln(beta_u/beta_d),
-PTAT. The output stage is the same pair with its input on Y and a fixed threshold near 75 mV.
+PTAT. The output stage is the same pair with its input on Y and a fixed threshold near 75 mV (and,
+since fe913a2, a PMOS pair beside it, below).
 Failures on the way, each a scratch run of `benches/wake.sp`:
 
 - Nineteen parallel pull-up units put the trip at 0.36-0.38 V at slow_cold and fs_cold in an
@@ -330,21 +331,39 @@ Failures on the way, each a scratch run of `benches/wake.sp`:
   and overlap capacitance. Fixes: two stages instead of four, and each pull-up's deep n-well tied to
   its own p-well instead of VIN, so the p-well junction (about 140 fF) no longer swings (vwake 0.371
   V at fs, 0 C). A lvt PMOS helper on WAKE woke at 0.303 V there but never let WAKE fall on the
-  way down at fs, 0 C, and was dropped. Last, the ratio was lowered from 14 to 12 (0.342 V).
+  way down at fs, 0 C, and was dropped. Last, the ratio was lowered from 14 to 12 (0.342 V,
+  5e44704).
+- With 5e44704, WAKE rose at about 0.5 mV/us at typical (scratch deck: gb_wake driving gb_osc's
+  EN, VIN from 0.2 to 0.45 V in 200 us), so in `top` (light in 10 us) the first CK would have come
+  after the bench's 300 us limit. Fix (fe913a2): a PMOS pair beside the NMOS output pair, XM2S at
+  VGS = 0 in its own n-well against XM2P with its gate on Y, 20 to 1, so that it switches 90 mV
+  under VIN whatever the PMOS corner. XM2P lifts WAKE once Y has fallen, and the PMOS pair also
+  takes over where the PMOS is fast and the NMOS slow (fs, 0 C: 0.280 V). With a ratio of 5 the
+  pair woke at 0.20 V at fs, 0 C (Y sits 40 mV under VIN there while asleep). With MU's deep
+  n-well still on Y, a fast input rise left Y behind VIN, and WAKE rose to half of VIN for tens of
+  us at 0.2 V on the scratch deck; with MU's deep n-well at VIN again, the p-well junction holds Y
+  up and no pulse comes. On the scratch deck at typical WAKE then crosses half of VIN about 95 us
+  after VIN stops at 0.45 V, and CK follows 57 us later.
+- With fe913a2, 3 of the 20 mismatch samples at slow_cold never let WAKE fall on the bench's
+  falling ramp, so wake_threshold had no value there: the p-well junction on Y pulls Y down with
+  VIN (about 1 pA at 5 mV/ms) against a net current of 1-2 pA. Tried: MU's deep n-well on Y with
+  a 40 fF MIM from Y to VIN (the pulse came back: WAKE at 0.10 V with 0.20 V in), and the same
+  with XM2D halved (no fall at slow_cold, nominal). Fix (de78cc2): MH is 3/4 of MD, so the falling
+  threshold is higher; the lowest falling threshold over the 20 samples at slow_cold is 0.099 V,
+  and hysteresis at fast_hot is 54.9 mV (was 65.1).
 
-| Figure (`signoff sim -j 1 signoff/gemboost.toml wake --corner C`) | typical | slow_cold | fast_hot |
+| Figure (`signoff sim -j 1 signoff/gemboost.toml wake --corner C`, de78cc2) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| vwake, 20 samples (V) | 0.260-0.290 | 0.296-0.324 | 0.286-0.320 |
-| vwake, nominal (`--samples 0`) (V) | 0.277 | 0.313 | 0.305 |
-| hyst_mv | 75.5 | 186.8 | 66.8 |
-| iq_sleep_na at 0.20 V | 0.18 | 0.014 | 3.4 |
-| iq_awake_na at 0.50 V | 0.16 | 0.012 | 3.8 |
+| vwake, 20 samples (V) | 0.260-0.288 | 0.303-0.324 | 0.283-0.315 |
+| vwake, nominal (`--samples 0`) (V) | 0.275 | 0.315 | 0.301 |
+| hyst_mv | 67.0 | 200.3 | 54.9 |
+| iq_sleep_na at 0.20 V | 0.18 | 0.014 | 3.6 |
+| iq_awake_na at 0.50 V | 0.17 | 0.013 | 4.4 |
 
-WAKE's rising edge now comes from a current source of a few pA at 0 C (about 30 mV/ms at fs, 0 C on
-the bench), where the inverter it replaced was faster; gb_osc's start from such an EN edge has
-not been run again. The whole circuit asleep takes 31.7 nA at 0.20 V, ff, 70 C (`signoff sim -j 1
-signoff/gemboost.toml sleep --corner fast_hot`, schematic), 29.9 nA before. The top bench was not
-run with this gb_wake.
+WAKE's rise at sf, 0 C and slow_cold still comes mostly from the slow pull-ups, and gb_osc's start
+from such an EN edge has not been run at those corners. The whole circuit asleep takes 31.9 nA
+at 0.20 V, ff, 70 C (`signoff sim -j 1 signoff/gemboost.toml sleep --corner fast_hot`, schematic),
+29.9 nA before. The top bench was not run with this gb_wake.
 
 **gb_lvl's output edge was 7.86 ns at sf, 0 C** (limit 5 ns). Cause: the regular PMOS there has
 about 0.1 V of overdrive at 0.855 V (1.5 uA per um at L = 0.15), so the rising edge of CKR ends in a

@@ -12,9 +12,9 @@ were not run again. The logs are the `*.txt` files beside this one, one a run:
 
 | Bench | Figure | sf 0.38 V 0 C | sf 0.50 V 70 C | fs 0.38 V 0 C | fs 0.50 V 70 C | ss 0.50 V 0 C | ff 0.38 V 70 C | Limit |
 |---|---|---|---|---|---|---|---|---|
-| wake | vwake (V) | 0.254 | 0.302 | 0.342 | 0.307 | - | - | 0.22-0.37 |
-| wake | hyst_mv | 79.4 | 64.6 | 242.7 | 71.9 | - | - | >= 40 |
-| wake | wake_lo_mv at 0.20 V | 2.0 | 5.0 | 2.3 | 5.0 | - | - | near 0 |
+| wake | vwake (V) | 0.258 | 0.303 | 0.280 | 0.299 | - | - | 0.22-0.37 |
+| wake | hyst_mv | 79.1 | 53.5 | 160.8 | 54.5 | - | - | >= 40 |
+| wake | wake_lo_mv at 0.20 V | 2.0 | 4.9 | 5.4 | 5.7 | - | - | near 0 |
 | lvl | delay_ns | 105.9 | 5.7 | 16.7 | 3.4 | 63.9 | 3.3 | <= 330 |
 | lvl | edge_ns | **5.13** | 0.77 | 1.90 | 0.71 | 2.84 | 0.73 | <= 5 |
 | lvl | qrail_fc | 14.9 | 17.9 | 15.8 | 29.8 | 15.5 | 29.0 | <= 30 |
@@ -30,7 +30,7 @@ were not run again. The logs are the `*.txt` files beside this one, one a run:
 
 Bold marks a miss. gb_osc's crossings are in `doc/design-notes.md` (gb_osc section).
 
-The wake, lvl, divider and por rows are from the cells of commits 5e44704 (gb_wake), f3c0eb5
+The wake, lvl, divider and por rows are from the cells of commits de78cc2 (gb_wake), f3c0eb5
 (gb_lvl), 2601aea (gb_por) and ee3ed4b (gb_div); the rstup and stage rows are the first run's,
 since those cells have not changed. `benches/crossings.toml` judges the wake threshold and
 hysteresis and the divider's current at the mixed corners as rows of its own.
@@ -38,7 +38,8 @@ hysteresis and the divider's current at the mixed corners as rows of its own.
 What the first run found, and what was done:
 - gb_wake woke only at 0.49 V at sf, 0 C, kept 24 and 31 mV of hysteresis at fs and sat at 137 mV
   while asleep at fs, 70 C. Its PMOS mirror could not serve both ends of the lvt PMOS spread, so
-  the comparator and its output stage are now NMOS only (doc/design-notes.md, gb_wake).
+  the comparator is now NMOS only, and its output stage two pairs of one device type each
+  (doc/design-notes.md, gb_wake).
 - gb_lvl's output edge at sf, 0 C was 7.86 ns. Wider pull-ups bring it to 5.13 ns, still over 5
   ns after three attempts, because the rail-charge row at fs and ff, 70 C pays for every um of
   pull-up in leakage.
