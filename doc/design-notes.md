@@ -363,7 +363,11 @@ Failures on the way, each a scratch run of `benches/wake.sp`:
 WAKE's rise at sf, 0 C and slow_cold still comes mostly from the slow pull-ups, and gb_osc's start
 from such an EN edge has not been run at those corners. The whole circuit asleep takes 31.9 nA
 at 0.20 V, ff, 70 C (`signoff sim -j 1 signoff/gemboost.toml sleep --corner fast_hot`, schematic),
-29.9 nA before. The top bench was not run with this gb_wake.
+29.9 nA before. A `top` run at typical with 100 nA (`signoff sim -j 1 signoff/gemboost.toml top
+--corner typical --samples 0 --at iload=1e-7`, 8c79ab9, schematic) was stopped by hand at 260 us,
+so it gives no row figure: its log counts no CK period at 220 us and 8 at 240 us after light at 1
+us, inside the bench's 300 us limit but later than the 70 us that a scratch run of the first
+gb_wake gave.
 
 **gb_lvl's output edge was 7.86 ns at sf, 0 C** (limit 5 ns). Cause: the regular PMOS there has
 about 0.1 V of overdrive at 0.855 V (1.5 uA per um at L = 0.15), so the rising edge of CKR ends in a
