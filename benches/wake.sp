@@ -10,7 +10,8 @@
 *  iq_sleep_na  current from VIN at 0.20 V, averaged over the last 2 ms of that hold
 *  iq_awake_na  current from VIN at 0.50 V, averaged over the last 2 ms of that hold
 *  wake_lo_mv   WAKE at the end of the 0.20 V hold (asleep, must be near 0)
-*  t_wake_us    light step: time from VIN crossing 0.37 V to WAKE crossing VIN/2
+*  t_wake_us    light step: time from VIN crossing 0.37 V to WAKE crossing VIN/2 (after VIN
+*               passes 0.20 V), 0 where WAKE is up before VIN reaches 0.37 V
 * Load on WAKE: gb_osc's EN (about 20 fF, not drawn yet) and gb_por's WAKE input, 30 fF in all.
 Vsrc vsrc 0 PWL(0 0 40m 0.2 45m 0.2 105m 0.5 110m 0.5 210m 0)
 Rsrc vsrc vin 1k
@@ -35,15 +36,16 @@ meas tran isl avg i(vsrc) from=43m to=45m
 meas tran iaw avg i(vsrc) from=108m to=110m
 meas tran wlo find v(wake) at=45m
 let halfs = v(vins)/2
+meas tran ts20 when v(vins)=0.2 rise=1
 meas tran ts37 when v(vins)=0.37 rise=1
-meas tran tws when v(wakes)=halfs rise=1 td=$&ts37
+meas tran tws when v(wakes)=halfs rise=1 td=$&ts20
 let iq_sleep_na = -isl*1e9
 let iq_awake_na = -iaw*1e9
 let wake_lo_mv = wlo*1000
 let vwake = vw
 let vsleep = vs
 let hyst_mv = (vw - vs)*1000
-let t_wake_us = (tws - ts37)*1e6
+let t_wake_us = max((tws - ts37)*1e6, 0)
 echo "vwake = $&vwake"
 echo "vsleep = $&vsleep"
 echo "hyst_mv = $&hyst_mv"

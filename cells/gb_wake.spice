@@ -2,37 +2,28 @@
 *
 * The comparator is nfet_01v8_lvt only: the lvt PMOS moves 0.3 V against the NMOS between sf and
 * fs, and any PMOS mirror is then either too weak to keep its NMOS saturated at sf, 0 C or leaks
-* more than the NMOS carries at fs, 70 C. MD, gate on T1 = VIN/3, works against MU, whose gate,
-* source and body are Y (its own p-well in deep n-well), so MU sources its VGS = 0 current with a
-* high output resistance. Both share one Vth, and Y falls where
-*     VIN/3 = n Vt ln(beta_u/beta_d)   ->   VIN* = 3 n Vt ln(beta_u/beta_d),
-* a PTAT threshold (beta_u/beta_d = 12: about 0.28 V typical on the bench's ramp).
-* Once awake, WAKE adds MH (3/4 of MD) beside it, so the falling threshold is 3 n Vt ln 1.75
-* lower (50-70 mV on the bench at 27 and 70 C); more hysteresis left WAKE high to the end of the
-* bench's falling ramp in some mismatch samples at slow_cold.
+* more than the NMOS carries at fs, 70 C. MD, gate on VIN, works against MU, whose gate, source
+* and body are Y (its own p-well in deep n-well), so MU sources its VGS = 0 current with a high
+* output resistance. Y falls where
+*     VIN* = n Vt ln(beta_u/beta_d) + (Vth_d - Vth_u),
+* about 0.27 V typical on the bench's ramp. MD's gate is on VIN, not on a VIN/3 tap as before,
+* because its current then grows e-fold every n Vt of VIN above the trip and Y falls three times
+* more steeply after a light step (WAKE 13 us after VIN passes 0.37 V at typical, 151 us with
+* the tap).
+* Once awake, WAKE adds MH (four times MD) beside it, so the falling threshold is n Vt ln 5
+* lower (60-70 mV at 27 and 70 C).
 .subckt gb_wake VIN WAKE VSS
-
-* divider: three diode pfet_01v8_lvt, each in its own n-well, body at source
-XD1 T2 T2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XD2 T1 T1 T2 T2 sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XD3 VSS VSS T1 T1 sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=5.16 ps=5.16
-
-* divider capacitors
-* The diodes carry fA at slow_cold, so the taps follow a ramp through these. C1 is larger by
-* twice T2's load and C3 smaller by T1's (MD and MH gates), so that the taps sit at 1/3.
-XC1 T2 VIN sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-XC2 T1 T2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XC3 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
 
 * comparator
 * One wide device per side, not parallel units: each device adds the simulator's gmin
-* (1e-12 S) from drain to bulk, which at slow_cold is as large as a unit's current.
+* (1e-12 S) from drain to bulk, which at slow_cold is as large as a unit's current. MD is long
+* so that its beta is 1/1700 of MU's at the narrowest width.
 XMU VIN Y Y Y sky130_fd_pr__nfet_01v8_lvt w=196 l=0.5 ad=28.4 as=28.4 pd=216 ps=216
-XMD Y T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16.3 l=0.5 ad=4.73 as=4.73 pd=33.18 ps=33.18
+XMD Y VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * hysteresis: MH beside MD through the switch SH while awake
 XSH Y WAKE H VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.2 l=0.5 ad=3.54 as=3.54 pd=24.98 ps=24.98
+XMH H VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=6 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * output stage
 * Two pairs, each of one device type, so that each switches at a ratio and not at PMOS against
@@ -40,8 +31,8 @@ XMH H T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.2 l=0.5 ad=3.54 as=3.54 pd=24.
 * square at VSG = 0.2 V at sf, 0 C). The NMOS pair (XM2U at VGS = 0 in its own p-well, 12 times
 * XM2D) switches at n Vt ln 12 (about 75 mV) of Y and rules where the NMOS is fast. The PMOS pair
 * (XM2S at VGS = 0 in its own n-well, 20 times XM2P) switches at n Vt ln 20 (about 90 mV) under
-* VIN and rules where the PMOS is fast; XM2P also lifts WAKE in microseconds once Y has fallen,
-* where XM2U alone takes a millisecond at typical.
+* VIN and rules where the PMOS is fast; XM2P also lifts WAKE once Y has fallen, where XM2U alone
+* takes a millisecond at typical.
 XM2U VIN WAKE WAKE WAKE sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=29 as=29 pd=220 ps=220
 XM2D WAKE Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2P WAKE Y VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -59,7 +50,5 @@ CJPY Y VIN 140f
 XDDW VSS WAKE sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
 * wire load estimate
-CWT2 T2 VSS 25f
-CWT1 T1 VSS 5f
 CWY Y VSS 3f
 .ends gb_wake

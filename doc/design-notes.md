@@ -369,6 +369,63 @@ so it gives no row figure: its log counts no CK period at 220 us and 8 at 240 us
 us, inside the bench's 300 us limit but later than the 70 us that a scratch run of the first
 gb_wake gave.
 
+**gb_wake was slow after light: WAKE came 151 us after VIN passed 0.37 V at typical and 3616 us
+at slow_cold** (9.3 us at fast_hot), against 20 us (row wake_delay). The wake bench now has a
+second gb_wake on a light step (VIN from 0 to the corner's vdd in 10 us at 1 us, through 1 kOhm,
+30 fF on WAKE) and prints `t_wake_us`, the time from VIN crossing 0.37 V to WAKE crossing VIN/2,
+or 0 where WAKE is up before VIN reaches 0.37 V. Cause: MD's gate was on VIN/3, so its current
+rose only e-fold every 3 n Vt of VIN above the trip (five times MU's at 0.45 V, typical), and Y,
+with about 200 fF on it (MU's p-well junction, 140 fF, and XM2D's gate), fell at about 2 mV/us at
+typical. Y then had to fall to about 75 mV before XM2D let WAKE go, so WAKE rose 75 us after Y
+crossed VIN/2. Attempts, each `signoff sim -j 1 signoff/gemboost.toml wake --corner C --samples 0`
+at the three corners (and `benches/crossings.toml` at sf and fs) with the cell as described:
+
+1. MD and MH with their gates on VIN (MD 0.42/6, MH 1.68/6, four times MD; beta_u/beta_d about
+   1700). With MD 0.42/1.85 and MH 0.42/0.58 the trip fell to 0.239 V at typical and hysteresis
+   to 35 mV at fast_hot, since the two lengths carry different thresholds; at one length the
+   trip is back (0.271, 0.289 and 0.306 V). t_wake_us 13.5, 647 and 2.9 us at typical,
+   slow_cold and fast_hot, 563 and 124 us at sf and fs, 0.38 V, 0 C. The divider then feeds
+   nothing and is removed. Kept.
+2. A stronger WAKE pull-up, XM2P 0.42/1 (the PMOS pair at 5 to 1): 8.3, 260 and 2.0 us, but at
+   fs, 0.38 V, 0 C WAKE never fell on the bench's falling ramp. With the NMOS output pair also at
+   a quarter of its width (XM2U 50, XM2D 4 um) a scratch deck of the step alone gave 198 us at
+   slow_cold. Dropped.
+3. Regeneration through a light inner node: inverters Y to X to XB (lvt PMOS and NMOS), the
+   hysteresis switch SH on X, and an lvt PMOS from XB lifting WAKE. With XN 4/0.5 against XP
+   0.42/1: 7.3, 243 and 0.83 us, but at the crossings the hysteresis was 1.2 mV at fs, 0.50 V,
+   70 C and 26.5 mV at sf, 0.38 V, 0 C, and at fs, 0.38 V, 0 C WAKE never rose after VIN passed
+   0.15 V. With the NMOS output pair at a quarter and the PMOS from XB at 1/0.5, WAKE sat at 158
+   mV with 0.20 V in at fast_hot. With XP and XN both 1/0.5, X switched earlier (87 us at
+   slow_cold), but at typical and fast_hot the bench found no rise of WAKE after 0.15 V: below
+   that the PMOS leakage holds X up (seen with XN 0.42/4 at typical), so WAKE follows VIN. The
+   inverters weigh PMOS against NMOS, which the comparator and output stage were built to avoid.
+   Dropped.
+
+A scratch deck also tried MU at L = 0.15: the halo implants give the short device no more VGS = 0
+current per um than at L = 0.5 (0.025 against 0.035 pA per um at ss, 0 C, VDS 0.1 V, `.op`), and
+the trip fell to about 0.17 V.
+
+The limit at slow_cold is MU's VGS = 0 current, about 7 pA over its 196 um at ss, 0 C, against
+Y's 200 fF. MD at VIN = 0.38 V carries about 19 times that, so Y falls at about 2 mV/us, and WAKE's
+pull-ups are of the same picoamp class. Ten times more speed would need ten times the comparator's
+current at slow_cold (and about 300 times that at fast_hot, where it takes 3.4 nA awake now), or
+much less capacitance on Y than the p-well junction that holds Y up on a fast rise. wake_delay
+stays missed at slow_cold after three attempts.
+
+| Figure (`signoff sim -j 1 signoff/gemboost.toml wake --corner C`, schematic) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| vwake, 20 samples (V) | 0.265-0.275 | 0.283-0.294 | 0.300-0.310 |
+| vwake, nominal (`--samples 0`) (V) | 0.271 | 0.289 | 0.306 |
+| hyst_mv | 68.4 | 151.3 | 62.2 |
+| iq_sleep_na at 0.20 V | 0.13 | 0.011 | 2.6 |
+| iq_awake_na at 0.50 V | 0.15 | 0.012 | 3.4 |
+| t_wake_us, nominal | 13.5 | 647 | 2.9 |
+| t_wake_us, 20 samples | 11.7-15.2 | 455-813 | 2.7-3.0 |
+
+The whole circuit asleep takes 30.9 nA at 0.20 V, ff, 70 C (`signoff sim -j 1
+signoff/gemboost.toml sleep --corner fast_hot`, schematic), 31.9 nA with the previous gb_wake.
+No `top` run was made with this cell.
+
 **gb_lvl's output edge was 7.86 ns at sf, 0 C** (limit 5 ns). Cause: the regular PMOS there has
 about 0.1 V of overdrive at 0.855 V (1.5 uA per um at L = 0.15), so the rising edge of CKR ends in a
 long linear tail. Each um of that PMOS leaks 3.2-3.5 nA at fs and ff, 70 C, which the rail-charge
@@ -416,8 +473,8 @@ hvt PMOS with an NMOS: OVP rises at 0.908 V at fs, 0.50 V, 70 C, inside the regu
 not at all by 1.15 V at sf, 0.50 V, 70 C; RAILOK rises at 0.696 V at fs, 70 C. The first cell did
 the same (0.886 V and no OVP). Open.
 
-`benches/crossings.toml` now holds three rows of the project's own at the mixed corners:
-wake_threshold_mixed, wake_hysteresis_mixed and divider_current_mixed.
+`benches/crossings.toml` now holds four rows of the project's own at the mixed corners:
+wake_threshold_mixed, wake_hysteresis_mixed, wake_delay_mixed and divider_current_mixed.
 
 ## Power-on and reset (gb_por, gb_rstup)
 

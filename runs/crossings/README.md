@@ -12,9 +12,10 @@ were not run again. The logs are the `*.txt` files beside this one, one a run:
 
 | Bench | Figure | sf 0.38 V 0 C | sf 0.50 V 70 C | fs 0.38 V 0 C | fs 0.50 V 70 C | ss 0.50 V 0 C | ff 0.38 V 70 C | Limit |
 |---|---|---|---|---|---|---|---|---|
-| wake | vwake (V) | 0.258 | 0.303 | 0.280 | 0.299 | - | - | 0.22-0.37 |
-| wake | hyst_mv | 79.1 | 53.5 | 160.8 | 54.5 | - | - | >= 40 |
-| wake | wake_lo_mv at 0.20 V | 2.0 | 4.9 | 5.4 | 5.7 | - | - | near 0 |
+| wake | vwake (V) | 0.247 | 0.313 | 0.263 | 0.310 | - | - | 0.22-0.37 |
+| wake | hyst_mv | 68.7 | 65.4 | 132.2 | 68.7 | - | - | >= 40 |
+| wake | wake_lo_mv at 0.20 V | 1.0 | 3.3 | 2.2 | 3.8 | - | - | near 0 |
+| wake | t_wake_us | **563** | 7.3 | **124** | 5.0 | - | - | <= 20 |
 | lvl | delay_ns | 105.9 | 5.7 | 16.7 | 3.4 | 63.9 | 3.3 | <= 330 |
 | lvl | edge_ns | **5.13** | 0.77 | 1.90 | 0.71 | 2.84 | 0.73 | <= 5 |
 | lvl | qrail_fc | 14.9 | 17.9 | 15.8 | 29.8 | 15.5 | 29.0 | <= 30 |
@@ -30,10 +31,12 @@ were not run again. The logs are the `*.txt` files beside this one, one a run:
 
 Bold marks a miss. gb_osc's crossings are in `doc/design-notes.md` (gb_osc section).
 
-The wake, lvl, divider and por rows are from the cells of commits de78cc2 (gb_wake), f3c0eb5
+The wake, lvl, divider and por rows are from the cells of the commit that adds t_wake_us (gb_wake), f3c0eb5
 (gb_lvl), 2601aea (gb_por) and ee3ed4b (gb_div); the rstup and stage rows are the first run's,
-since those cells have not changed. `benches/crossings.toml` judges the wake threshold and
-hysteresis and the divider's current at the mixed corners as rows of its own.
+since those cells have not changed. `benches/crossings.toml` judges the wake threshold,
+hysteresis and delay after light and the divider's current at the mixed corners as rows of its own.
+The wake bench sets the light step to the corner's own input voltage, so t_wake_us at sf and fs,
+0.38 V, 0 C is a step to 0.38 V; at ss, 0.50 V, 0 C and ff, 0.38 V, 70 C it was not run.
 
 What the first run found, and what was done:
 - gb_wake woke only at 0.49 V at sf, 0 C, kept 24 and 31 mV of hysteresis at fs and sat at 137 mV
@@ -43,6 +46,10 @@ What the first run found, and what was done:
 - gb_lvl's output edge at sf, 0 C was 7.86 ns. Wider pull-ups bring it to 5.13 ns, still over 5
   ns after three attempts, because the rail-charge row at fs and ff, 70 C pays for every um of
   pull-up in leakage.
+- gb_wake, with its comparator's pull-down gate on VIN since the light-step delay was added,
+  meets its threshold and hysteresis rows at sf and fs but takes 563 and 124 us after light at sf
+  and fs, 0.38 V, 0 C (and 647 us at slow_cold) against 20 us: its comparator runs on picoamps
+  at 0 C (doc/design-notes.md, gb_wake).
 - gb_div drew 41.2 nA at fs, 70 C. Each diode is now two devices in series: 23.9 nA.
 - gb_por's OVP fell only at 0.80 V at ss, 0.50 V, 0 C. A stronger OVP sense makes it fall at
   0.936 V, inside the regulation window.
