@@ -412,7 +412,7 @@ current at slow_cold (and about 300 times that at fast_hot, where it takes 3.4 n
 much less capacitance on Y than the p-well junction that holds Y up on a fast rise. wake_delay
 stays missed at slow_cold after three attempts.
 
-| Figure (`signoff sim -j 1 signoff/gemboost.toml wake --corner C`, schematic) | typical | slow_cold | fast_hot |
+| Figure (`signoff sim -j 1 signoff/gemboost.toml wake --corner C`, 4d4fdda, schematic) | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | vwake, 20 samples (V) | 0.265-0.275 | 0.283-0.294 | 0.300-0.310 |
 | vwake, nominal (`--samples 0`) (V) | 0.271 | 0.289 | 0.306 |

@@ -31,7 +31,7 @@ were not run again. The logs are the `*.txt` files beside this one, one a run:
 
 Bold marks a miss. gb_osc's crossings are in `doc/design-notes.md` (gb_osc section).
 
-The wake, lvl, divider and por rows are from the cells of the commit that adds t_wake_us (gb_wake), f3c0eb5
+The wake, lvl, divider and por rows are from the cells of commits 4d4fdda (gb_wake), f3c0eb5
 (gb_lvl), 2601aea (gb_por) and ee3ed4b (gb_div); the rstup and stage rows are the first run's,
 since those cells have not changed. `benches/crossings.toml` judges the wake threshold,
 hysteresis and delay after light and the divider's current at the mixed corners as rows of its own.
