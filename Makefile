@@ -9,9 +9,9 @@ PYTHON      ?= python3
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic check-logic main test unit signoff startup clean
+.PHONY: all logic check-logic layout main test unit signoff startup clean
 
-all: logic
+all: logic layout
 
 # ---- logic: gb_ctrl synthesised to kit cells, written out as the SPICE cell gb_logic ------------
 build/logic/gb_ctrl.v: rtl/gb_ctrl.sv scripts/synth.ys
@@ -30,8 +30,19 @@ check-logic: build/logic/gb_logic.spice
 	@cmp $< cells/gb_logic.spice && echo "cells/gb_logic.spice is the synthesised gb_ctrl"
 	@n=$$(grep -c '^X' $<); test $$n -le 60 || { echo "gb_logic has $$n cells, over the budget of 60"; exit 1; }
 
+# ---- layout: gb_comp drawn by a Magic script (GDS and .mag under build/layout) ------------------
+MAGIC       := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/gb_comp.gds: layout/gb_comp.tcl cells/gb_comp.spice
+	mkdir -p build/layout
+	$(MAGIC) layout/gb_comp.tcl </dev/null > build/layout/gb_comp.log 2>&1 || { tail -20 build/layout/gb_comp.log; exit 1; }
+	@grep '^gb_comp:' build/layout/gb_comp.log
+	@test -s $@
+
+layout: build/layout/gb_comp.gds
+
 # ---- the main job -------------------------------------------------------------------------------
-main: logic
+main: logic layout
 	signoff sim signoff/gemboost.toml top --corner typical --at iload=1e-7
 
 # recorded start-up from zero at each corner (DR-5), outside CI
@@ -46,7 +57,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	$(PYTHON) benches/test_offset.py
 
-signoff: check-logic
+signoff: check-logic layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 

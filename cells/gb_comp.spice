@@ -97,24 +97,20 @@ XG1 CLK RSTN CLKB VDD VSS gb_comp_nand2
 * regular pfet at L = 0.25 for the strobe edge at ss, 0 C (8 pA off at ff, 70 C)
 XG2N CLKT CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XG2P CLKT CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-* wire load estimate
-C_clkt CLKT VSS 1f
 
 * ---- input mux ----
 * INN gets TAP's 3 pF, so both gates see the same source in a decision (and in CAL, where both
 * hang on INN). With INN only through 10 kOhm, the falling node's Miller kick came back through
 * GN and not through GP: trim units on X acted 20% stronger than on Y at ff, 70 C.
-XCN INN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=50
+* two 30 x 25 units, as the kit's MIM is at most 30 um on a side
+XCN1 INN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=25
+XCN2 INN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 XG3 CAL CALB VDD VSS gb_comp_inv
 XT1 INP GP CALB CAL VDD VSS gb_comp_tg
 XT2 INN GP CAL CALB VDD VSS gb_comp_tg
 * the same two gates on GN, one always on and one always off, so both sides match
 XT3 INN GN VDD VSS VDD VSS gb_comp_tg
 XT4 INN GN VSS VDD VDD VSS gb_comp_tg
-* wire load estimate
-C_gp GP VSS 1f
-* wire load estimate
-C_gn GN VSS 1f
 
 * ---- bias ----
 * replica of the tail: sixteen nfet_01v8_lvt 0.42/20 in series on VREF (about 3.5 nA at tt),
@@ -193,16 +189,6 @@ XM7 X CLKT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 XM8 Y CLKT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XM9 P CLKT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XM10 Q CLKT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
-* wire load estimate
-C_x X VSS 1f
-* wire load estimate
-C_y Y VSS 1f
-* wire load estimate
-C_p P VSS 1f
-* wire load estimate
-C_q Q VSS 1f
-* wire load estimate
-C_s S VSS 1f
 
 * ---- trim ----
 * Sign and magnitude about mid code: code 16 + m sinks m + 1/2 LSB units from Y, code 15 - m
@@ -283,10 +269,6 @@ XYP Y EVB YS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 p
 * losing side at 0.5 V and the latch undecided.
 XXR VDD EVB XS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
 XYR VDD EVB YS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
-* wire load estimate
-C_xs XS VSS 1f
-* wire load estimate
-C_ys YS VSS 1f
 * units: 1, 2, 4 and 8 LSB, each half unit its own instance (own mismatch draw)
 XU0a D0 VB VSS VSS gb_comp_half
 XU0b D0 VB VSS VSS gb_comp_half
@@ -329,9 +311,5 @@ XUC DC VB3 VSS VSS gb_comp_half
 * ---- output latch ----
 XL1 P OUTN VDD OUTP VDD VSS gb_comp_nand3
 XL2 Q OUTP RSTN OUTN VDD VSS gb_comp_nand3
-* wire load estimate
-C_op OUTP VSS 1f
-* wire load estimate
-C_on OUTN VSS 1f
 
 .ends gb_comp

@@ -1,0 +1,591 @@
+# gb_comp layout
+#
+# Rows of unit devices, each with its own channel of metal2 tracks above it: every terminal
+# rises on a metal1 stub to its net's track, and nets that reach more than one channel are
+# joined by one metal3 column each. Devices and nets come from cells/gb_comp.spice; the rows
+# below say where each device goes.
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gb_comp.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+
+# ---- read the schematic -----------------------------------------------------------------------
+
+proc read_subckts {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set subckts [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq ".subckt"} {
+            set current [lindex $words 1]
+            dict set subckts $current ports [lrange $words 2 end]
+            dict set subckts $current lines {}
+        } elseif {$key eq ".ends"} {
+            set current ""
+        } elseif {$current ne ""} {
+            dict with subckts $current { lappend lines $words }
+        }
+    }
+    return $subckts
+}
+
+# flatten gb_comp into devices: name -> {model nets w l}
+proc flatten {subckts cell prefix map} {
+    global devices
+    foreach words [dict get $subckts $cell lines] {
+        set name [lindex $words 0]
+        if {[string toupper [string index $name 0]] ne "X"} continue
+        set params [dict create]
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] > 0} {
+                lassign [split $word =] key value
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nets {}
+        foreach node [lrange $nodes 0 end-1] {
+            if {[dict exists $map $node]} {
+                lappend nets [dict get $map $node]
+            } else {
+                lappend nets $prefix$node
+            }
+        }
+        if {[string match sky130_fd_pr__* $model]} {
+            dict set devices $prefix$name [list [string range $model 14 end] $nets \
+                [dict get $params w] [dict get $params l]]
+        } else {
+            set inner [dict create]
+            foreach port [dict get $subckts $model ports] net $nets { dict set inner $port $net }
+            flatten $subckts $model $prefix$name/ $inner
+        }
+    }
+}
+
+set devices [dict create]
+set subckts [read_subckts [file join $root cells gb_comp.spice]]
+set ports [dict get $subckts gb_comp ports]
+set identity [dict create]
+foreach port $ports { dict set identity $port $port }
+flatten $subckts gb_comp "" $identity
+puts "gb_comp: [dict size $devices] devices read"
+
+# ---- placement ---------------------------------------------------------------------------------
+# A row is {kind body elements}. An element is a device name, {name flip} (drain on the left),
+# {name w W} (one finger of a device split in parallel), {dummy MODEL W L} or tap.
+
+# trim units, common centroid: 3, 2, 1, 0 LSB groups, H the mid-code half units, C the CAL one
+set pattern {
+    {3 2 3 1 3 2 3}
+    {3 H 2 3 2 H 3}
+    {1 3 0 C 0 3 1}
+    {3 H 2 3 2 H 3}
+    {3 2 3 1 3 2 3}
+}
+set pool(3) {}; foreach s {a b c d e f g h i j k l m n o p} { lappend pool(3) XU3$s/XU }
+set pool(2) {}; foreach s {a b c d e f g h} { lappend pool(2) XU2$s/XU }
+set pool(1) {}; foreach s {a b c d} { lappend pool(1) XU1$s/XU }
+set pool(0) {XU0a/XU XU0b/XU}
+set pool(H) {XUH1/XU XUH3/XU XUH4/XU XUH2/XU}
+set pool(C) {XUC/XU}
+set unit_dummy {dummy nfet_01v8_lvt 4 16}
+set unit_rows {}
+foreach line $pattern {
+    set elements [list tap $unit_dummy]
+    foreach g $line {
+        lappend elements [lindex $pool($g) 0]
+        set pool($g) [lrange $pool($g) 1 end]
+    }
+    lappend elements $unit_dummy tap
+    lappend unit_rows [list nmos VSS $elements]
+}
+
+set diode_dummy {dummy nfet_01v8_lvt 2 8}
+set rows {}
+lappend rows [list nmos VSS [list tap $diode_dummy XDB1/XU XDC1/XU XDD1/XU XDE1/XU \
+    XDE2/XU XDD2/XU XDC2/XU XDB2/XU $diode_dummy tap]]
+lappend rows [list nmos VSS [list tap $diode_dummy XDB3/XU XDC3/XU XDD3/XU XDE3/XU \
+    XDE4/XU XDD4/XU XDC4/XU XDB4/XU $diode_dummy tap]]
+set rows [concat $rows $unit_rows]
+
+# steering switches, X side mirrored on Y
+lappend rows {nmos VSS {tap XWX3 XWX2 XWX1 XWX0 XWXH XWXC {XWYC flip} {XWYH flip} {XWY0 flip}
+    {XWY1 flip} {XWY2 flip} {XWY3 flip} tap}}
+# tail beside the replica's devices, its switch
+lappend rows {nmos VSS {tap XMB XMT tap}}
+# input pair: two fingers each, ABBA with dummies
+set pair_dummy {dummy nfet_01v8_lvt 1 1}
+lappend rows [list nmos VSS [list tap $pair_dummy {XM1 w 1} {XM2 w 1} {XM2 w 1 flip} \
+    {XM1 w 1 flip} $pair_dummy tap]]
+# latch, pass gates and holds, mirrored
+lappend rows {nmos VSS {tap XXR XXN XM3 {XM4 flip} {XYN flip} {XYR flip} tap}}
+lappend rows {pmos VDD {tap XM9 XM7 XM5 XXP {XYP flip} {XM6 flip} {XM8 flip} {XM10 flip} tap}}
+# the rest: gates, selects and switches in netlist order
+lappend rows {nmos VSS auto}
+lappend rows {pmos VDD auto}
+lappend rows {pmos INN auto}
+# replica and its mirror
+lappend rows {nmos VSS {tap XR1 XR2 XR3 XR4 XR5 XR6 XR7 XR8 tap}}
+lappend rows {nmos VSS {tap XR9 XR10 XR11 XR12 XR13 XR14 XR15 XR16 tap}}
+lappend rows {pmos VDD {tap XPM1 XPM3 XPD XPM5 XPM7 tap}}
+lappend rows {pmos VDD {tap XPM2 XPM4 XPM6 XPM8 tap}}
+
+# ---- geometry ----------------------------------------------------------------------------------
+
+set ds 0.85          ;# source and drain diffusion beside the gate
+set gap 0.5          ;# between elements
+set gap_vt 1.0       ;# between elements of different threshold implants
+set pitch 0.5        ;# metal2 tracks
+set track 0.28
+set column_pitch 0.8 ;# metal3 columns
+set row_limit 170.0  ;# auto rows are filled up to this width
+
+proc grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc r {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc kind_of {model} {
+    if {[string match nfet* $model]} { return nmos }
+    return pmos
+}
+
+proc gate_layer {model} {
+    return [dict get {nfet_01v8 nmos nfet_01v8_lvt nmoslvt pfet_01v8 pmos
+        pfet_01v8_lvt pmoslvt pfet_01v8_hvt pmoshvt} $model]
+}
+
+# expand auto rows from the devices not placed by hand
+set placed [dict create]
+foreach row $rows {
+    lassign $row kind body elements
+    if {$elements eq "auto"} continue
+    foreach e $elements { dict set placed [lindex $e 0] 1 }
+}
+set expanded {}
+foreach row $rows {
+    lassign $row kind body elements
+    if {$elements ne "auto"} { lappend expanded $row; continue }
+    set chosen {}
+    dict for {name device} $devices {
+        lassign $device model nets w l
+        if {[dict exists $placed $name] || [string match cap* $model]} continue
+        if {[kind_of $model] ne $kind} continue
+        if {$kind eq "pmos" && [lindex $nets 3] ne $body} continue
+        lappend chosen $name
+        dict set placed $name 1
+    }
+    set line [list tap]
+    set width 0
+    foreach name $chosen {
+        set l [lindex [dict get $devices $name] 3]
+        set step [expr {2 * $ds + $l + $gap_vt}]
+        if {$width + $step > $row_limit} {
+            lappend line tap
+            lappend expanded [list $kind $body $line]
+            set line [list tap]
+            set width 0
+        }
+        lappend line $name
+        set width [expr {$width + $step}]
+    }
+    lappend line tap
+    lappend expanded [list $kind $body $line]
+}
+set rows $expanded
+dict for {name device} $devices {
+    if {![dict exists $placed $name] && ![string match cap* [lindex $device 0]]} {
+        error "device $name is not placed"
+    }
+}
+
+# body taps at most about 12 um apart (latch-up rules LU.2 and LU.3)
+proc element_length {e} {
+    global devices ds
+    set name [lindex $e 0]
+    if {$name eq "tap"} { return 0.5 }
+    if {$name eq "dummy"} { return [expr {2 * $ds + [lindex $e 3]}] }
+    return [expr {2 * $ds + [lindex [dict get $devices $name] 3]}]
+}
+set tapped {}
+foreach row $rows {
+    lassign $row kind body elements
+    set line {}
+    set run 0
+    foreach e $elements {
+        if {[lindex $e 0] eq "tap"} {
+            set run 0
+        } elseif {$run + [element_length $e] > 12.0 && $run > 0} {
+            lappend line tap
+            set run 0
+        }
+        lappend line $e
+        if {[lindex $e 0] ne "tap"} { set run [expr {$run + [element_length $e] + 0.6}] }
+    }
+    lappend tapped [list $kind $body $line]
+}
+set rows $tapped
+
+# element sizes: {model w l nets flip} or {tap}
+proc element_info {e kind body} {
+    global devices
+    set name [lindex $e 0]
+    if {$name eq "tap"} { return [list tap] }
+    if {$name eq "dummy"} {
+        lassign $e - model w l
+        return [list $model $w $l [list VSS VSS VSS VSS] 0]
+    }
+    lassign [dict get $devices $name] model nets w l
+    set flip 0
+    foreach {key value} [lrange $e 1 end] {
+        if {$key eq "w"} { set w $value }
+    }
+    if {[lsearch [lrange $e 1 end] flip] >= 0} { set flip 1 }
+    return [list $model $w $l $nets $flip]
+}
+
+# widths of the rows, so each can be centred
+set widths {}
+foreach row $rows {
+    lassign $row kind body elements
+    set x 0
+    set last ""
+    foreach e $elements {
+        set info [element_info $e $kind $body]
+        if {[lindex $info 0] eq "tap"} {
+            set size 0.5
+            set vt tap
+        } else {
+            set size [expr {2 * $ds + [lindex $info 2]}]
+            set vt [lindex $info 0]
+        }
+        if {$last ne ""} { set x [expr {$x + ($vt ne $last && $last ne "tap" && $vt ne "tap" ? $gap_vt : $gap)}] }
+        set x [expr {$x + $size}]
+        set last $vt
+    }
+    lappend widths $x
+}
+set block_width [tcl::mathfunc::max {*}$widths]
+set centre [expr {$block_width / 2.0}]
+
+# ---- draw the rows -----------------------------------------------------------------------------
+# Each row is laid twice: once with painting off, for its terminals and height, and once at its
+# place. A terminal is {net x y channel}; its stub rises from y to the net's track.
+
+set painting 0
+proc r {layer x1 y1 x2 y2} {
+    global painting
+    if {!$painting} return
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc draw_row {index y} {
+    global rows widths centre ds gap gap_vt terminals
+    lassign [lindex $rows $index] kind body elements
+    set width [lindex $widths $index]
+    set diff [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "nmos" ? "ndc" : "pdc"}]
+    set tapdiff [expr {$kind eq "nmos" ? "psubdiff" : "nsubdiff"}]
+    set tapcont [expr {$kind eq "nmos" ? "psc" : "nsc"}]
+    set tapnet [expr {$kind eq "nmos" ? "VSS" : $body}]
+
+    # row height: the widest device
+    set top [expr {$y + 0.5}]
+    foreach e $elements {
+        set info [element_info $e $kind $body]
+        if {[lindex $info 0] ne "tap"} { set top [expr {max($top, $y + [lindex $info 1])}] }
+    }
+    set pad [expr {$top + 0.25}]
+
+    set x [expr {$centre - $width / 2.0}]
+    set x_first $x
+    set last ""
+    foreach e $elements {
+        set info [element_info $e $kind $body]
+        set model [lindex $info 0]
+        set vt $model
+        if {$last ne ""} {
+            set x [expr {$x + ($vt ne $last && $last ne "tap" && $vt ne "tap" ? $gap_vt : $gap)}]
+        }
+        set last $vt
+
+        if {$model eq "tap"} {
+            r $tapdiff $x $y [expr {$x + 0.5}] [expr {$y + 0.5}]
+            set xc [expr {$x + 0.25}]
+            r li [expr {$xc - 0.085}] $y [expr {$xc + 0.085}] [expr {$y + 0.5}]
+            r $tapcont [expr {$xc - 0.085}] [expr {$y + 0.165}] [expr {$xc + 0.085}] [expr {$y + 0.335}]
+            r m1 [expr {$xc - 0.13}] [expr {$y + 0.105}] [expr {$xc + 0.13}] [expr {$y + 0.5}]
+            r mcon [expr {$xc - 0.085}] [expr {$y + 0.165}] [expr {$xc + 0.085}] [expr {$y + 0.335}]
+            lappend terminals [list $tapnet $xc [expr {$y + 0.105}] $index]
+            set x [expr {$x + 0.5}]
+            continue
+        }
+
+        lassign $info model w l nets flip
+        lassign $nets drain gate source bulk
+        if {$kind eq "pmos" && $bulk ne $body} { error "[lindex $e 0]: body $bulk in a $body well" }
+        if {$kind eq "nmos" && $bulk ne "VSS"} { error "[lindex $e 0]: body $bulk" }
+        set x1 [expr {$x + $ds}]
+        set x2 [expr {$x1 + $l}]
+        set yt [expr {$y + $w}]
+
+        # diffusion, gate and its contact above the row
+        r $diff $x $y $x1 $yt
+        r $diff $x2 $y [expr {$x2 + $ds}] $yt
+        r [gate_layer $model] $x1 $y $x2 $yt
+        r poly $x1 [expr {$y - 0.13}] $x2 $y
+        r poly $x1 $yt $x2 $pad
+        set xg [expr {($x1 + $x2) / 2.0}]
+        r poly [expr {$xg - 0.165}] $pad [expr {$xg + 0.165}] [expr {$pad + 0.33}]
+        r li [expr {$xg - 0.085}] [expr {$pad - 0.02}] [expr {$xg + 0.085}] [expr {$pad + 0.35}]
+        r pc [expr {$xg - 0.085}] [expr {$pad + 0.08}] [expr {$xg + 0.085}] [expr {$pad + 0.25}]
+        r m1 [expr {$xg - 0.13}] [expr {$pad + 0.02}] [expr {$xg + 0.13}] [expr {$pad + 0.33}]
+        r mcon [expr {$xg - 0.085}] [expr {$pad + 0.08}] [expr {$xg + 0.085}] [expr {$pad + 0.25}]
+        lappend terminals [list $gate $xg [expr {$pad + 0.02}] $index]
+
+        # source and drain contacts
+        set left [expr {$flip ? $drain : $source}]
+        set right [expr {$flip ? $source : $drain}]
+        foreach net [list $left $right] xc [list [expr {$x + $ds / 2.0}] [expr {$x2 + $ds / 2.0}]] {
+            r li [expr {$xc - 0.085}] $y [expr {$xc + 0.085}] $yt
+            r $cont [expr {$xc - 0.085}] [expr {$y + 0.08}] [expr {$xc + 0.085}] [expr {$yt - 0.08}]
+            r m1 [expr {$xc - 0.13}] [expr {$yt - 0.29}] [expr {$xc + 0.13}] $yt
+            r mcon [expr {$xc - 0.085}] [expr {$yt - 0.23}] [expr {$xc + 0.085}] [expr {$yt - 0.06}]
+            lappend terminals [list $net $xc [expr {$yt - 0.29}] $index]
+        }
+        set x [expr {$x2 + $ds}]
+    }
+
+    if {$kind eq "pmos"} {
+        r nwell [expr {$x_first - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$top + 0.3}]
+    }
+    # the channel starts here
+    return [expr {$pad + 0.55}]
+}
+
+# measure the rows
+set terminals {}
+set bases {}
+for {set i 0} {$i < [llength $rows]} {incr i} { lappend bases [draw_row $i 0.0] }
+set channels [llength $rows]
+
+# ---- columns and tracks ------------------------------------------------------------------------
+
+# where each net has terminals: net -> channel -> list of x
+set reach [dict create]
+foreach t $terminals {
+    lassign $t net x y c
+    dict lappend reach $net $c $x
+}
+foreach net [dict keys $reach] {
+    set merged [dict create]
+    foreach {c x} [dict get $reach $net] { dict lappend merged $c $x }
+    dict set reach $net $merged
+}
+
+# MIM units above the block: VSS rises into their bottom plates, INN beside them to the top plates
+set mim_x 2.0
+set mim_size {31.86 25.4}
+set reserved [dict create INN -1.5 VSS [expr {$mim_x + 16.0}]]
+
+# one metal3 column for every net in more than one channel, nearest the mean of its terminals
+set slots {}
+for {set x -3.0} {$x < $block_width + 3.0} {set x [expr {$x + $column_pitch}]} { lappend slots $x }
+set taken [dict create]
+set column [dict create]
+set span [dict create]
+set order {}
+dict for {net channels_of} $reach {
+    set cs [dict keys $channels_of]
+    set lo [tcl::mathfunc::min {*}$cs]
+    set hi [tcl::mathfunc::max {*}$cs]
+    if {[dict exists $reserved $net]} { set hi $channels }
+    if {$lo == $hi} continue
+    dict set span $net [list $lo $hi]
+    set xs {}
+    dict for {c list} $channels_of { set xs [concat $xs $list] }
+    set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    lappend order [list $net [expr {$hi - $lo}] $mean]
+}
+foreach net [dict keys $reserved] {
+    dict set column $net [dict get $reserved $net]
+    dict lappend taken [dict get $reserved $net] [dict get $span $net]
+}
+foreach entry [lsort -real -decreasing -index 1 $order] {
+    lassign $entry net length mean
+    if {[dict exists $column $net]} continue
+    lassign [dict get $span $net] lo hi
+    set best ""
+    foreach x $slots {
+        if {abs($x - [dict get $reserved INN]) < 1.0 || abs($x - [dict get $reserved VSS]) < 1.0} continue
+        set free 1
+        if {[dict exists $taken $x]} {
+            foreach other [dict get $taken $x] {
+                lassign $other a b
+                if {$a <= $hi && $lo <= $b} { set free 0; break }
+            }
+        }
+        if {$free && ($best eq "" || abs($x - $mean) < abs($best - $mean))} { set best $x }
+    }
+    if {$best eq ""} { error "no column for $net" }
+    dict set column $net $best
+    dict lappend taken $best [list $lo $hi]
+}
+
+# tracks: left-edge packing of each channel's net intervals
+set tracks [dict create]
+set heights {}
+for {set c 0} {$c < $channels} {incr c} {
+    set intervals {}
+    dict for {net channels_of} $reach {
+        if {![dict exists $channels_of $c]} continue
+        set xs [dict get $channels_of $c]
+        if {[dict exists $column $net]} { lappend xs [dict get $column $net] }
+        lappend intervals [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.35}]]
+    }
+    set ends {}
+    foreach interval [lsort -real -index 1 $intervals] {
+        lassign $interval net a b
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + 0.4 > $a} { incr k }
+        if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+        dict set tracks $c $net [list $k $a $b]
+    }
+    lappend heights [expr {[llength $ends] * $pitch + 0.3}]
+}
+
+# row places
+set row_y {}
+set y 0.0
+for {set i 0} {$i < $channels} {incr i} {
+    lappend row_y $y
+    set gap_rows [expr {[lindex $rows $i 0] eq "pmos" || [lindex $rows [expr {$i + 1}] 0] eq "pmos" ? 1.5 : 1.0}]
+    set y [expr {$y + [lindex $bases $i] + [lindex $heights $i] + $gap_rows}]
+}
+set block_top $y
+
+# ---- paint ---------------------------------------------------------------------------------------
+
+cellname rename (UNNAMED) gb_comp
+set painting 1
+set terminals {}
+set channel_y {}
+for {set i 0} {$i < $channels} {incr i} {
+    lappend channel_y [draw_row $i [lindex $row_y $i]]
+}
+
+proc track_y {c net} {
+    global tracks channel_y pitch
+    return [expr {[lindex $channel_y $c] + [lindex [dict get $tracks $c $net] 0] * $pitch}]
+}
+
+# metal2 tracks
+dict for {c nets} $tracks {
+    dict for {net t} $nets {
+        lassign $t k a b
+        set ty [track_y $c $net]
+        r m2 $a $ty $b [expr {$ty + $track}]
+    }
+}
+
+# stubs up to their tracks
+foreach t $terminals {
+    lassign $t net x y c
+    set ty [track_y $c $net]
+    r m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$ty + 0.31}]
+    r via1 [expr {$x - 0.13}] [expr {$ty + 0.01}] [expr {$x + 0.13}] [expr {$ty + 0.27}]
+}
+
+# columns
+set column_top [dict create]
+dict for {net x} $column {
+    set ys {}
+    dict for {c list} [dict get $reach $net] {
+        set ty [track_y $c $net]
+        lappend ys $ty
+        r via2 [expr {$x - 0.14}] $ty [expr {$x + 0.14}] [expr {$ty + $track}]
+    }
+    set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.1}]
+    set hi [expr {[tcl::mathfunc::max {*}$ys] + $track + 0.1}]
+    dict set column_top $net $hi
+    r m3 [expr {$x - 0.2}] $lo [expr {$x + 0.2}] $hi
+}
+
+# ---- MIM units on INN ----------------------------------------------------------------------------
+
+set mim_names {}
+dict for {name device} $devices {
+    if {[string match cap_mim* [lindex $device 0]]} { lappend mim_names $name }
+}
+set y [expr {$block_top + 2.0}]
+set inn_x [dict get $column INN]
+set vss_x [dict get $column VSS]
+foreach name $mim_names {
+    lassign [dict get $devices $name] model nets w l
+    if {[lindex $nets 0] ne "INN" || [lindex $nets 1] ne "VSS"} { error "$name: expected INN over VSS" }
+    box 0 0 0 0
+    set before [cellname list children gb_comp]
+    magic::gencell sky130::sky130_fd_pr__${model} $name w $w l $l
+    # the generator centres the unit on the origin
+    set cx [expr {$mim_x + [lindex $mim_size 0] / 2.0}]
+    set cy [expr {$y + [lindex $mim_size 1] / 2.0}]
+    select cell $name
+    move to [grid [expr {$cx - [lindex $mim_size 0] / 2.0}]]um [grid $y]um
+    # INN from its column to the top plate in metal4
+    r m3 [expr {$inn_x - 0.3}] [expr {$cy - 0.3}] [expr {$inn_x + 0.3}] [expr {$cy + 0.3}]
+    r m4 [expr {$inn_x - 0.3}] [expr {$cy - 0.5}] [expr {$cx - 13.0}] [expr {$cy + 0.5}]
+    r via3 [expr {$inn_x - 0.16}] [expr {$cy - 0.16}] [expr {$inn_x + 0.16}] [expr {$cy + 0.16}]
+    set inn_top $cy
+    set y [expr {$y + [lindex $mim_size 1] + 2.0}]
+}
+# the two supply columns run up to the units
+r m3 [expr {$inn_x - 0.2}] [dict get $column_top INN] [expr {$inn_x + 0.2}] [expr {$inn_top + 0.3}]
+r m3 [expr {$vss_x - 0.2}] [dict get $column_top VSS] [expr {$vss_x + 0.2}] [expr {$inn_top + 0.3}]
+
+# ---- labels --------------------------------------------------------------------------------------
+
+# every net of gb_comp's own level on its first track; the ports in the subcircuit's order
+set index 0
+foreach net [lsort [dict keys $reach]] {
+    if {[string first / $net] >= 0} continue
+    set c [tcl::mathfunc::min {*}[dict keys [dict get $reach $net]]]
+    lassign [dict get $tracks $c $net] k a b
+    set ty [track_y $c $net]
+    box [grid [expr {$a + 0.05}]]um [grid $ty]um [grid [expr {$a + 0.3}]]um [grid [expr {$ty + $track}]]um
+    label $net c m2
+}
+foreach port $ports {
+    incr index
+    set c [tcl::mathfunc::min {*}[dict keys [dict get $reach $port]]]
+    lassign [dict get $tracks $c $port] k a b
+    set ty [track_y $c $port]
+    box [grid [expr {$a + 0.05}]]um [grid $ty]um [grid [expr {$a + 0.3}]]um [grid [expr {$ty + $track}]]um
+    port $port make $index
+}
+
+# ---- check and write ------------------------------------------------------------------------------
+
+select top cell
+puts "gb_comp: [format %.1f $block_width] x [format %.1f $y] um, [llength $terminals] terminals, [dict size $column] columns"
+drc catchup
+set errors [drc listall count total]
+puts "gb_comp: Magic DRC [drc list count total]"
+writeall force
+gds write gb_comp
+puts "gb_comp: wrote [file join $out gb_comp.gds] and gb_comp.mag"
+quit -noprompt
