@@ -119,22 +119,25 @@ lappend rows [list nmos VSS [list tap $diode_dummy XDB3/XU XDC3/XU XDD3/XU XDE3/
     XDE4/XU XDD4/XU XDC4/XU XDB4/XU $diode_dummy tap]]
 set rows [concat $rows $unit_rows]
 
-# steering switches, X side mirrored on Y
-lappend rows {nmos VSS {tap XWX3 XWX2 XWX1 XWX0 XWXH XWXC {XWYC flip} {XWYH flip} {XWY0 flip}
-    {XWY1 flip} {XWY2 flip} {XWY3 flip} tap}}
-# tail beside the replica's devices, its switch
+# tail and its switch under the pair
 lappend rows {nmos VSS {tap XMB XMT tap}}
 # input pair: two fingers each, ABBA with dummies
 set pair_dummy {dummy nfet_01v8_lvt 1 1}
 lappend rows [list nmos VSS [list tap $pair_dummy {XM1 w 1} {XM2 w 1} {XM2 w 1 flip} \
     {XM1 w 1 flip} $pair_dummy tap]]
+# steering switches, X side mirrored on Y
+lappend rows {nmos VSS {tap XWX3 XWX2 XWX1 XWX0 XWXH XWXC {XWYC flip} {XWYH flip} {XWY0 flip}
+    {XWY1 flip} {XWY2 flip} {XWY3 flip} tap}}
 # latch, pass gates and holds, mirrored
 lappend rows {nmos VSS {tap XXR XXN XM3 {XM4 flip} {XYN flip} {XYR flip} tap}}
 lappend rows {pmos VDD {tap XM9 XM7 XM5 XXP {XYP flip} {XM6 flip} {XM8 flip} {XM10 flip} tap}}
-# the rest: gates, selects and switches in netlist order
-lappend rows {nmos VSS auto}
-lappend rows {pmos VDD auto}
-lappend rows {pmos INN auto}
+# clock, done latch and output latch beside the core, each gate's PMOS above its NMOS
+lappend rows {nmos VSS {tap XG1/XN1 XG1/XN2 XG2N XEN/XN1 XEN/XN2 XEL1/XN1 XEL1/XN2 XEL2/XN1
+    XEL2/XN2 XEI/XN XL1/XN1 XL1/XN2 XL1/XN3 XL2/XN1 XL2/XN2 XL2/XN3 tap}}
+lappend rows {pmos VDD {tap XG1/XP1 XG1/XP2 XG2P XEN/XP1 XEN/XP2 XEL1/XP1 XEL1/XP2 XEL2/XP1
+    XEL2/XP2 XEI/XP XL1/XP1 XL1/XP2 XL1/XP3 XL2/XP1 XL2/XP2 XL2/XP3 tap}}
+# the rest in netlist order: NMOS and PMOS rows in turn, then the PMOS on INN
+lappend rows auto
 # replica and its mirror
 lappend rows {nmos VSS {tap XR1 XR2 XR3 XR4 XR5 XR6 XR7 XR8 tap}}
 lappend rows {nmos VSS {tap XR9 XR10 XR11 XR12 XR13 XR14 XR15 XR16 tap}}
@@ -149,7 +152,7 @@ set gap_vt 1.0       ;# between elements of different threshold implants
 set pitch 0.5        ;# metal2 tracks
 set track 0.28
 set column_pitch 0.8 ;# metal3 columns
-set row_limit 170.0  ;# auto rows are filled up to this width
+set row_limit 80.0   ;# auto rows are filled up to this width
 
 proc grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
@@ -168,42 +171,49 @@ proc gate_layer {model} {
         pfet_01v8_lvt pmoslvt pfet_01v8_hvt pmoshvt} $model]
 }
 
-# expand auto rows from the devices not placed by hand
+# expand the auto rows from the devices not placed by hand
 set placed [dict create]
 foreach row $rows {
-    lassign $row kind body elements
-    if {$elements eq "auto"} continue
-    foreach e $elements { dict set placed [lindex $e 0] 1 }
+    if {$row eq "auto"} continue
+    foreach e [lindex $row 2] { dict set placed [lindex $e 0] 1 }
 }
-set expanded {}
-foreach row $rows {
-    lassign $row kind body elements
-    if {$elements ne "auto"} { lappend expanded $row; continue }
-    set chosen {}
+
+proc fill_rows {kind body} {
+    global devices placed ds gap_vt row_limit
+    set result {}
+    set line [list tap]
+    set width 0
     dict for {name device} $devices {
         lassign $device model nets w l
         if {[dict exists $placed $name] || [string match cap* $model]} continue
         if {[kind_of $model] ne $kind} continue
         if {$kind eq "pmos" && [lindex $nets 3] ne $body} continue
-        lappend chosen $name
         dict set placed $name 1
-    }
-    set line [list tap]
-    set width 0
-    foreach name $chosen {
-        set l [lindex [dict get $devices $name] 3]
         set step [expr {2 * $ds + $l + $gap_vt}]
         if {$width + $step > $row_limit} {
             lappend line tap
-            lappend expanded [list $kind $body $line]
+            lappend result [list $kind $body $line]
             set line [list tap]
             set width 0
         }
         lappend line $name
         set width [expr {$width + $step}]
     }
-    lappend line tap
-    lappend expanded [list $kind $body $line]
+    if {[llength $line] > 1} { lappend result [list $kind $body [concat $line tap]] }
+    return $result
+}
+
+set expanded {}
+foreach row $rows {
+    if {$row ne "auto"} { lappend expanded $row; continue }
+    set n_rows [fill_rows nmos VSS]
+    set p_rows [fill_rows pmos VDD]
+    set i_rows [fill_rows pmos INN]
+    for {set i 0} {$i < max([llength $n_rows], [llength $p_rows])} {incr i} {
+        if {$i < [llength $n_rows]} { lappend expanded [lindex $n_rows $i] }
+        if {$i < [llength $p_rows]} { lappend expanded [lindex $p_rows $i] }
+    }
+    set expanded [concat $expanded $i_rows]
 }
 set rows $expanded
 dict for {name device} $devices {
