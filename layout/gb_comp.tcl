@@ -146,7 +146,7 @@ lappend rows {pmos VDD {tap XPM2 XPM4 XPM6 XPM8 tap}}
 
 # ---- geometry ----------------------------------------------------------------------------------
 
-set ds 0.85          ;# source and drain diffusion beside the gate
+set ds 0.5           ;# source and drain diffusion beside the gate, contacted at its outer edge
 set gap 0.5          ;# between elements
 set gap_vt 1.0       ;# between elements of different threshold implants
 set pitch 0.5        ;# metal2 tracks
@@ -367,10 +367,10 @@ proc draw_row {index y} {
         r mcon [expr {$xg - 0.085}] [expr {$pad + 0.08}] [expr {$xg + 0.085}] [expr {$pad + 0.25}]
         lappend terminals [list $gate $xg [expr {$pad + 0.02}] $index]
 
-        # source and drain contacts
+        # source and drain contacts at the outer edges, clear of the gate's stub
         set left [expr {$flip ? $drain : $source}]
         set right [expr {$flip ? $source : $drain}]
-        foreach net [list $left $right] xc [list [expr {$x + $ds / 2.0}] [expr {$x2 + $ds / 2.0}]] {
+        foreach net [list $left $right] xc [list [expr {$x + 0.145}] [expr {$x2 + $ds - 0.145}]] {
             r li [expr {$xc - 0.085}] $y [expr {$xc + 0.085}] $yt
             r $cont [expr {$xc - 0.085}] [expr {$y + 0.08}] [expr {$xc + 0.085}] [expr {$yt - 0.08}]
             r m1 [expr {$xc - 0.13}] [expr {$yt - 0.29}] [expr {$xc + 0.13}] $yt
