@@ -9,7 +9,7 @@ PYTHON      ?= python3
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
-.PHONY: all logic check-logic layout main test unit signoff startup clean
+.PHONY: all logic check-logic layout layout-png main test unit signoff startup clean
 
 all: logic layout
 
@@ -40,6 +40,12 @@ build/layout/gb_comp.gds: layout/gb_comp.tcl cells/gb_comp.spice
 	@test -s $@
 
 layout: build/layout/gb_comp.gds
+
+# the picture in doc/ (committed)
+doc/gb_comp_layout.png: build/layout/gb_comp.gds layout/png.py
+	$${PYTHON_EXE:-python3} layout/png.py $< $@
+
+layout-png: doc/gb_comp_layout.png
 
 # ---- the main job -------------------------------------------------------------------------------
 main: logic layout
