@@ -629,3 +629,57 @@ done latch; the output latch only when the decision changes).
   at tt), over twice as long as with 2/8 units. The whole-circuit bench starts from an operating
   point, so it does not show whether they have settled by the first calibration after a start
   from 0 V.
+
+### Layout
+
+`layout/gb_comp.tcl` draws gb_comp in Magic (`make layout`, GDS and .mag in `build/layout/`;
+`make layout-png` redraws `doc/gb_comp_layout.png`). It reads the devices and nets from
+`cells/gb_comp.spice` and places them in rows of single devices by a table in the script. Each
+terminal rises on a metal1 stub to its net's metal2 track in the channel above its row, and a net
+that reaches more than one channel gets one metal3 column. The matched parts are placed as follows:
+
+| Part | Placement |
+|---|---|
+| trim units (35 of 4/16) | five rows of seven in a common-centroid pattern of the 1, 2, 4 and 8 LSB groups, the mid-code and the CAL half units, one 4/16 dummy at each row end |
+| bias diodes (16 of 2/8) | two rows, each group mirrored about the centre, 2/8 dummies at the ends |
+| input pair | two 1/1 fingers each, ABBA, with 1/1 dummies; the fingers merge in LVS |
+| latch, pass gates, holds, precharge | mirrored about the block's centre line, X side left |
+| steering switches | X side mirrored on Y |
+| clock, done latch and output latch gates | an NMOS row under a PMOS row in the same order, beside the core |
+| other gates and selects | NMOS and PMOS rows in turn, in netlist order; the PMOS on INN in a well of their own |
+
+Body taps stand at most about 12 um apart in every row, so Magic's latch-up rules (LU.2, LU.3) hold.
+INN's 3 pF is two cap_mim_m3_1 units of 30 x 25 um, since the kit's MIM is at most 30 um on a
+side; the schematic has the same two units. The wire load estimates are gone from the schematic,
+as gemboost.toml now simulates the extracted netlist.
+
+`signoff run signoff/gb_comp.toml` gives DRC clean (KLayout deck and Magic), LVS matched and
+capacitance extracted; 180.5 x 267.7 um, 48,515 um2. The layout fault
+(`tests/faults/layout_tap_no_mcon.patch`, taps without their mcon) fails LVS, as it should.
+
+### Failures and fixes of the layout
+
+- **The extracted comparator does not decide within a strobe** (`signoff sim
+  signoff/gb_comp.toml comp --corner C`, extracted). At fast_hot the decision at 1 mV takes 699 ns
+  (181 ns on the schematic with the 1 fF estimates), and at typical and slow_cold the threshold
+  search runs into its +20 mV end, as no decision completes in the 1 us high phase. The offset
+  bench stops at its first strobe at every corner (`signoff sim signoff/gemboost.toml offset
+  --corner C --samples 0`: "no decision" at typical and slow_cold, "no threshold found near 53.7
+  mV" at fast_hot), so no extracted R3 figure exists yet. A scratch transient at slow_cold, +5 mV,
+  showed CLKT taking 300 ns to rise and X falling only to 0.55 V in the 1 us phase. Cause: the
+  drawn wiring is far above the 1 fF estimates. Extracted wiring capacitance per net: X 13.8 fF,
+  Y 11.5 fF, XS 20.0 fF, YS 19.5 fF, P 25.9 fF, Q 29.0 fF, CLKT 26.7 fF, CLKB 13.5 fF (first cut
+  with the pitch of 0.5 um). XS and YS integrate with X and Y, so the integrating node has about
+  four times the schematic's capacitance, at the same tail current. The junctions alone cost
+  part of it: the same netlist without its wiring capacitors decided in 757 ns at slow_cold (501
+  ns on the schematic without estimates), with 0.85 um source and drain diffusions. Tried: the
+  clock and latch gates moved next to the core and the auto rows made NMOS and PMOS in turn (CLKB
+  38.3 to 13.5 fF; P and Q unchanged at about 26-29 fF); a wider track pitch of 0.7 um (no gain,
+  dropped); 0.5 um diffusions contacted at their outer edge (fast_hot 772 to 699 ns). Not fixed.
+  What is left is a core drawn by hand with shared diffusions and local li and metal1 between the
+  pair, latch, pass gates and steering switches (X, XS, P and Q each on a few um of wire), or a
+  faster integration (tail and replica scaled up together, which keeps the LSB but raises the
+  energy a decision, already 75 fJ on the schematic against 40 fJ).
+- **The threshold moves with the layout** (fast_hot, nominal: 9.1 mV extracted against about 2
+  mV on the schematic): X carries 2.3 fF more than Y, and XS and YS differ too. The calibration
+  takes this out, but it uses range.
