@@ -667,19 +667,19 @@ capacitance extracted; 180.5 x 267.7 um, 48,515 um2. The layout fault
   --corner C --samples 0`: "no decision" at typical and slow_cold, "no threshold found near 53.7
   mV" at fast_hot), so no extracted R3 figure exists yet. A scratch transient at slow_cold, +5 mV,
   showed CLKT taking 300 ns to rise and X falling only to 0.55 V in the 1 us phase. Cause: the
-  drawn wiring is far above the 1 fF estimates. Extracted wiring capacitance per net: X 13.8 fF,
-  Y 11.5 fF, XS 20.0 fF, YS 19.5 fF, P 25.9 fF, Q 29.0 fF, CLKT 26.7 fF, CLKB 13.5 fF (first cut
-  with the pitch of 0.5 um). XS and YS integrate with X and Y, so the integrating node has about
+  drawn wiring is far above the 1 fF estimates. Extracted wiring capacitance per net (`signoff extract
+  signoff/gb_comp.toml`, this layout): X 14.8 fF, Y 12.7 fF, XS 19.7 fF, YS 18.9 fF, P 24.8 fF,
+  Q 26.2 fF, CLKT 23.6 fF, CLKB 13.1 fF. XS and YS integrate with X and Y, so the integrating node has about
   four times the schematic's capacitance, at the same tail current. The junctions alone cost
   part of it: the same netlist without its wiring capacitors decided in 757 ns at slow_cold (501
   ns on the schematic without estimates), with 0.85 um source and drain diffusions. Tried: the
   clock and latch gates moved next to the core and the auto rows made NMOS and PMOS in turn (CLKB
-  38.3 to 13.5 fF; P and Q unchanged at about 26-29 fF); a wider track pitch of 0.7 um (no gain,
+  38.3 to 13.5 fF; P and Q unchanged at 26-29 fF); a wider track pitch of 0.7 um (no gain,
   dropped); 0.5 um diffusions contacted at their outer edge (fast_hot 772 to 699 ns). Not fixed.
   What is left is a core drawn by hand with shared diffusions and local li and metal1 between the
   pair, latch, pass gates and steering switches (X, XS, P and Q each on a few um of wire), or a
   faster integration (tail and replica scaled up together, which keeps the LSB but raises the
   energy a decision, already 75 fJ on the schematic against 40 fJ).
 - **The threshold moves with the layout** (fast_hot, nominal: 9.1 mV extracted against about 2
-  mV on the schematic): X carries 2.3 fF more than Y, and XS and YS differ too. The calibration
+  mV on the schematic): X carries 2.1 fF more wiring than Y, and XS 0.8 fF more than YS. The calibration
   takes this out, but it uses range.
