@@ -1,10 +1,4 @@
 # gb_comp layout
-#
-# Rows of unit devices, each with its own channel of metal2 tracks above it: every terminal
-# rises on a metal1 stub to its net's track, and nets that reach more than one channel are
-# joined by one metal3 column each. Devices and nets come from cells/gb_comp.spice; the rows
-# below say where each device goes.
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gb_comp.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build layout]
