@@ -113,23 +113,19 @@ lappend rows [list nmos VSS [list tap $diode_dummy XDB3/XU XDC3/XU XDD3/XU XDE3/
     XDE4/XU XDD4/XU XDC4/XU XDB4/XU $diode_dummy tap]]
 set rows [concat $rows $unit_rows]
 
-# tail and its switch under the pair
-lappend rows {nmos VSS {tap XMB XMT tap}}
-# input pair: two fingers each, ABBA with dummies
-set pair_dummy {dummy nfet_01v8_lvt 1 1}
-lappend rows [list nmos VSS [list tap $pair_dummy {XM1 w 1} {XM2 w 1} {XM2 w 1 flip} \
-    {XM1 w 1 flip} $pair_dummy tap]]
-# steering switches, X side mirrored on Y
-lappend rows {nmos VSS {tap XWX3 XWX2 XWX1 XWX0 XWXH XWXC {XWYC flip} {XWYH flip} {XWY0 flip}
-    {XWY1 flip} {XWY2 flip} {XWY3 flip} tap}}
-# latch, pass gates and holds, mirrored
-lappend rows {nmos VSS {tap XXR XXN XM3 {XM4 flip} {XYN flip} {XYR flip} tap}}
-lappend rows {pmos VDD {tap XM9 XM7 XM5 XXP {XYP flip} {XM6 flip} {XM8 flip} {XM10 flip} tap}}
-# clock, done latch and output latch beside the core, each gate's PMOS above its NMOS
-lappend rows {nmos VSS {tap XG1/XN1 XG1/XN2 XG2N XEN/XN1 XEN/XN2 XEL1/XN1 XEL1/XN2 XEL2/XN1
-    XEL2/XN2 XEI/XN XL1/XN1 XL1/XN2 XL1/XN3 XL2/XN1 XL2/XN2 XL2/XN3 tap}}
-lappend rows {pmos VDD {tap XG1/XP1 XG1/XP2 XG2P XEN/XP1 XEN/XP2 XEL1/XP1 XEL1/XP2 XEL2/XP1
-    XEL2/XP2 XEI/XP XL1/XP1 XL1/XP2 XL1/XP3 XL2/XP1 XL2/XP2 XL2/XP3 tap}}
+set core_devices {XM1 XM2 XMT XMB XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10 XXN XXP XYN XYP XXR XYR
+    XWX0 XWX1 XWX2 XWX3 XWXH XWXC XWY0 XWY1 XWY2 XWY3 XWYH XWYC XG2N XG2P
+    XEN/XN1 XEN/XN2 XEN/XP1 XEN/XP2 XL1/XN1 XL1/XP1 XL2/XN1 XL2/XP1}
+set core_half_width 11.5
+
+# the hand-drawn core (below), then the rest of the clock, done latch and output latch gates
+# an empty row under the core, so the core's exports down have a channel of their own
+lappend rows spacer
+lappend rows core
+lappend rows {nmos VSS {tap XG1/XN1 XG1/XN2 XEL1/XN1 XEL1/XN2 XEL2/XN1 XEL2/XN2 XEI/XN XL1/XN2
+    XL1/XN3 XL2/XN2 XL2/XN3 tap}}
+lappend rows {pmos VDD {tap XG1/XP1 XG1/XP2 XEL1/XP1 XEL1/XP2 XEL2/XP1 XEL2/XP2 XEI/XP XL1/XP2
+    XL1/XP3 XL2/XP2 XL2/XP3 tap}}
 # the rest in netlist order: NMOS and PMOS rows in turn, then the PMOS on INN
 lappend rows auto
 # replica and its mirror
@@ -168,7 +164,11 @@ proc gate_layer {model} {
 # expand the auto rows from the devices not placed by hand
 set placed [dict create]
 foreach row $rows {
-    if {$row eq "auto"} continue
+    if {$row eq "auto" || $row eq "spacer"} continue
+    if {$row eq "core"} {
+        foreach name $core_devices { dict set placed $name 1 }
+        continue
+    }
     foreach e [lindex $row 2] { dict set placed [lindex $e 0] 1 }
 }
 
@@ -226,6 +226,7 @@ proc element_length {e} {
 }
 set tapped {}
 foreach row $rows {
+    if {$row in {core spacer}} { lappend tapped $row; continue }
     lassign $row kind body elements
     set line {}
     set run 0
@@ -264,6 +265,8 @@ proc element_info {e kind body} {
 # widths of the rows, so each can be centred
 set widths {}
 foreach row $rows {
+    if {$row eq "core"} { lappend widths [expr {2 * $core_half_width}]; continue }
+    if {$row eq "spacer"} { lappend widths 0.0; continue }
     lassign $row kind body elements
     set x 0
     set last ""
@@ -285,6 +288,451 @@ foreach row $rows {
 set block_width [tcl::mathfunc::max {*}$widths]
 set centre [expr {$block_width / 2.0}]
 
+# ---- hand-drawn core ----------------------------------------------------------------------------
+# The StrongARM with its tail, clock buffer, pass gates, holds and steering switches, and the
+# output latch's and done gate's inputs on P and Q, in core coordinates: x from the centre line,
+# y up from the core's bottom edge, X side left and Y side right. X, Y, XS, YS, P, Q and S stay on
+# li and metal1, CLKT runs on a metal3 spine up the centre line, and every other net leaves on
+# metal2 through the top or bottom edge to the channel there.
+
+
+proc cr {layer x1 y1 x2 y2} {
+    global core_x core_y
+    r $layer [expr {$core_x + min($x1, $x2)}] [expr {$core_y + min($y1, $y2)}] \
+        [expr {$core_x + max($x1, $x2)}] [expr {$core_y + max($y1, $y2)}]
+}
+
+# wires along one axis, by their centre line
+proc wire {layer half x1 y1 x2 y2} {
+    cr $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+proc wl {x1 y1 x2 y2} { wire li 0.085 $x1 $y1 $x2 $y2 }
+proc w1 {x1 y1 x2 y2} { wire m1 0.115 $x1 $y1 $x2 $y2 }
+proc w2 {x1 y1 x2 y2} { wire m2 0.1 $x1 $y1 $x2 $y2 }
+proc w3 {x1 y1 x2 y2} { wire m3 0.15 $x1 $y1 $x2 $y2 }
+
+# contacts, metal before the cut
+proc mc {x y} {
+    wire li 0.085 $x $y $x $y
+    wire m1 0.145 $x $y $x $y
+    wire mcon 0.085 $x $y $x $y
+}
+proc v1 {x y} {
+    cr m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    cr m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    wire via1 0.13 $x $y $x $y
+}
+proc v2 {x y} {
+    wire m2 0.185 $x $y $x $y
+    wire m3 0.185 $x $y $x $y
+    wire via2 0.14 $x $y $x $y
+}
+
+# a net leaves the core on metal2 from an m1 pad at (x, y) to the top (t) or bottom (b) edge
+proc export {net x y side} {
+    global core_x core_y core_top core_index terminals
+    if {$side eq "t"} {
+        set edge $core_top
+        set channel $core_index
+    } else {
+        set edge 0.0
+        set channel [expr {$core_index - 1}]
+    }
+    v1 $x $y
+    w2 $x $y $x $edge
+    v1 $x $edge
+    lappend terminals [list $net [expr {$core_x + $x}] [expr {$core_y + $edge}] $channel]
+}
+
+proc diff_of {model} { return [expr {[string match nfet* $model] ? "ndiff" : "pdiff"}] }
+proc cont_of {model} { return [expr {[string match nfet* $model] ? "ndc" : "pdc"}] }
+
+# gate contact pad centred at (x, y)
+proc gate_pad {x y} {
+    cr poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    cr li [expr {$x - 0.085}] [expr {$y - 0.185}] [expr {$x + 0.085}] [expr {$y + 0.185}]
+    cr pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# A strip of devices along x from x0, diffusion from y to y + w. Items: {d}, a contacted region
+# 0.3 wide ({d 0.4} for wider); u, an uncontacted one; {g L side}, a gate with its pad on top (t),
+# bottom (b) or none (n). Returns each item's centre; pads sit 0.415 beyond the diffusion.
+proc hstrip {x0 y w model items} {
+    set diff [diff_of $model]
+    set cont [cont_of $model]
+    set gate [gate_layer $model]
+    set yt [expr {$y + $w}]
+    set x $x0
+    set centres {}
+    foreach item $items {
+        lassign $item kind a b
+        switch $kind {
+            d {
+                set size [expr {$a eq "" ? 0.3 : $a}]
+                set xc [expr {$x + $size / 2.0}]
+                cr $diff $x $y [expr {$x + $size}] $yt
+                cr li [expr {$xc - 0.085}] $y [expr {$xc + 0.085}] $yt
+                cr $cont [expr {$xc - 0.085}] [expr {$y + 0.08}] [expr {$xc + 0.085}] [expr {$yt - 0.08}]
+                set x [expr {$x + $size}]
+            }
+            u {
+                set size [expr {$a eq "" ? 0.25 : $a}]
+                set xc [expr {$x + $size / 2.0}]
+                cr $diff $x $y [expr {$x + $size}] $yt
+                set x [expr {$x + $size}]
+            }
+            g {
+                set x2 [expr {$x + $a}]
+                set xc [expr {($x + $x2) / 2.0}]
+                cr $diff $x $y $x2 $yt
+                cr $gate $x $y $x2 $yt
+                cr poly $x [expr {$y - 0.13}] $x2 $y
+                cr poly $x $yt $x2 [expr {$yt + 0.13}]
+                if {$b eq "t"} {
+                    cr poly $x $yt $x2 [expr {$yt + 0.3}]
+                    gate_pad $xc [expr {$yt + 0.415}]
+                } elseif {$b eq "b"} {
+                    cr poly $x [expr {$y - 0.3}] $x2 $y
+                    gate_pad $xc [expr {$y - 0.415}]
+                }
+                set x $x2
+            }
+        }
+        lappend centres $xc
+    }
+    return $centres
+}
+
+# A strip hanging down from ytop, centred on x, w wide. Items: {d}; {g L side at}, side l or r,
+# the pad's centre at `at` below the gate's top edge. Returns each item's centre y; pads sit 0.305
+# beyond the diffusion.
+proc vstrip {x ytop w model items} {
+    set diff [diff_of $model]
+    set cont [cont_of $model]
+    set gate [gate_layer $model]
+    set x1 [expr {$x - $w / 2.0}]
+    set x2 [expr {$x + $w / 2.0}]
+    set y $ytop
+    set centres {}
+    foreach item $items {
+        lassign $item kind a b at
+        if {$kind eq "d"} {
+            set yc [expr {$y - 0.15}]
+            cr $diff $x1 [expr {$y - 0.3}] $x2 $y
+            cr li $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
+            cr $cont [expr {$x1 + 0.08}] [expr {$yc - 0.085}] [expr {$x2 - 0.08}] [expr {$yc + 0.085}]
+            set y [expr {$y - 0.3}]
+        } else {
+            set yb [expr {$y - $a}]
+            set yc [expr {$a < 0.33 ? $y - $a / 2.0 : $y - $at}]
+            cr $diff $x1 $yb $x2 $y
+            cr $gate $x1 $yb $x2 $y
+            set s [expr {$b eq "r" ? 1 : -1}]
+            set edge [expr {$b eq "r" ? $x2 : $x1}]
+            set far [expr {$b eq "r" ? $x1 : $x2}]
+            cr poly $far $yb [expr {$far - $s * 0.13}] $y
+            cr poly $edge $yb [expr {$edge + $s * 0.13}] $y
+            cr poly $edge [expr {max($yb, $yc - 0.165)}] [expr {$edge + $s * 0.14}] [expr {min($y, $yc + 0.165)}]
+            gate_pad [expr {$edge + $s * 0.305}] $yc
+            set y $yb
+        }
+        lappend centres $yc
+    }
+    return $centres
+}
+
+proc ptap {x y} {
+    cr psubdiff [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    cr li [expr {$x - 0.085}] [expr {$y - 0.25}] [expr {$x + 0.085}] [expr {$y + 0.25}]
+    cr psc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    mc $x $y
+}
+proc ntap {x y} {
+    cr nsubdiff [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    cr li [expr {$x - 0.085}] [expr {$y - 0.25}] [expr {$x + 0.085}] [expr {$y + 0.25}]
+    cr nsc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    mc $x $y
+}
+
+# levels, from the bottom edge up
+set core_levels [dict create]
+proc level {name y} { global core_levels; dict set core_levels $name $y }
+level mb 1.0           ;# tail source, 16.6 um tall on the centre line
+level mt 19.0          ;# top of the tail switch
+level pair 19.7
+level st 18.7          ;# top of the steering stacks
+level nb 21.65
+level a1a 23.45
+level a2 25.09
+level a1b 27.36
+level a3 29.16
+level a4 30.96
+level xenp 32.76
+level e 34.36
+set core_top 36.26
+
+# One half of the StrongARM: s = -1 draws the X side, 1 the Y side. Coordinates below are the
+# X side's; the net map turns them into the Y side's.
+proc core_half {s} {
+    global core_levels
+    foreach {k v} [dict get $core_levels] { set $k $v }
+    set n [dict create X X XS XS P P Q Q GP GP EV EV EVB EVB OUTP OUTP n1 XL1/n1 \
+        s0 SX0 s1 SX1 s2 SX2 s3 SX3 sh SXH sc SXC]
+    if {$s > 0} {
+        set n [dict create X Y XS YS P Q Q P GP GN EV EV EVB EVB OUTP OUTN n1 XL2/n1 \
+            s0 SY0 s1 SY1 s2 SY2 s3 SY3 sh SYH sc VSS]
+    }
+    set m [expr {-$s}]   ;# x * m mirrors the X side's coordinates
+
+    # steering stacks and the hold: switch drains on XS at the top, pads outward
+    set xs_x {}
+    set x -3.4
+    set prev 0.42
+    foreach {w model l pin drain} [list 0.42 nfet_01v8_lvt 0.5 EVB VDD 0.84 nfet_01v8 0.3 s3 D3 \
+            0.42 nfet_01v8 0.5 s2 D2 0.42 nfet_01v8 2 s1 D1 0.42 nfet_01v8 4 s0 D0 \
+            0.42 nfet_01v8 8 sh DH 0.42 nfet_01v8 8 sc DC] {
+        if {[llength $xs_x] > 0} { set x [expr {$x - ($prev / 2.0 + 0.85 + $w / 2.0)}] }
+        set prev $w
+        set at [expr {$l < 1 ? $l - 0.165 : 0.5}]
+        lassign [vstrip [expr {$x * $m}] $st $w $model [list d [list g $l [expr {$s < 0 ? "l" : "r"}] $at] d]] \
+            top gy bottom
+        lappend xs_x $x
+        set pad_x [expr {($x - $w / 2.0 - 0.305) * $m}]
+        mc $pad_x $gy
+        set gate_net [expr {[dict exists $n $pin] ? [dict get $n $pin] : $pin}]
+        export $gate_net $pad_x $gy b
+        mc [expr {$x * $m}] $bottom
+        export $drain [expr {$x * $m}] $bottom b
+        wl [expr {$x * $m}] $top [expr {$x * $m}] [expr {$st + 0.25}]
+        mc [expr {$x * $m}] [expr {$st + 0.25}]
+    }
+    # XS along the tops and up to the latch row
+    w1 [expr {-3.4 * $m}] [expr {$st + 0.25}] [expr {[lindex $xs_x end] * $m}] [expr {$st + 0.25}]
+    w1 [expr {-3.4 * $m}] [expr {$st + 0.25}] [expr {-3.4 * $m}] [expr {$nb + 0.42}]
+    w1 [expr {-3.4 * $m}] [expr {$nb + 0.42}] [expr {-1.75 * $m}] [expr {$nb + 0.42}]
+
+    # substrate tap beside the pair
+    ptap [expr {-5.6 * $m}] [expr {$pair + 0.5}]
+    export VSS [expr {-5.6 * $m}] [expr {$pair + 0.5}] t
+
+    # pass gate and latch NMOS: XS, EV, X, Q, P
+    if {$s < 0} {
+        hstrip -1.9 $nb 0.84 nfet_01v8_lvt {d {g 0.15 t} d {g 0.5 t} d}
+    } else {
+        hstrip 0.35 $nb 0.84 nfet_01v8_lvt {d {g 0.5 b} d {g 0.15 t} d}
+    }
+    set nbt [expr {$nb + 0.84}]
+    # EV out to its column
+    wl [expr {-1.525 * $m}] [expr {$nbt + 0.415}] [expr {-2.7 * $m}] [expr {$nbt + 0.415}]
+    mc [expr {-2.7 * $m}] [expr {$nbt + 0.415}]
+    export EV [expr {-2.7 * $m}] [expr {$nbt + 0.415}] t
+    # XS, X and P on metal1
+    mc [expr {-1.75 * $m}] [expr {$nb + 0.42}]
+    mc [expr {-1.3 * $m}] [expr {$nb + 0.42}]
+    mc [expr {-0.5 * $m}] [expr {$nb + 0.42}]
+    # X from the pair on li
+    wl [expr {-1.3 * $m}] [expr {$pair + 0.9}] [expr {-1.3 * $m}] [expr {$nb + 0.1}]
+
+    # pass gate PMOS: XS, EVB, X
+    if {$s < 0} {
+        hstrip -2.1 $a1a 0.84 pfet_01v8_lvt {d {g 0.35 t} d}
+    } else {
+        hstrip 1.15 $a1a 0.84 pfet_01v8_lvt {d {g 0.35 t} d}
+    }
+    set a1at [expr {$a1a + 0.84}]
+    wl [expr {-1.625 * $m}] [expr {$a1at + 0.415}] [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
+    mc [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
+    export EVB [expr {-3.15 * $m}] [expr {$a1at + 0.415}] t
+    w1 [expr {-1.75 * $m}] [expr {$nb + 0.42}] [expr {-1.75 * $m}] [expr {$a1a - 0.3}]
+    w1 [expr {-1.75 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a - 0.3}]
+    w1 [expr {-1.95 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a + 0.42}]
+    mc [expr {-1.95 * $m}] [expr {$a1a + 0.42}]
+    mc [expr {-1.3 * $m}] [expr {$a1a + 0.42}]
+
+    # X precharge: X, CLKT, VDD; VDD in on li to the centre line
+    if {$s < 0} {
+        hstrip -1.45 $a2 0.84 pfet_01v8 {d {g 0.15 t} d}
+    } else {
+        hstrip 0.7 $a2 0.84 pfet_01v8 {d {g 0.15 t} d}
+    }
+    mc [expr {-1.3 * $m}] [expr {$a2 + 0.42}]
+    w1 [expr {-1.3 * $m}] [expr {$nb + 0.42}] [expr {-1.3 * $m}] [expr {$a2 + 0.42}]
+    wl [expr {-0.85 * $m}] [expr {$a2 + 0.42}] 0 [expr {$a2 + 0.42}]
+
+    # output latch PMOS on P: OUTP, P, VDD (the centre region is drawn with the Y side)
+    wl [expr {-0.8 * $m}] [expr {$a4 + 0.42}] [expr {-1.35 * $m}] [expr {$a4 + 0.42}]
+    mc [expr {-1.35 * $m}] [expr {$a4 + 0.42}]
+    export [dict get $n OUTP] [expr {-1.35 * $m}] [expr {$a4 + 0.42}] t
+    mc [expr {-0.5 * $m}] [expr {$a4 - 0.415}]
+    mc [expr {-0.5 * $m}] [expr {$xenp - 0.415}]
+    wl [expr {-0.575 * $m}] [expr {$a4 - 0.415}] [expr {-0.5 * $m}] [expr {$a4 - 0.415}]
+    wl [expr {-0.575 * $m}] [expr {$xenp - 0.415}] [expr {-0.5 * $m}] [expr {$xenp - 0.415}]
+
+    # P from the latch row to the top NMOS row
+    set ptop [expr {$s < 0 ? $e + 0.42 + 0.415 : $e - 0.415}]
+    w1 [expr {-0.5 * $m}] [expr {$nb + 0.42}] [expr {-0.5 * $m}] $ptop
+    mc [expr {-0.5 * $m}] $ptop
+
+    # output latch NMOS on P: n1, P, OUTP
+    if {$s < 0} {
+        hstrip -2.0 $e 0.42 nfet_01v8 {d {g 0.15 t} d}
+        wl -1.625 [expr {$e + 0.835}] -0.225 [expr {$e + 0.835}]
+        mc -1.4 [expr {$e + 0.21}]
+        v1 -1.35 [expr {$e + 0.21}]
+        mc -1.85 [expr {$e + 0.21}]
+        export XL1/n1 -1.85 [expr {$e + 0.21}] t
+    } else {
+        hstrip 1.25 $e 0.42 nfet_01v8 {d {g 0.15 b} d}
+        wl 1.625 [expr {$e - 0.415}] 0.225 [expr {$e - 0.415}]
+        mc 1.4 [expr {$e + 0.21}]
+        v1 1.35 [expr {$e + 0.21}]
+        wl 1.85 [expr {$e + 0.21}] 1.85 [expr {$e + 0.8}]
+        wl 1.85 [expr {$e + 0.8}] 2.25 [expr {$e + 0.8}]
+        mc 2.25 [expr {$e + 0.8}]
+        export XL2/n1 2.25 [expr {$e + 0.8}] t
+    }
+}
+
+proc draw_core {index y} {
+    global core_x core_y core_index centre core_levels core_top painting
+    set core_x $centre
+    set core_y $y
+    set core_index $index
+    foreach {k v} [dict get $core_levels] { set $k $v }
+
+    # tail source, tail switch and the pair's common node
+    lassign [vstrip 0 [expr {$mt - 1.4}] 0.42 nfet_01v8_lvt {d {g 16 r 15.3} d}] f_y inn_y vss_y
+    mc 0.515 $inn_y
+    export INN 0.515 $inn_y b
+    mc 0 $vss_y
+    export VSS 0 $vss_y b
+    ptap -0.9 $vss_y
+    export VSS -0.9 $vss_y b
+    lassign [vstrip 0 $mt 0.84 nfet_01v8 {d {g 0.5 r 0.25} d}] s_y clkt_y f2_y
+    wl 0 $f_y 0 $f2_y
+    wl 0 $s_y 0 [expr {$pair + 0.5}]
+    mc 0.725 $clkt_y
+    v1 0.725 $clkt_y
+    v2 0.725 $clkt_y
+    w3 0.725 $clkt_y 0 $clkt_y
+
+    # input pair, two fingers each, poly dummies at the ends
+    hstrip -2.75 $pair 1.0 nfet_01v8_lvt {d {g 1 b} d {g 1 b} d {g 1 b} d {g 1 b} d}
+    foreach xd {-3.9 2.9} {
+        cr poly $xd [expr {$pair - 0.13}] [expr {$xd + 1.0}] [expr {$pair + 1.13}]
+    }
+    wl -1.95 [expr {$pair - 0.415}] -0.65 [expr {$pair - 0.415}]
+    wl 1.95 [expr {$pair - 0.415}] 0.65 [expr {$pair - 0.415}]
+    mc -1.95 [expr {$pair - 0.415}]
+    export GP -1.95 [expr {$pair - 0.415}] b
+    mc 1.95 [expr {$pair - 0.415}]
+    export GN 1.95 [expr {$pair - 0.415}] b
+    foreach xs {-2.6 0 2.6} { mc $xs [expr {$pair + 0.85}] }
+    w1 -2.6 [expr {$pair + 0.85}] 2.6 [expr {$pair + 0.85}]
+
+    core_half -1
+    core_half 1
+
+    # cross-coupled gates of the latch NMOS
+    set nbt [expr {$nb + 0.84}]
+    wl -0.9 [expr {$nbt + 0.415}] 0.5 [expr {$nbt + 0.415}]
+    wl 0.5 $nbt 0.5 [expr {$nbt + 0.415}]
+    wl 0.9 [expr {$nb - 0.415}] -0.5 [expr {$nb - 0.415}]
+    wl -0.5 $nb -0.5 [expr {$nb - 0.415}]
+
+    # nwell tap and VDD up the centre line
+    ntap 0 [expr {$a2 - 0.55}]
+    mc 0 [expr {$a2 + 0.42}]
+    w1 0 [expr {$a2 - 0.55}] 0 [expr {$xenp + 0.21}]
+    v1 0 [expr {$xenp + 0.21}]
+    w2 0 [expr {$xenp + 0.21}] 0 $core_top
+    v1 0 $core_top
+    global terminals
+    lappend terminals [list VDD $core_x [expr {$core_y + $core_top}] $index]
+
+    # precharge of X and Y: CLKT pads joined on li, to the spine
+    set a2t [expr {$a2 + 0.84}]
+    wl -1.7 [expr {$a2t + 0.415}] 1.075 [expr {$a2t + 0.415}]
+    mc -1.7 [expr {$a2t + 0.415}]
+    v1 -1.7 [expr {$a2t + 0.415}]
+    v2 -1.7 [expr {$a2t + 0.415}]
+    w3 -1.7 [expr {$a2t + 0.415}] 0 [expr {$a2t + 0.415}]
+
+    # latch PMOS: P, Q, VDD, P, Q
+    hstrip -0.95 $a1b 0.84 pfet_01v8_lvt {d {g 0.5 t} d {g 0.5 b} d}
+    set a1bt [expr {$a1b + 0.84}]
+    wl -0.4 [expr {$a1bt + 0.415}] 0.8 [expr {$a1bt + 0.415}]
+    wl 0.8 $a1bt 0.8 [expr {$a1bt + 0.415}]
+    mc 0.5 [expr {$a1bt + 0.415}]
+    wl 0.4 [expr {$a1b - 0.415}] -0.8 [expr {$a1b - 0.415}]
+    wl -0.8 $a1b -0.8 [expr {$a1b - 0.415}]
+    mc -0.5 [expr {$a1b - 0.415}]
+    mc 0 [expr {$a1b + 0.42}]
+
+    # precharge of P and Q: P, CLKT, VDD, CLKT, Q
+    hstrip -0.65 $a3 0.42 pfet_01v8_hvt {d {g 0.15 t} {d 0.4} {g 0.15 t} d}
+    set a3t [expr {$a3 + 0.42}]
+    mc -0.5 [expr {$a3 + 0.21}]
+    mc 0.5 [expr {$a3 + 0.21}]
+    mc 0 [expr {$a3 + 0.21}]
+    wl -1.2 [expr {$a3t + 0.415}] 0.275 [expr {$a3t + 0.415}]
+    mc -1.2 [expr {$a3t + 0.415}]
+    v1 -1.2 [expr {$a3t + 0.415}]
+    v2 -1.2 [expr {$a3t + 0.415}]
+    w3 -1.2 [expr {$a3t + 0.415}] 0 [expr {$a3t + 0.415}]
+
+    # output latch PMOS: OUTP, P, VDD, Q, OUTN; clock buffer PMOS beside it
+    hstrip -0.95 $a4 0.84 pfet_01v8 {d {g 0.15 b} {d 1.0} {g 0.15 b} d}
+    mc 0 [expr {$a4 + 0.42}]
+    hstrip 3.5 $a4 0.84 pfet_01v8 {d {g 0.25 t} d}
+    mc 3.65 [expr {$a4 + 0.42}]
+    export VDD 3.65 [expr {$a4 + 0.42}] t
+    mc 4.2 [expr {$a4 + 0.42}]
+
+    # done gate PMOS: DN, P, VDD, Q, DN; DN joined over the top
+    hstrip -0.95 $xenp 0.42 pfet_01v8_hvt {d {g 0.15 b} {d 1.0} {g 0.15 b} d}
+    set xenpt [expr {$xenp + 0.42}]
+    mc 0 [expr {$xenp + 0.21}]
+    wl -0.8 $xenpt -0.8 [expr {$xenpt + 0.3}]
+    wl 0.8 $xenpt 0.8 [expr {$xenpt + 0.3}]
+    wl -0.8 [expr {$xenpt + 0.3}] 1.8 [expr {$xenpt + 0.3}]
+    mc 1.8 [expr {$xenpt + 0.3}]
+    export DN 1.8 [expr {$xenpt + 0.3}] t
+
+    # nwell over the PMOS rows
+    cr nwell -2.4 [expr {$a1a - 0.4}] 4.6 [expr {$xenpt + 0.3}]
+
+    # done gate NMOS: DN, P, -, Q, VSS
+    hstrip -0.6 $e 0.42 nfet_01v8 {d {g 0.15 t} {u 0.3} {g 0.15 b} d}
+    set et [expr {$e + 0.42}]
+    wl -0.45 $e -0.45 [expr {$xenpt + 0.3}]
+    wl 0.225 [expr {$e - 0.415}] 0.5 [expr {$e - 0.415}]
+    wl 0.45 $et 0.45 [expr {$et + 0.8}]
+    wl 0.45 [expr {$et + 0.8}] 5.6 [expr {$et + 0.8}]
+    mc 5.6 [expr {$et + 0.8}]
+    v1 5.6 [expr {$et + 0.8}]
+
+    # clock buffer NMOS: CLKT, CLKB, VSS; CLKT on metal1 to the PMOS, then to the spine
+    hstrip 4.05 $e 0.42 nfet_01v8 {d {g 0.15 b} d}
+    mc 4.2 [expr {$e + 0.21}]
+    w1 4.2 [expr {$a4 + 0.42}] 4.2 [expr {$e + 0.21}]
+    v1 4.2 [expr {$xenp + 0.2}]
+    v2 4.2 [expr {$xenp + 0.2}]
+    w3 4.2 [expr {$xenp + 0.2}] 0 [expr {$xenp + 0.2}]
+    wl 4.65 [expr {$e + 0.21}] 4.65 [expr {$et + 0.8}]
+    wl 3.925 [expr {$a4 + 1.255}] 3.925 [expr {$e - 0.415}]
+    wl 3.925 [expr {$e - 0.415}] 5.1 [expr {$e - 0.415}]
+    mc 5.1 [expr {$e - 0.415}]
+    export CLKB 5.1 [expr {$e - 0.415}] t
+
+    # CLKT spine
+    w3 0 $clkt_y 0 [expr {$xenp + 0.2}]
+
+    if {$painting} { puts "gb_comp: core at [format %.2f $core_x] [format %.2f $core_y]" }
+    return [expr {$y + $core_top + 0.55}]
+}
+
 # ---- draw the rows -----------------------------------------------------------------------------
 # Each row is laid twice: once with painting off, for its terminals and height, and once at its
 # place. A terminal is {net x y channel}; its stub rises from y to the net's track.
@@ -293,12 +741,15 @@ set painting 0
 proc r {layer x1 y1 x2 y2} {
     global painting
     if {!$painting} return
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
 proc draw_row {index y} {
     global rows widths centre ds gap gap_vt terminals
+    if {[lindex $rows $index] eq "core"} { return [draw_core $index $y] }
+    if {[lindex $rows $index] eq "spacer"} { return $y }
     lassign [lindex $rows $index] kind body elements
     set width [lindex $widths $index]
     set diff [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}]
@@ -382,6 +833,7 @@ proc draw_row {index y} {
 }
 
 # measure the rows
+set core_row [lsearch -exact $rows core]
 set terminals {}
 set bases {}
 for {set i 0} {$i < [llength $rows]} {incr i} { lappend bases [draw_row $i 0.0] }
@@ -436,6 +888,8 @@ foreach entry [lsort -real -decreasing -index 1 $order] {
     set best ""
     foreach x $slots {
         if {abs($x - [dict get $reserved INN]) < 1.0 || abs($x - [dict get $reserved VSS]) < 1.0} continue
+        # keep clear of the core's metal3 (CLKT) where the column passes over it
+        if {$lo < $core_row && $hi >= $core_row && abs($x - $centre) < 4.8} continue
         set free 1
         if {[dict exists $taken $x]} {
             foreach other [dict get $taken $x] {
@@ -511,7 +965,12 @@ dict for {c nets} $tracks {
 foreach t $terminals {
     lassign $t net x y c
     set ty [track_y $c $net]
-    r m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$ty + 0.31}]
+    if {$y > $ty} {
+        # from the core's bottom edge down to a track
+        r m1 [expr {$x - 0.13}] [expr {$ty - 0.04}] [expr {$x + 0.13}] $y
+    } else {
+        r m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$ty + 0.31}]
+    }
     r via1 [expr {$x - 0.13}] [expr {$ty + 0.01}] [expr {$x + 0.13}] [expr {$ty + 0.27}]
 }
 
