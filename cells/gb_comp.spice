@@ -61,14 +61,17 @@ XP4 Z SB p2 VL sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=
 
 * SR latch gate: A from the StrongARM (the same pin on both sides, for equal loads on P and Q),
 * B cross-coupled, C the clear; 0.84 um pull-ups for the rising edge at ss, 0 C, the one on A
-* regular Vt, since P and Q fall only to about 0.3 V there, where an hvt device gives 0.2 nA
+* regular Vt, since P and Q fall only to about 0.3 V there, where an hvt device gives 0.2 nA.
+* The clear's pull-up is a regular pfet at L = 0.25 (8 pA off at ff, 70 C): an hvt one left OUTN
+* at 0.58 V after a 100 ns RSTN pulse at ss, 0 C with the drawn wiring on OUTN, and the latch
+* did not clear.
 .subckt gb_comp_nand3 A B C Y VDD VSS
 XN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XN2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XN3 n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XP3 Y C VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XP3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 .ends gb_comp_nand3
 
 * transmission gate at 0.6 V from a 0.9 V rail, E high = on

@@ -114,18 +114,17 @@ lappend rows [list nmos VSS [list tap $diode_dummy XDB3/XU XDC3/XU XDD3/XU XDE3/
 set rows [concat $rows $unit_rows]
 
 set core_devices {XM1 XM2 XMT XMB XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10 XXN XXP XYN XYP XXR XYR
-    XWX0 XWX1 XWX2 XWX3 XWXH XWXC XWY0 XWY1 XWY2 XWY3 XWYH XWYC XG2N XG2P
-    XEN/XN1 XEN/XN2 XEN/XP1 XEN/XP2 XL1/XN1 XL1/XP1 XL2/XN1 XL2/XP1}
+    XWX0 XWX1 XWX2 XWX3 XWXH XWXC XWY0 XWY1 XWY2 XWY3 XWYH XWYC XG2N XG2P}
+foreach gate {XG1 XEN XEL1 XEL2 XL1 XL2} {
+    foreach d {XN1 XN2 XP1 XP2} { lappend core_devices $gate/$d }
+}
+lappend core_devices XEI/XN XEI/XP XL1/XN3 XL1/XP3 XL2/XN3 XL2/XP3
 set core_half_width 11.5
 
-# the hand-drawn core (below), then the rest of the clock, done latch and output latch gates
-# an empty row under the core, so the core's exports down have a channel of their own
+# the hand-drawn core (below), with an empty row under it so that the core's exports down have a
+# channel of their own
 lappend rows spacer
 lappend rows core
-lappend rows {nmos VSS {tap XG1/XN1 XG1/XN2 XEL1/XN1 XEL1/XN2 XEL2/XN1 XEL2/XN2 XEI/XN XL1/XN2
-    XL1/XN3 XL2/XN2 XL2/XN3 tap}}
-lappend rows {pmos VDD {tap XG1/XP1 XG1/XP2 XEL1/XP1 XEL1/XP2 XEL2/XP1 XEL2/XP2 XEI/XP XL1/XP2
-    XL1/XP3 XL2/XP2 XL2/XP3 tap}}
 # the rest in netlist order: NMOS and PMOS rows in turn, then the PMOS on INN
 lappend rows auto
 # replica and its mirror
@@ -310,7 +309,7 @@ proc wire {layer half x1 y1 x2 y2} {
 proc wl {x1 y1 x2 y2} { wire li 0.085 $x1 $y1 $x2 $y2 }
 proc w1 {x1 y1 x2 y2} { wire m1 0.115 $x1 $y1 $x2 $y2 }
 proc w2 {x1 y1 x2 y2} { wire m2 0.1 $x1 $y1 $x2 $y2 }
-proc w3 {x1 y1 x2 y2} { wire m3 0.15 $x1 $y1 $x2 $y2 }
+proc w3 {x1 y1 x2 y2} { wire m3 0.185 $x1 $y1 $x2 $y2 }
 
 # contacts, metal before the cut
 proc mc {x y} {
@@ -442,6 +441,54 @@ proc vstrip {x ytop w model items} {
     return $centres
 }
 
+# A logic cell: PMOS and NMOS strips facing each other across a 2.4 um gap, the gate lines running
+# through it to pads at height a (0.5 from the PMOS) or b (1.4). ep: the PMOS edge at the gap;
+# s = 1 with the PMOS below. cols: regions {pnet nnet width} (u: uncontacted) and gates
+# {lp ln pad pmodel}. VDD and VSS regions run on li to the rails; returns the column centres.
+proc lcell {x0 ep s wp pmodel cols} {
+    set en [expr {$ep + $s * 2.4}]
+    set py [expr {$ep - $s * $wp}]
+    set ny [expr {$en + $s * 0.42}]
+    set rails [list [expr {$ep - $s * 1.24}] [expr {$en + $s * 0.82}]]
+    set x $x0
+    set centres {}
+    foreach c $cols {
+        if {![string is double [lindex $c 0]]} {
+            lassign $c pnet nnet w
+            set xc [expr {$x + $w / 2.0}]
+            cr pdiff $x $ep [expr {$x + $w}] $py
+            cr ndiff $x $en [expr {$x + $w}] $ny
+            foreach net [list $pnet $nnet] y1 [list $ep $en] y2 [list $py $ny] cont {pdc ndc} \
+                    rail $rails power {VDD VSS} {
+                if {$net eq "u"} continue
+                cr li [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
+                cr $cont [expr {$xc - 0.085}] [expr {min($y1, $y2) + 0.08}] [expr {$xc + 0.085}] \
+                    [expr {max($y1, $y2) - 0.08}]
+                if {$net eq $power} { cr li [expr {$xc - 0.085}] $y2 [expr {$xc + 0.085}] $rail }
+            }
+        } else {
+            lassign $c lp ln pad model
+            if {$model eq ""} { set model $pmodel }
+            set w [expr {max($lp, $ln)}]
+            set xc [expr {$x + $w / 2.0}]
+            cr pdiff $x $ep [expr {$x + $w}] $py
+            cr ndiff $x $en [expr {$x + $w}] $ny
+            cr [gate_layer $model] [expr {$xc - $lp / 2.0}] $ep [expr {$xc + $lp / 2.0}] $py
+            cr nmos [expr {$xc - $ln / 2.0}] $en [expr {$xc + $ln / 2.0}] $ny
+            cr poly [expr {$xc - $lp / 2.0}] [expr {$py - $s * 0.13}] [expr {$xc + $lp / 2.0}] [expr {$ep + $s * 0.13}]
+            cr poly [expr {$xc - $ln / 2.0}] [expr {$en - $s * 0.13}] [expr {$xc + $ln / 2.0}] [expr {$ny + $s * 0.13}]
+            set lg [expr {max($lp, $ln)}]
+            set narrow [expr {$en - $s * 0.2}]
+            cr poly [expr {$xc - $lg / 2.0}] $ep [expr {$xc + $lg / 2.0}] $narrow
+            cr poly [expr {$xc - $ln / 2.0}] $narrow [expr {$xc + $ln / 2.0}] $en
+            gate_pad $xc [expr {$ep + $s * ($pad eq "a" ? 0.5 : 1.4)}]
+        }
+        set x [expr {$x + $w}]
+        lappend centres $xc
+    }
+    return $centres
+}
+
 proc ptap {x y} {
     cr psubdiff [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     cr li [expr {$x - 0.085}] [expr {$y - 0.25}] [expr {$x + 0.085}] [expr {$y + 0.25}]
@@ -467,10 +514,9 @@ level a1a 23.45
 level a2 25.09
 level a1b 27.36
 level a3 29.16
-level a4 30.96
-level xenp 32.76
-level e 34.36
-set core_top 36.26
+level r1 31.75          ;# output latch and done gate row: PMOS top edge
+level r2 38.19          ;# clock and done latch row: PMOS bottom edge
+set core_top 40.1
 
 # One half of the StrongARM: s = -1 draws the X side, 1 the Y side. Coordinates below are the
 # X side's; the net map turns them into the Y side's.
@@ -485,12 +531,11 @@ proc core_half {s} {
     }
     set m [expr {-$s}]   ;# x * m mirrors the X side's coordinates
 
-    # steering stacks and the hold: switch drains on XS at the top, pads outward
+    # steering stacks: switch drains on XS at the top, pads outward
     set xs_x {}
     set x -3.4
     set prev 0.42
-    foreach {w model l pin drain} [list 0.42 nfet_01v8_lvt 0.5 EVB VDD 0.84 nfet_01v8 0.3 s3 D3 \
-            0.42 nfet_01v8 0.5 s2 D2 0.42 nfet_01v8 2 s1 D1 0.42 nfet_01v8 4 s0 D0 \
+    foreach {w model l pin drain} [list 0.84 nfet_01v8 0.3 s3 D3 0.42 nfet_01v8 0.5 s2 D2 0.42 nfet_01v8 2 s1 D1 0.42 nfet_01v8 4 s0 D0 \
             0.42 nfet_01v8 8 sh DH 0.42 nfet_01v8 8 sc DC] {
         if {[llength $xs_x] > 0} { set x [expr {$x - ($prev / 2.0 + 0.85 + $w / 2.0)}] }
         set prev $w
@@ -526,7 +571,21 @@ proc core_half {s} {
     # EV out to its column
     wl [expr {-1.525 * $m}] [expr {$nbt + 0.415}] [expr {-2.7 * $m}] [expr {$nbt + 0.415}]
     mc [expr {-2.7 * $m}] [expr {$nbt + 0.415}]
-    export EV [expr {-2.7 * $m}] [expr {$nbt + 0.415}] t
+    v1 [expr {-2.7 * $m}] [expr {$nbt + 0.415}]
+
+    # hold: VDD, EVB, XS beside the pass gate; VDD leaves upward
+    hstrip [expr {$s < 0 ? -3.55 : 2.45}] $nb 0.42 nfet_01v8_lvt {d {g 0.5 t} d}
+    wl [expr {-2.6 * $m}] [expr {$nb + 0.21}] [expr {-1.75 * $m}] [expr {$nb + 0.21}]
+    wl [expr {-3.0 * $m}] [expr {$nb + 0.835}] [expr {-3.15 * $m}] [expr {$nb + 0.835}]
+    mc [expr {-3.15 * $m}] [expr {$nb + 0.835}]
+    v1 [expr {-3.15 * $m}] [expr {$nb + 0.835}]
+    wl [expr {-3.4 * $m}] $nb [expr {-3.4 * $m}] [expr {$nb - 0.3}]
+    wl [expr {-3.4 * $m}] [expr {$nb - 0.3}] [expr {-4.3 * $m}] [expr {$nb - 0.3}]
+    mc [expr {-4.3 * $m}] [expr {$nb - 0.3}]
+    v1 [expr {-4.3 * $m}] [expr {$nb - 0.3}]
+    w2 [expr {-4.3 * $m}] [expr {$nb - 0.3}] [expr {-4.3 * $m}] [expr {$r1 - 1.24}]
+    v1 [expr {-4.3 * $m}] [expr {$r1 - 1.24}]
+    mc [expr {-4.3 * $m}] [expr {$r1 - 1.24}]
     # XS, X and P on metal1
     mc [expr {-1.75 * $m}] [expr {$nb + 0.42}]
     mc [expr {-1.3 * $m}] [expr {$nb + 0.42}]
@@ -543,7 +602,8 @@ proc core_half {s} {
     set a1at [expr {$a1a + 0.84}]
     wl [expr {-1.625 * $m}] [expr {$a1at + 0.415}] [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
     mc [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
-    export EVB [expr {-3.15 * $m}] [expr {$a1at + 0.415}] t
+    v1 [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
+    w2 [expr {-3.15 * $m}] [expr {$nb + 0.835}] [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
     w1 [expr {-1.75 * $m}] [expr {$nb + 0.42}] [expr {-1.75 * $m}] [expr {$a1a - 0.3}]
     w1 [expr {-1.75 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a - 0.3}]
     w1 [expr {-1.95 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a + 0.42}]
@@ -560,38 +620,8 @@ proc core_half {s} {
     w1 [expr {-1.3 * $m}] [expr {$nb + 0.42}] [expr {-1.3 * $m}] [expr {$a2 + 0.42}]
     wl [expr {-0.85 * $m}] [expr {$a2 + 0.42}] 0 [expr {$a2 + 0.42}]
 
-    # output latch PMOS on P: OUTP, P, VDD (the centre region is drawn with the Y side)
-    wl [expr {-0.8 * $m}] [expr {$a4 + 0.42}] [expr {-1.35 * $m}] [expr {$a4 + 0.42}]
-    mc [expr {-1.35 * $m}] [expr {$a4 + 0.42}]
-    export [dict get $n OUTP] [expr {-1.35 * $m}] [expr {$a4 + 0.42}] t
-    mc [expr {-0.5 * $m}] [expr {$a4 - 0.415}]
-    mc [expr {-0.5 * $m}] [expr {$xenp - 0.415}]
-    wl [expr {-0.575 * $m}] [expr {$a4 - 0.415}] [expr {-0.5 * $m}] [expr {$a4 - 0.415}]
-    wl [expr {-0.575 * $m}] [expr {$xenp - 0.415}] [expr {-0.5 * $m}] [expr {$xenp - 0.415}]
-
-    # P from the latch row to the top NMOS row
-    set ptop [expr {$s < 0 ? $e + 0.42 + 0.415 : $e - 0.415}]
-    w1 [expr {-0.5 * $m}] [expr {$nb + 0.42}] [expr {-0.5 * $m}] $ptop
-    mc [expr {-0.5 * $m}] $ptop
-
-    # output latch NMOS on P: n1, P, OUTP
-    if {$s < 0} {
-        hstrip -2.0 $e 0.42 nfet_01v8 {d {g 0.15 t} d}
-        wl -1.625 [expr {$e + 0.835}] -0.225 [expr {$e + 0.835}]
-        mc -1.4 [expr {$e + 0.21}]
-        v1 -1.35 [expr {$e + 0.21}]
-        mc -1.85 [expr {$e + 0.21}]
-        export XL1/n1 -1.85 [expr {$e + 0.21}] t
-    } else {
-        hstrip 1.25 $e 0.42 nfet_01v8 {d {g 0.15 b} d}
-        wl 1.625 [expr {$e - 0.415}] 0.225 [expr {$e - 0.415}]
-        mc 1.4 [expr {$e + 0.21}]
-        v1 1.35 [expr {$e + 0.21}]
-        wl 1.85 [expr {$e + 0.21}] 1.85 [expr {$e + 0.8}]
-        wl 1.85 [expr {$e + 0.8}] 2.25 [expr {$e + 0.8}]
-        mc 2.25 [expr {$e + 0.8}]
-        export XL2/n1 2.25 [expr {$e + 0.8}] t
-    }
+    # P from the latch row to the output latch row
+    w1 [expr {-0.5 * $m}] [expr {$nb + 0.42}] [expr {-0.5 * $m}] [expr {$r1 + 0.45}]
 }
 
 proc draw_core {index y} {
@@ -641,15 +671,17 @@ proc draw_core {index y} {
     wl 0.9 [expr {$nb - 0.415}] -0.5 [expr {$nb - 0.415}]
     wl -0.5 $nb -0.5 [expr {$nb - 0.415}]
 
-    # nwell tap and VDD up the centre line
+    # nwell tap and VDD up the centre line to the logic rows' rail
     ntap 0 [expr {$a2 - 0.55}]
     mc 0 [expr {$a2 + 0.42}]
-    w1 0 [expr {$a2 - 0.55}] 0 [expr {$xenp + 0.21}]
-    v1 0 [expr {$xenp + 0.21}]
-    w2 0 [expr {$xenp + 0.21}] 0 $core_top
-    v1 0 $core_top
-    global terminals
-    lappend terminals [list VDD $core_x [expr {$core_y + $core_top}] $index]
+    w1 0 [expr {$a2 - 0.55}] 0 [expr {$r1 - 1.24}]
+    mc 0 [expr {$r1 - 1.24}]
+
+    # EV and EVB: the right side joins the left one across the latch row, the left one rises to
+    # the done latch row
+    set nbt [expr {$nb + 0.84}]
+    w2 -2.7 [expr {$nbt + 0.415}] 2.7 [expr {$nbt + 0.415}]
+    w2 -3.15 [expr {$nb + 0.835}] 3.15 [expr {$nb + 0.835}]
 
     # precharge of X and Y: CLKT pads joined on li, to the spine
     set a2t [expr {$a2 + 0.84}]
@@ -682,52 +714,130 @@ proc draw_core {index y} {
     v2 -1.2 [expr {$a3t + 0.415}]
     w3 -1.2 [expr {$a3t + 0.415}] 0 [expr {$a3t + 0.415}]
 
-    # output latch PMOS: OUTP, P, VDD, Q, OUTN; clock buffer PMOS beside it
-    hstrip -0.95 $a4 0.84 pfet_01v8 {d {g 0.15 b} {d 1.0} {g 0.15 b} d}
-    mc 0 [expr {$a4 + 0.42}]
-    hstrip 3.5 $a4 0.84 pfet_01v8 {d {g 0.25 t} d}
-    mc 3.65 [expr {$a4 + 0.42}]
-    export VDD 3.65 [expr {$a4 + 0.42}] t
-    mc 4.2 [expr {$a4 + 0.42}]
+    # output latch and done gate row, PMOS below: XL1, XEN, XL2
+    set a1 [expr {$r1 + 0.5}]
+    set d1 [expr {$r1 + 0.95}]
+    set b1 [expr {$r1 + 1.4}]
+    set c1 [expr {$r1 + 1.9}]
+    set en1 [expr {$r1 + 2.4}]
+    lcell -4.0 $r1 1 0.84 pfet_01v8 {{VDD VSS 0.3} {0.25 0.15 a} {OUTP u 0.6} {0.15 0.15 b pfet_01v8_hvt}
+        {VDD u 0.4} {0.15 0.15 a} {OUTP OUTP 0.6}}
+    lcell -1.05 $r1 1 0.42 pfet_01v8_hvt {{VDD DN 0.6} {0.15 0.15 a} {DN u 0.6} {0.15 0.15 a} {VDD VSS 0.3}}
+    lcell 1.55 $r1 1 0.84 pfet_01v8 {{OUTN OUTN 0.6} {0.15 0.15 a} {VDD u 0.4} {0.15 0.15 b pfet_01v8_hvt}
+        {OUTN u 0.6} {0.25 0.15 a} {VDD VSS 0.3}}
+    # P and Q into the row
+    w1 -0.5 $a1 -2.225 $a1
+    w1 0.5 $a1 2.225 $a1
+    foreach x {-2.225 -0.375 0.375 2.225} { mc $x $a1 }
+    # XL1's third input on VDD
+    cr li -3.935 $r1 -3.49 [expr {$a1 + 0.085}]
+    # outputs through the gap: OUTP, DN, OUTN
+    wl -1.85 $r1 -1.85 $en1
+    wl -3.15 $r1 -3.15 $c1
+    wl -3.15 $c1 -1.85 $c1
+    wl 1.85 $r1 1.85 $en1
+    wl 3.15 $r1 3.15 $c1
+    wl 3.15 $c1 1.85 $c1
+    wl 0 $r1 0 $c1
+    wl -0.75 $en1 -0.75 $c1
+    wl -0.75 $c1 0 $c1
+    # cross-coupling: OUTP on metal1 at d, OUTN at b
+    mc -1.85 $d1
+    w1 -1.85 $d1 2.775 $d1
+    w1 2.775 $d1 2.775 $b1
+    mc 2.775 $b1
+    mc 1.85 $b1
+    w1 1.85 $b1 -3.6 $b1
+    mc -2.775 $b1
+    export OUTP 2.775 $b1 t
+    export OUTN -3.6 $b1 t
+    # DN and RSTN up to the next row
+    set e2 [expr {$en1 + 1.64}]
+    set c2 [expr {$e2 + 0.5}]
+    set b2 [expr {$e2 + 1.0}]
+    set d2 [expr {$e2 + 1.45}]
+    set a2 [expr {$e2 + 1.9}]
+    mc -0.75 [expr {$en1 - 0.2}]
+    w1 -0.75 [expr {$en1 - 0.2}] -0.75 $b2
+    mc 3.575 $a1
+    w1 3.575 $a1 3.575 $b2
+    cr m1 3.46 [expr {$b2 - 0.17}] 3.995 [expr {$b2 + 0.17}]
 
-    # done gate PMOS: DN, P, VDD, Q, DN; DN joined over the top
-    hstrip -0.95 $xenp 0.42 pfet_01v8_hvt {d {g 0.15 b} {d 1.0} {g 0.15 b} d}
-    set xenpt [expr {$xenp + 0.42}]
-    mc 0 [expr {$xenp + 0.21}]
-    wl -0.8 $xenpt -0.8 [expr {$xenpt + 0.3}]
-    wl 0.8 $xenpt 0.8 [expr {$xenpt + 0.3}]
-    wl -0.8 [expr {$xenpt + 0.3}] 1.8 [expr {$xenpt + 0.3}]
-    mc 1.8 [expr {$xenpt + 0.3}]
-    export DN 1.8 [expr {$xenpt + 0.3}] t
+    # rails: VDD under the row, VSS shared with the next row, substrate taps on the VSS columns
+    set rail1 [expr {$r1 - 1.24}]
+    set rail2 [expr {$en1 + 0.82}]
+    wl -5.15 $rail1 4.3 $rail1
+    mc -5.15 $rail1
+    export VDD -5.15 $rail1 t
+    wl -5.6 $rail2 6.1 $rail2
+    foreach x {-5.6 5.6} {
+        mc $x $rail2
+        v1 $x $rail2
+        ptap $x [expr {$r1 + 1.2}]
+        v1 $x [expr {$r1 + 1.2}]
+    }
 
-    # nwell over the PMOS rows
-    cr nwell -2.4 [expr {$a1a - 0.4}] 4.6 [expr {$xenpt + 0.3}]
+    # clock and done latch row, PMOS above: XEI, XEL1, XEL2, XG1, XG2
+    lcell -2.675 $r2 -1 0.55 pfet_01v8_hvt {{VDD VSS 0.3} {0.15 0.15 b} {EVB EVB 0.6}}
+    lcell -1.125 $r2 -1 0.55 pfet_01v8_hvt {{VDD VSS 0.3} {0.15 0.15 b} {u EV 0.6} {0.15 0.15 a}
+        {EV VSS 0.6}}
+    lcell 1.175 $r2 -1 0.55 pfet_01v8_hvt {{VDD VSS 0.3} {0.15 0.15 a} {u DONE 0.6} {0.15 0.15 b}
+        {DONE VSS 0.6}}
+    lcell 3.475 $r2 -1 0.42 pfet_01v8_hvt {{VDD VSS 0.3} {0.15 0.15 b} {CLKB u 0.6} {0.15 0.15 b}
+        {VDD CLKB 0.6}}
+    lcell 5.775 $r2 -1 0.84 pfet_01v8 {{VDD VSS 0.3} {0.25 0.15 a} {CLKT CLKT 0.6}}
+    # outputs through the gap: EVB, EV, DONE, CLKB, CLKT
+    wl -1.925 $e2 -1.925 $r2
+    wl -0.375 $e2 -0.375 $c2
+    wl 0.375 $r2 0.375 $c2
+    wl -0.375 $c2 0.375 $c2
+    wl 1.925 $e2 1.925 $c2
+    wl 2.675 $r2 2.675 $c2
+    wl 1.925 $c2 2.675 $c2
+    wl 4.225 $r2 4.225 $c2
+    wl 4.975 $e2 4.975 $c2
+    wl 4.225 $c2 4.975 $c2
+    wl 6.625 $e2 6.625 $r2
+    # EVB from the pass gates and holds
+    w2 -3.15 [expr {$a1a + 0.84 + 0.415}] -3.15 $c2
+    v1 -3.15 $c2
+    w1 -3.15 $c2 -1.925 $c2
+    mc -1.925 $c2
+    # EV on metal2 at b from the latch row to XEI, XEL2 and XEL1's output
+    w2 -2.7 [expr {$nbt + 0.415}] -2.7 $b2
+    w2 -2.7 $b2 2.3 $b2
+    foreach x {-2.3 0.375 2.3} {
+        mc $x $b2
+        v1 $x $b2
+    }
+    # DONE at d, CLKB at a
+    mc 2.675 $d2
+    w1 2.675 $d2 0 $d2
+    w1 0 $d2 0 $a2
+    mc 0 $a2
+    foreach x {1.55 4.225 6.2} { mc $x $a2 }
+    w1 1.55 $a2 6.2 $a2
+    # DN, RSTN and CLK pads
+    mc -0.75 $b2
+    mc 3.85 $b2
+    export RSTN 3.85 $b2 t
+    mc 4.6 $b2
+    export CLK 4.6 $b2 t
+    # CLKT to the spine
+    mc 6.625 $c2
+    v1 6.625 $c2
+    v2 6.625 $c2
+    w3 6.625 $c2 0 $c2
+    w3 0 $clkt_y 0 $c2
+    # VDD rail and its nwell tap
+    set rail3 [expr {$r2 + 1.24}]
+    wl -2.7 $rail3 7.4 $rail3
+    ntap 7.4 $rail3
+    export VDD 7.4 $rail3 t
 
-    # done gate NMOS: DN, P, -, Q, VSS
-    hstrip -0.6 $e 0.42 nfet_01v8 {d {g 0.15 t} {u 0.3} {g 0.15 b} d}
-    set et [expr {$e + 0.42}]
-    wl -0.45 $e -0.45 [expr {$xenpt + 0.3}]
-    wl 0.225 [expr {$e - 0.415}] 0.5 [expr {$e - 0.415}]
-    wl 0.45 $et 0.45 [expr {$et + 0.8}]
-    wl 0.45 [expr {$et + 0.8}] 5.6 [expr {$et + 0.8}]
-    mc 5.6 [expr {$et + 0.8}]
-    v1 5.6 [expr {$et + 0.8}]
-
-    # clock buffer NMOS: CLKT, CLKB, VSS; CLKT on metal1 to the PMOS, then to the spine
-    hstrip 4.05 $e 0.42 nfet_01v8 {d {g 0.15 b} d}
-    mc 4.2 [expr {$e + 0.21}]
-    w1 4.2 [expr {$a4 + 0.42}] 4.2 [expr {$e + 0.21}]
-    v1 4.2 [expr {$xenp + 0.2}]
-    v2 4.2 [expr {$xenp + 0.2}]
-    w3 4.2 [expr {$xenp + 0.2}] 0 [expr {$xenp + 0.2}]
-    wl 4.65 [expr {$e + 0.21}] 4.65 [expr {$et + 0.8}]
-    wl 3.925 [expr {$a4 + 1.255}] 3.925 [expr {$e - 0.415}]
-    wl 3.925 [expr {$e - 0.415}] 5.1 [expr {$e - 0.415}]
-    mc 5.1 [expr {$e - 0.415}]
-    export CLKB 5.1 [expr {$e - 0.415}] t
-
-    # CLKT spine
-    w3 0 $clkt_y 0 [expr {$xenp + 0.2}]
+    # nwells
+    cr nwell -4.3 [expr {$a1a - 0.4}] 4.3 [expr {$r1 + 0.6}]
+    cr nwell -3.1 [expr {$r2 - 0.6}] 7.9 [expr {$rail3 + 0.45}]
 
     if {$painting} { puts "gb_comp: core at [format %.2f $core_x] [format %.2f $core_y]" }
     return [expr {$y + $core_top + 0.55}]
@@ -889,7 +999,7 @@ foreach entry [lsort -real -decreasing -index 1 $order] {
     foreach x $slots {
         if {abs($x - [dict get $reserved INN]) < 1.0 || abs($x - [dict get $reserved VSS]) < 1.0} continue
         # keep clear of the core's metal3 (CLKT) where the column passes over it
-        if {$lo < $core_row && $hi >= $core_row && abs($x - $centre) < 4.8} continue
+        if {$lo < $core_row && $hi >= $core_row && abs($x - $centre) < 7.3} continue
         set free 1
         if {[dict exists $taken $x]} {
             foreach other [dict get $taken $x] {
