@@ -308,6 +308,7 @@ proc wire {layer half x1 y1 x2 y2} {
 }
 proc wl {x1 y1 x2 y2} { wire li 0.085 $x1 $y1 $x2 $y2 }
 proc w1 {x1 y1 x2 y2} { wire m1 0.115 $x1 $y1 $x2 $y2 }
+proc wn {x1 y1 x2 y2} { wire m1 0.07 $x1 $y1 $x2 $y2 }
 proc w2 {x1 y1 x2 y2} { wire m2 0.1 $x1 $y1 $x2 $y2 }
 proc w3 {x1 y1 x2 y2} { wire m3 0.185 $x1 $y1 $x2 $y2 }
 
@@ -553,9 +554,9 @@ proc core_half {s} {
         mc [expr {$x * $m}] [expr {$st + 0.25}]
     }
     # XS along the tops and up to the latch row
-    w1 [expr {-3.4 * $m}] [expr {$st + 0.25}] [expr {[lindex $xs_x end] * $m}] [expr {$st + 0.25}]
-    w1 [expr {-3.4 * $m}] [expr {$st + 0.25}] [expr {-3.4 * $m}] [expr {$nb + 0.42}]
-    w1 [expr {-3.4 * $m}] [expr {$nb + 0.42}] [expr {-1.75 * $m}] [expr {$nb + 0.42}]
+    wn [expr {-3.4 * $m}] [expr {$st + 0.25}] [expr {[lindex $xs_x end] * $m}] [expr {$st + 0.25}]
+    wn [expr {-3.4 * $m}] [expr {$st + 0.25}] [expr {-3.4 * $m}] [expr {$nb + 0.42}]
+    wn [expr {-3.4 * $m}] [expr {$nb + 0.42}] [expr {-1.75 * $m}] [expr {$nb + 0.42}]
 
     # substrate tap beside the pair
     ptap [expr {-5.6 * $m}] [expr {$pair + 0.5}]
@@ -604,9 +605,9 @@ proc core_half {s} {
     mc [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
     v1 [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
     w2 [expr {-3.15 * $m}] [expr {$nb + 0.835}] [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
-    w1 [expr {-1.75 * $m}] [expr {$nb + 0.42}] [expr {-1.75 * $m}] [expr {$a1a - 0.3}]
-    w1 [expr {-1.75 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a - 0.3}]
-    w1 [expr {-1.95 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a + 0.42}]
+    wn [expr {-1.75 * $m}] [expr {$nb + 0.42}] [expr {-1.75 * $m}] [expr {$a1a - 0.3}]
+    wn [expr {-1.75 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a - 0.3}]
+    wn [expr {-1.95 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a + 0.42}]
     mc [expr {-1.95 * $m}] [expr {$a1a + 0.42}]
     mc [expr {-1.3 * $m}] [expr {$a1a + 0.42}]
 
@@ -617,11 +618,11 @@ proc core_half {s} {
         hstrip 0.7 $a2 0.84 pfet_01v8 {d {g 0.15 t} d}
     }
     mc [expr {-1.3 * $m}] [expr {$a2 + 0.42}]
-    w1 [expr {-1.3 * $m}] [expr {$nb + 0.42}] [expr {-1.3 * $m}] [expr {$a2 + 0.42}]
+    wn [expr {-1.3 * $m}] [expr {$nb + 0.42}] [expr {-1.3 * $m}] [expr {$a2 + 0.42}]
     wl [expr {-0.85 * $m}] [expr {$a2 + 0.42}] 0 [expr {$a2 + 0.42}]
 
     # P from the latch row to the output latch row
-    w1 [expr {-0.5 * $m}] [expr {$nb + 0.42}] [expr {-0.5 * $m}] [expr {$r1 + 0.45}]
+    wn [expr {-0.5 * $m}] [expr {$nb + 0.42}] [expr {-0.5 * $m}] [expr {$r1 + 0.5}]
 }
 
 proc draw_core {index y} {
@@ -672,10 +673,15 @@ proc draw_core {index y} {
     wl -0.5 $nb -0.5 [expr {$nb - 0.415}]
 
     # nwell tap and VDD up the centre line to the logic rows' rail
+    # on metal2, clear of P and Q on metal1
     ntap 0 [expr {$a2 - 0.55}]
     mc 0 [expr {$a2 + 0.42}]
-    w1 0 [expr {$a2 - 0.55}] 0 [expr {$r1 - 1.24}]
     mc 0 [expr {$r1 - 1.24}]
+    foreach yv [list [expr {$a2 - 0.55}] [expr {$a2 + 0.42}] [expr {$a1b + 0.42}] [expr {$a3 + 0.21}] \
+            [expr {$r1 - 1.24}]] {
+        v1 0 $yv
+    }
+    w2 0 [expr {$a2 - 0.55}] 0 [expr {$r1 - 1.24}]
 
     # EV and EVB: the right side joins the left one across the latch row, the left one rises to
     # the done latch row
@@ -726,8 +732,8 @@ proc draw_core {index y} {
     lcell 1.55 $r1 1 0.84 pfet_01v8 {{OUTN OUTN 0.6} {0.15 0.15 a} {VDD u 0.4} {0.15 0.15 b pfet_01v8_hvt}
         {OUTN u 0.6} {0.25 0.15 a} {VDD VSS 0.3}}
     # P and Q into the row
-    w1 -0.5 $a1 -2.225 $a1
-    w1 0.5 $a1 2.225 $a1
+    wn -0.5 $a1 -2.225 $a1
+    wn 0.5 $a1 2.225 $a1
     foreach x {-2.225 -0.375 0.375 2.225} { mc $x $a1 }
     # XL1's third input on VDD
     cr li -3.935 $r1 -3.49 [expr {$a1 + 0.085}]
