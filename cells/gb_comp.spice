@@ -97,9 +97,10 @@ XU D VB S VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.1
 
 * ---- clock ----
 XG1 CLK RSTN CLKB VDD VSS gb_comp_nand2
-* regular pfet at L = 0.25 for the strobe edge at ss, 0 C (8 pA off at ff, 70 C)
-XG2N CLKT CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
-XG2P CLKT CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+* regular pfet at L = 0.25 for the strobe edge at ss, 0 C (8 pA off at ff, 70 C); two fingers,
+* since CLKT carries 5.7 fF of drawn wiring and its rise started the integration 40 ns late there
+XG2N CLKT CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+XG2P CLKT CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
 
 * ---- input mux ----
 * INN gets TAP's 3 pF, so both gates see the same source in a decision (and in CAL, where both
@@ -180,16 +181,19 @@ XM2 Y GN S VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.
 * about 55 mV in the kit) took the tail out of saturation at ss, 0 C in one sample of 20.
 XMT S CLKT F VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 XMB F INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=2 ps=2
-* latch: lvt 0.84/0.5, since regular devices at ss, 0 C sit below threshold at the metastable
-* point (hvt pull-ups left P and Q at 0.5 V for 500 ns there)
-XM3 P Q X VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XM4 Q P Y VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XM5 P Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XM6 Q P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+* latch: lvt, since regular devices at ss, 0 C sit below threshold at the metastable point (hvt
+* pull-ups left P and Q at 0.5 V for 500 ns there). NMOS 0.42/0.25, the W/L of 0.84/0.5 at a
+* quarter of the gate on X, Y, P and Q (about 60 ns faster at ss, 0 C). PMOS 0.42/0.5, half the
+* gate on P and Q; at 0.42/0.35 their off current at ff, 70 C held P at 0.7 V and the latch stalled
+XM3 P Q X VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=2 ps=2
+XM4 Q P Y VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=2 ps=2
+XM5 P Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
+XM6 Q P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=2 ps=2
 * precharge: X and Y carry the trim's current while CLK is low, up to 15 nA at ss, 0 C, which
-* an hvt device there dropped by 58 mV and the loaded side started the decision low
-XM7 X CLKT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XM8 Y CLKT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+* an hvt device there dropped by 58 mV and the loaded side started the decision low; 0.42 wide,
+* as its junction and overlap load X and Y through the decision
+XM7 X CLKT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+XM8 Y CLKT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XM9 P CLKT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XM10 Q CLKT VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 
@@ -263,10 +267,12 @@ XEN P Q DN VDD VSS gb_comp_nand2
 XEL1 DN DONE EV VDD VSS gb_comp_nor2
 XEL2 CLKB EV DONE VDD VSS gb_comp_nor2
 XEI EV EVB VDD VSS gb_comp_inv
-XXN X EV XS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XXP X EVB XS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XYN Y EV YS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XYP Y EVB YS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+* pass gates 0.42 wide: their channels sit on X and XS through the integration, and at 0.84 they
+* held about a third of that node's capacitance
+XXN X EV XS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+XXP X EVB XS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
+XYN Y EV YS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
+XYP Y EVB YS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=2 ps=2
 * hold: lvt followers to about VDD - 0.4 V, below the pass gates' PMOS gate level. Rail switches
 * here left those PMOS at Vgs = 0, leaking up to 75 nA into X and Y at ff, 70 C, which held the
 * losing side at 0.5 V and the latch undecided.

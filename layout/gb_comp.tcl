@@ -513,11 +513,11 @@ level st 18.7          ;# top of the steering stacks
 level nb 21.65
 level a1a 23.45
 level a2 25.09
-level a1b 27.36
-level a3 29.16
-level r1 31.75          ;# output latch and done gate row: PMOS top edge
-level r2 38.19          ;# clock and done latch row: PMOS bottom edge
-set core_top 40.1
+level a1b 26.9
+level a3 28.25
+level r1 30.84          ;# output latch and done gate row: PMOS top edge
+level r2 37.28          ;# clock and done latch row: PMOS bottom edge
+set core_top 39.19
 
 # One half of the StrongARM: s = -1 draws the X side, 1 the Y side. Coordinates below are the
 # X side's; the net map turns them into the Y side's.
@@ -555,8 +555,8 @@ proc core_half {s} {
     }
     # XS along the tops and up to the latch row
     wn [expr {-3.4 * $m}] [expr {$st + 0.25}] [expr {[lindex $xs_x end] * $m}] [expr {$st + 0.25}]
-    wn [expr {-3.4 * $m}] [expr {$st + 0.25}] [expr {-3.4 * $m}] [expr {$nb + 0.42}]
-    wn [expr {-3.4 * $m}] [expr {$nb + 0.42}] [expr {-1.75 * $m}] [expr {$nb + 0.42}]
+    wn [expr {-3.4 * $m}] [expr {$st + 0.25}] [expr {-3.4 * $m}] [expr {$nb + 0.21}]
+    wn [expr {-3.4 * $m}] [expr {$nb + 0.21}] [expr {-1.8 * $m}] [expr {$nb + 0.21}]
 
     # substrate tap beside the pair
     ptap [expr {-5.6 * $m}] [expr {$pair + 0.5}]
@@ -564,65 +564,66 @@ proc core_half {s} {
 
     # pass gate and latch NMOS: XS, EV, X, Q, P
     if {$s < 0} {
-        hstrip -1.9 $nb 0.84 nfet_01v8_lvt {d {g 0.15 t} d {g 0.5 t} d}
+        hstrip -1.95 $nb 0.42 nfet_01v8_lvt {d {g 0.15 t} {d 0.4} {g 0.25 t} d}
     } else {
-        hstrip 0.35 $nb 0.84 nfet_01v8_lvt {d {g 0.5 b} d {g 0.15 t} d}
+        hstrip 0.55 $nb 0.42 nfet_01v8_lvt {d {g 0.25 b} {d 0.4} {g 0.15 t} d}
     }
-    set nbt [expr {$nb + 0.84}]
+    set nbt [expr {$nb + 0.42}]
     # EV out to its column
-    wl [expr {-1.525 * $m}] [expr {$nbt + 0.415}] [expr {-2.7 * $m}] [expr {$nbt + 0.415}]
+    wl [expr {-1.575 * $m}] [expr {$nbt + 0.415}] [expr {-2.7 * $m}] [expr {$nbt + 0.415}]
     mc [expr {-2.7 * $m}] [expr {$nbt + 0.415}]
     v1 [expr {-2.7 * $m}] [expr {$nbt + 0.415}]
 
     # hold: VDD, EVB, XS beside the pass gate; VDD leaves upward
-    hstrip [expr {$s < 0 ? -3.55 : 2.45}] $nb 0.42 nfet_01v8_lvt {d {g 0.5 t} d}
-    wl [expr {-2.6 * $m}] [expr {$nb + 0.21}] [expr {-1.75 * $m}] [expr {$nb + 0.21}]
-    wl [expr {-3.0 * $m}] [expr {$nb + 0.835}] [expr {-3.15 * $m}] [expr {$nb + 0.835}]
-    mc [expr {-3.15 * $m}] [expr {$nb + 0.835}]
-    v1 [expr {-3.15 * $m}] [expr {$nb + 0.835}]
-    wl [expr {-3.4 * $m}] $nb [expr {-3.4 * $m}] [expr {$nb - 0.3}]
-    wl [expr {-3.4 * $m}] [expr {$nb - 0.3}] [expr {-4.3 * $m}] [expr {$nb - 0.3}]
-    mc [expr {-4.3 * $m}] [expr {$nb - 0.3}]
-    v1 [expr {-4.3 * $m}] [expr {$nb - 0.3}]
-    w2 [expr {-4.3 * $m}] [expr {$nb - 0.3}] [expr {-4.3 * $m}] [expr {$r1 - 1.24}]
+    hstrip [expr {$s < 0 ? -3.55 : 2.45}] $nb 0.42 nfet_01v8_lvt {d {g 0.5 b} d}
+    wl [expr {-2.6 * $m}] [expr {$nb + 0.21}] [expr {-1.8 * $m}] [expr {$nb + 0.21}]
+    mc [expr {-2.95 * $m}] [expr {$nb - 0.415}]
+    v1 [expr {-2.95 * $m}] [expr {$nb - 0.415}]
+    wl [expr {-3.4 * $m}] $nb [expr {-3.4 * $m}] [expr {$nbt + 0.8}]
+    wl [expr {-3.4 * $m}] [expr {$nbt + 0.8}] [expr {-4.3 * $m}] [expr {$nbt + 0.8}]
+    mc [expr {-4.3 * $m}] [expr {$nbt + 0.8}]
+    v1 [expr {-4.3 * $m}] [expr {$nbt + 0.8}]
+    w2 [expr {-4.3 * $m}] [expr {$nbt + 0.8}] [expr {-4.3 * $m}] [expr {$r1 - 1.24}]
     v1 [expr {-4.3 * $m}] [expr {$r1 - 1.24}]
     mc [expr {-4.3 * $m}] [expr {$r1 - 1.24}]
     # XS, X and P on metal1
-    mc [expr {-1.75 * $m}] [expr {$nb + 0.42}]
-    mc [expr {-1.3 * $m}] [expr {$nb + 0.42}]
-    mc [expr {-0.5 * $m}] [expr {$nb + 0.42}]
+    mc [expr {-1.8 * $m}] [expr {$nb + 0.21}]
+    mc [expr {-1.3 * $m}] [expr {$nb + 0.21}]
+    mc [expr {-0.7 * $m}] [expr {$nb + 0.21}]
     # X from the pair on li
-    wl [expr {-1.3 * $m}] [expr {$pair + 0.9}] [expr {-1.3 * $m}] [expr {$nb + 0.1}]
+    wl [expr {-1.42 * $m}] [expr {$pair + 0.5}] [expr {-1.42 * $m}] [expr {$nb + 0.1}]
 
     # pass gate PMOS: XS, EVB, X
     if {$s < 0} {
-        hstrip -2.1 $a1a 0.84 pfet_01v8_lvt {d {g 0.35 t} d}
+        hstrip -2.1 $a1a 0.42 pfet_01v8_lvt {d {g 0.35 t} d}
     } else {
-        hstrip 1.15 $a1a 0.84 pfet_01v8_lvt {d {g 0.35 t} d}
+        hstrip 1.15 $a1a 0.42 pfet_01v8_lvt {d {g 0.35 t} d}
     }
-    set a1at [expr {$a1a + 0.84}]
+    set a1at [expr {$a1a + 0.42}]
     wl [expr {-1.625 * $m}] [expr {$a1at + 0.415}] [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
     mc [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
     v1 [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
-    w2 [expr {-3.15 * $m}] [expr {$nb + 0.835}] [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
-    wn [expr {-1.75 * $m}] [expr {$nb + 0.42}] [expr {-1.75 * $m}] [expr {$a1a - 0.3}]
-    wn [expr {-1.75 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a - 0.3}]
-    wn [expr {-1.95 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a + 0.42}]
-    mc [expr {-1.95 * $m}] [expr {$a1a + 0.42}]
-    mc [expr {-1.3 * $m}] [expr {$a1a + 0.42}]
+    w2 [expr {-3.15 * $m}] [expr {$nb - 0.415}] [expr {-3.15 * $m}] [expr {$a1at + 0.415}]
+    wn [expr {-1.8 * $m}] [expr {$nb + 0.21}] [expr {-1.8 * $m}] [expr {$a1a - 0.3}]
+    wn [expr {-1.8 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a - 0.3}]
+    wn [expr {-1.95 * $m}] [expr {$a1a - 0.3}] [expr {-1.95 * $m}] [expr {$a1a + 0.21}]
+    mc [expr {-1.95 * $m}] [expr {$a1a + 0.21}]
+    mc [expr {-1.3 * $m}] [expr {$a1a + 0.21}]
 
     # X precharge: X, CLKT, VDD; VDD in on li to the centre line
     if {$s < 0} {
-        hstrip -1.45 $a2 0.84 pfet_01v8 {d {g 0.15 t} d}
+        hstrip -1.45 $a2 0.42 pfet_01v8 {d {g 0.15 t} d}
     } else {
-        hstrip 0.7 $a2 0.84 pfet_01v8 {d {g 0.15 t} d}
+        hstrip 0.7 $a2 0.42 pfet_01v8 {d {g 0.15 t} d}
     }
-    mc [expr {-1.3 * $m}] [expr {$a2 + 0.42}]
-    wn [expr {-1.3 * $m}] [expr {$nb + 0.42}] [expr {-1.3 * $m}] [expr {$a2 + 0.42}]
-    wl [expr {-0.85 * $m}] [expr {$a2 + 0.42}] 0 [expr {$a2 + 0.42}]
+    mc [expr {-1.3 * $m}] [expr {$a2 + 0.21}]
+    wn [expr {-1.3 * $m}] [expr {$nb + 0.21}] [expr {-1.3 * $m}] [expr {$a2 + 0.21}]
+    wl [expr {-0.85 * $m}] [expr {$a2 + 0.21}] 0 [expr {$a2 + 0.21}]
 
     # P from the latch row to the output latch row
-    wn [expr {-0.5 * $m}] [expr {$nb + 0.42}] [expr {-0.5 * $m}] [expr {$r1 + 0.5}]
+    wn [expr {-0.7 * $m}] [expr {$nb + 0.21}] [expr {-0.7 * $m}] [expr {$nb + 1.17}]
+    wn [expr {-0.7 * $m}] [expr {$nb + 1.17}] [expr {-0.5 * $m}] [expr {$nb + 1.17}]
+    wn [expr {-0.5 * $m}] [expr {$nb + 1.17}] [expr {-0.5 * $m}] [expr {$r1 + 0.5}]
 }
 
 proc draw_core {index y} {
@@ -666,18 +667,18 @@ proc draw_core {index y} {
     core_half 1
 
     # cross-coupled gates of the latch NMOS
-    set nbt [expr {$nb + 0.84}]
-    wl -0.9 [expr {$nbt + 0.415}] 0.5 [expr {$nbt + 0.415}]
-    wl 0.5 $nbt 0.5 [expr {$nbt + 0.415}]
-    wl 0.9 [expr {$nb - 0.415}] -0.5 [expr {$nb - 0.415}]
-    wl -0.5 $nb -0.5 [expr {$nb - 0.415}]
+    set nbt [expr {$nb + 0.42}]
+    wl -0.975 [expr {$nbt + 0.415}] 0.7 [expr {$nbt + 0.415}]
+    wl 0.7 $nbt 0.7 [expr {$nbt + 0.415}]
+    wl 0.975 [expr {$nb - 0.415}] -0.7 [expr {$nb - 0.415}]
+    wl -0.7 $nb -0.7 [expr {$nb - 0.415}]
 
     # nwell tap and VDD up the centre line to the logic rows' rail
     # on metal2, clear of P and Q on metal1
     ntap 0 [expr {$a2 - 0.55}]
-    mc 0 [expr {$a2 + 0.42}]
+    mc 0 [expr {$a2 + 0.21}]
     mc 0 [expr {$r1 - 1.24}]
-    foreach yv [list [expr {$a2 - 0.55}] [expr {$a2 + 0.42}] [expr {$a1b + 0.42}] [expr {$a3 + 0.21}] \
+    foreach yv [list [expr {$a2 - 0.55}] [expr {$a2 + 0.21}] [expr {$a1b + 0.21}] [expr {$a3 + 0.21}] \
             [expr {$r1 - 1.24}]] {
         v1 0 $yv
     }
@@ -685,12 +686,12 @@ proc draw_core {index y} {
 
     # EV and EVB: the right side joins the left one across the latch row, the left one rises to
     # the done latch row
-    set nbt [expr {$nb + 0.84}]
+    set nbt [expr {$nb + 0.42}]
     w2 -2.7 [expr {$nbt + 0.415}] 2.7 [expr {$nbt + 0.415}]
-    w2 -3.15 [expr {$nb + 0.835}] 3.15 [expr {$nb + 0.835}]
+    w2 -3.15 [expr {$nb - 0.415}] 3.15 [expr {$nb - 0.415}]
 
     # precharge of X and Y: CLKT pads joined on li, to the spine
-    set a2t [expr {$a2 + 0.84}]
+    set a2t [expr {$a2 + 0.42}]
     wl -1.7 [expr {$a2t + 0.415}] 1.075 [expr {$a2t + 0.415}]
     mc -1.7 [expr {$a2t + 0.415}]
     v1 -1.7 [expr {$a2t + 0.415}]
@@ -698,15 +699,15 @@ proc draw_core {index y} {
     w3 -1.7 [expr {$a2t + 0.415}] 0 [expr {$a2t + 0.415}]
 
     # latch PMOS: P, Q, VDD, P, Q
-    hstrip -0.95 $a1b 0.84 pfet_01v8_lvt {d {g 0.5 t} d {g 0.5 b} d}
-    set a1bt [expr {$a1b + 0.84}]
+    hstrip -0.95 $a1b 0.42 pfet_01v8_lvt {d {g 0.5 t} d {g 0.5 b} d}
+    set a1bt [expr {$a1b + 0.42}]
     wl -0.4 [expr {$a1bt + 0.415}] 0.8 [expr {$a1bt + 0.415}]
     wl 0.8 $a1bt 0.8 [expr {$a1bt + 0.415}]
     mc 0.5 [expr {$a1bt + 0.415}]
     wl 0.4 [expr {$a1b - 0.415}] -0.8 [expr {$a1b - 0.415}]
     wl -0.8 $a1b -0.8 [expr {$a1b - 0.415}]
     mc -0.5 [expr {$a1b - 0.415}]
-    mc 0 [expr {$a1b + 0.42}]
+    mc 0 [expr {$a1b + 0.21}]
 
     # precharge of P and Q: P, CLKT, VDD, CLKT, Q
     hstrip -0.65 $a3 0.42 pfet_01v8_hvt {d {g 0.15 t} {d 0.4} {g 0.15 t} d}
@@ -775,7 +776,7 @@ proc draw_core {index y} {
     wl -5.15 $rail1 4.3 $rail1
     mc -5.15 $rail1
     export VDD -5.15 $rail1 t
-    wl -5.6 $rail2 6.1 $rail2
+    wl -5.6 $rail2 7.325 $rail2
     foreach x {-5.6 5.6} {
         mc $x $rail2
         v1 $x $rail2
@@ -791,7 +792,8 @@ proc draw_core {index y} {
         {DONE VSS 0.6}}
     lcell 3.475 $r2 -1 0.42 pfet_01v8_hvt {{VDD VSS 0.3} {0.15 0.15 b} {CLKB u 0.6} {0.15 0.15 b}
         {VDD CLKB 0.6}}
-    lcell 5.775 $r2 -1 0.84 pfet_01v8 {{VDD VSS 0.3} {0.25 0.15 a} {CLKT CLKT 0.6}}
+    lcell 5.775 $r2 -1 0.84 pfet_01v8 {{VDD VSS 0.3} {0.25 0.15 a} {CLKT CLKT 0.6} {0.25 0.15 a}
+        {VDD VSS 0.3}}
     # outputs through the gap: EVB, EV, DONE, CLKB, CLKT
     wl -1.925 $e2 -1.925 $r2
     wl -0.375 $e2 -0.375 $c2
@@ -805,7 +807,7 @@ proc draw_core {index y} {
     wl 4.225 $c2 4.975 $c2
     wl 6.625 $e2 6.625 $r2
     # EVB from the pass gates and holds
-    w2 -3.15 [expr {$a1a + 0.84 + 0.415}] -3.15 $c2
+    w2 -3.15 [expr {$a1a + 0.42 + 0.415}] -3.15 $c2
     v1 -3.15 $c2
     w1 -3.15 $c2 -1.925 $c2
     mc -1.925 $c2
@@ -821,8 +823,8 @@ proc draw_core {index y} {
     w1 2.675 $d2 0 $d2
     w1 0 $d2 0 $a2
     mc 0 $a2
-    foreach x {1.55 4.225 6.2} { mc $x $a2 }
-    w1 1.55 $a2 6.2 $a2
+    foreach x {1.55 4.225 6.2 7.05} { mc $x $a2 }
+    w1 1.55 $a2 7.05 $a2
     # DN, RSTN and CLK pads
     mc -0.75 $b2
     mc 3.85 $b2
@@ -837,13 +839,13 @@ proc draw_core {index y} {
     w3 0 $clkt_y 0 $c2
     # VDD rail and its nwell tap
     set rail3 [expr {$r2 + 1.24}]
-    wl -2.7 $rail3 7.4 $rail3
-    ntap 7.4 $rail3
-    export VDD 7.4 $rail3 t
+    wl -2.7 $rail3 8.0 $rail3
+    ntap 8.0 $rail3
+    export VDD 8.0 $rail3 t
 
     # nwells
     cr nwell -4.3 [expr {$a1a - 0.4}] 4.3 [expr {$r1 + 0.6}]
-    cr nwell -3.1 [expr {$r2 - 0.6}] 7.9 [expr {$rail3 + 0.45}]
+    cr nwell -3.1 [expr {$r2 - 0.6}] 8.5 [expr {$rail3 + 0.45}]
 
     if {$painting} { puts "gb_comp: core at [format %.2f $core_x] [format %.2f $core_y]" }
     return [expr {$y + $core_top + 0.55}]
