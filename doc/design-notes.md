@@ -516,7 +516,14 @@ regulation after a CAL pulse) and `signoff sim ... noise --corner typical`:
 | charge into INP over the high phase | 3.4 fC | 2.6 fC | 4.1 fC |
 | input noise (.noise estimate) | 500 uV | | |
 
-Every sample at every corner gives its values (20 of 20). In the whole circuit (`signoff sim
+Every sample at every corner gives its values (20 of 20). The table is for the sizes before the
+layout. With the latch, precharge, pass gates and clock buffer changed for the drawn core (and no
+wire estimates in either), the schematic at typical went from 240.9 to 180.4 ns for the decision
+at 1 mV, 72.6 to 60.6 fJ a decision and 13.4 to 13.2 nA idle (`signoff sim -j 1
+signoff/gemboost.toml comp --corner typical --schematic`), and, nominal, from 0.80 to 0.83 mV
+residual, 2.13 to 2.00 mV raw offset, 2.92 to 2.83 mV LSB, 0.033 to 0.027 LSB DNL and 43.3 to
+43.2 mV range (`signoff sim -j 1 signoff/gemboost.toml offset --corner typical --schematic
+--samples 0`). The schematic's 20-sample runs have not been repeated with the new sizes. In the whole circuit (`signoff sim
 signoff/gemboost.toml top --corner typical --at iload=1e-7 --at vdd=0.45`, schematic) it
 calibrated to 10000 with TAP 2.54 mV above VREF at the first trip, and VOUT was in the window
 after 100 CK periods and within 31.9 mV of 0.90 V after that (9.3 CPU s a period for the whole
@@ -621,11 +628,13 @@ done latch; the output latch only when the decision changes).
   to 0.42/0.5 and the precharge, pass gates and followers made smaller. A transient of that
   sample at code 0, 58.19 mV below VREF, showed X and Y at 0.33 and 0.30 V and P and Q at 0.75
   and 0.79 V for 200 ns before they parted; with the 0.84/0.5 latch put back (all else the same)
-  every decision near that threshold was complete by the read. Fix: the latch stays 0.84/0.5.
+  every decision near that threshold was complete by the read. Fix: the latch stayed 0.84/0.5.
+  The drawn wiring later made the smaller gates worth it again (see the layout's failures).
 - **A smaller precharge, pass gates and followers cost R3 at fast_hot** (the same bench, with the
   0.84/0.5 latch): sample 20 ended at 3.05 mV, and its step from code 0 to 1 was 0.44 mV against
   3.56 mV with the larger devices; LSB 3.33-3.98 mV and energy 120 fJ at fast_hot (74 fJ
-  typical). Fix: the precharge (0.84/0.15), pass gates (0.84) and followers (0.42/0.5) stay.
+  typical). Fix: the precharge (0.84/0.15), pass gates (0.84) and followers (0.42/0.5) stayed.
+  The drawn core has 0.42 precharge and pass gates again (see the layout's failures).
 - **The LSB followed n Vt** (offset bench, 20 samples: 2.61-3.08 mV at slow_cold and 3.55-3.89
   mV at fast_hot against a window of 2.7-3.6 mV; nominal 2.86 and 3.61 mV in scratch threshold
   curves). Units and diodes were the same 2/8 device, so the units' share of the replica current
@@ -642,6 +651,8 @@ done latch; the output latch only when the decision changes).
 
 - Energy a decision is 75 fJ at typical (limit 40 fJ), about 24 fJ of it static (13.1 nA). The
   idle current is under the comparator's 20 nA budget, which must also cover the dynamic part.
+  The drawn layout gives 92.0 fJ and 13.2 nA at typical (`signoff sim -j 1 signoff/gb_comp.toml
+  comp --corner typical`, extracted).
 - Kickback into INP is up to 4.1 fC over the high phase, as X and Y collapse (limit 2 fC).
 - The bias nodes take up to 1.4 ms to settle after the rail first comes up (scratch transient
   at tt), over twice as long as with 2/8 units. The whole-circuit bench starts from an operating
@@ -661,9 +672,8 @@ that reaches more than one channel gets one metal3 column. The matched parts are
 | trim units (35 of 4/16) | five rows of seven in a common-centroid pattern of the 1, 2, 4 and 8 LSB groups, the mid-code and the CAL half units, one 4/16 dummy at each row end |
 | bias diodes (16 of 2/8) | two rows, each group mirrored about the centre, 2/8 dummies at the ends |
 | input pair | two 1/1 fingers each, ABBA, with 1/1 dummies; the fingers merge in LVS |
-| latch, pass gates, holds, precharge | mirrored about the block's centre line, X side left |
-| steering switches | X side mirrored on Y |
-| clock, done latch and output latch gates | an NMOS row under a PMOS row in the same order, beside the core |
+| StrongARM core: pair, tail, latch, precharge, pass gates, holds, steering switches | drawn by hand, mirrored about the block's centre line, X side left; X, Y, XS, YS, P and Q on li and metal1, CLKT on a metal3 spine up the centre line |
+| clock buffer, done latch and output latch | drawn by hand in two rows above the latch, the PMOS of each row facing the other's NMOS |
 | other gates and selects | NMOS and PMOS rows in turn, in netlist order; the PMOS on INN in a well of their own |
 
 Body taps stand at most about 12 um apart in every row, so Magic's latch-up rules (LU.2, LU.3) hold.
@@ -671,9 +681,40 @@ INN's 3 pF is two cap_mim_m3_1 units of 30 x 25 um, since the kit's MIM is at mo
 side; the schematic has the same two units. The wire load estimates are gone from the schematic,
 as gemboost.toml now simulates the extracted netlist.
 
-`signoff run signoff/gb_comp.toml` gives DRC clean (KLayout deck and Magic), LVS matched and
-capacitance extracted; 180.5 x 267.7 um, 48,515 um2. The layout fault
-(`tests/faults/layout_tap_no_mcon.patch`, taps without their mcon) fails LVS, as it should.
+`signoff run signoff/gb_comp.toml --only drc,lvs,pex` gives DRC clean (KLayout deck and Magic),
+LVS matched and capacitance extracted; 180.5 x 267.6 um, 48,504 um2. The layout fault
+(`tests/faults/layout_tap_no_mcon.patch`, taps without their mcon) applied to a copy of the
+project fails LVS there (`--only lvs`: INN and VDD lose their well bodies), as it should.
+
+The drawn wiring of the core's nodes (`signoff extract`, this layout):
+
+| Net | X, Y | XS, YS | P, Q | CLKT | CLKB | EV, EVB | OUTP, OUTN | CAL |
+|---|---|---|---|---|---|---|---|---|
+| wiring | 1.1 fF | 2.4 fF | 4.0, 3.9 fF | 5.7 fF | 2.9 fF | 6.0, 5.6 fF | 4.0, 3.9 fF | 31 fF |
+
+Decision time at 1 mV from `signoff sim -j 1 signoff/gb_comp.toml comp --corner C` (extracted;
+the row comp_decision is at most 660 ns at slow_cold): 625.8 ns at slow_cold, 280.4 ns at
+typical and 157.3 ns at fast_hot.
+
+The offset bench on the extracted netlist (`signoff sim -j 1 signoff/gemboost.toml offset
+--corner C`, gb_comp's layout key in gemboost.toml) gives the figures below. The 20-sample run
+took 62 CPU minutes at typical, so slow_cold and fast_hot have nominal runs only (`--samples 0`);
+their 20-sample runs have not been made yet.
+
+| Figure | typical, 20 samples | typical, nominal (first pass of the shrink) | slow_cold, nominal | fast_hot, nominal |
+|---|---|---|---|---|
+| residual after the SAR, worst (R3, limit 3 mV) | 2.27 mV | 0.27 mV | 0.27 mV | 0.23 mV |
+| raw offset at mid code | mean 1.46 mV, sigma 5.25 mV | 2.63 mV | 2.69 mV | 3.00 mV |
+| LSB at codes 15-16 (2.7-3.6 mV) | 2.70-3.08 mV | 2.89 mV | 2.95 mV | 3.23 mV |
+| LSB at codes 0-1 | 3.13-5.06 mV | 3.66 mV | 3.47 mV | 7.56 mV |
+| mid-code DNL (limit 0.25 LSB) | 0.049 LSB | 0.017 LSB | 0.062 LSB | 0.030 LSB |
+| range, smaller end (limit 40 mV) | 42.5 mV | 45.5 mV | 41.9 mV | 44.9 mV |
+
+The second column is the layout with only the narrower latch NMOS, precharge and pass gates
+(before the 0.42/0.5 latch PMOS and the two-finger clock buffer). The smallest LSB at typical
+(2.703 mV, sample 17) is close to the window's lower end, and the step from code 0 to 1 at
+fast_hot (7.56 mV nominal) is over twice the mid-code LSB; both want the 20-sample runs at
+slow_cold and fast_hot.
 
 ### Failures and fixes of the layout
 
@@ -697,7 +738,40 @@ capacitance extracted; 180.5 x 267.7 um, 48,515 um2. The layout fault
   What is left is a core drawn by hand with shared diffusions and local li and metal1 between the
   pair, latch, pass gates and steering switches (X, XS, P and Q each on a few um of wire), or a
   faster integration (tail and replica scaled up together, which keeps the LSB but raises the
-  energy a decision, already 75 fJ on the schematic against 40 fJ).
-- **The threshold moves with the layout** (fast_hot, nominal: 9.1 mV extracted against about 2
-  mV on the schematic): X carries 2.1 fF more wiring than Y, and XS 0.8 fF more than YS. The calibration
-  takes this out, but it uses range.
+  energy a decision, already 75 fJ on the schematic against 40 fJ). Fixed by the hand-drawn
+  core and smaller gates on X, Y, P and Q, below.
+- **comp_decision with the hand-drawn core, three attempts** (`signoff sim -j 1
+  signoff/gb_comp.toml comp --corner C`, extracted):
+
+  | Attempt | slow_cold | typical | fast_hot |
+  |---|---|---|---|
+  | hand-drawn core (X 1.2 fF, XS 2.5 fF, P 4.3 fF and CLKT 5.7 fF of wiring) | 759.7 ns | | |
+  | latch NMOS 0.84/0.5 to 0.42/0.25, precharge of X and Y and the pass gates 0.42 wide | 666.8 ns | 291.5 ns | 176.8 ns |
+  | latch PMOS 0.84/0.5 to 0.42/0.5, clock buffer two fingers, core rows closed up over the narrower devices | 625.8 ns | 280.4 ns | 157.3 ns |
+
+  The third meets the row. Scratch runs of the extracted slow_cold deck with the wiring
+  capacitors of one group of nets removed at a time showed where the time went (second
+  attempt): P and Q 135 ns, X, Y, XS and YS 96 ns, CLKT 55 ns, OUTP and OUTN 29 ns. At ss, 0 C
+  the tail's few tens of nA discharge X and then P, so each fF there costs tens of ns. The
+  CLKT buffer (PMOS 1.68/0.25, NMOS 0.84/0.15) gave 12 ns of it and leaks 16 pA at ff, 70 C.
+- **A 0.42/0.35 latch PMOS stalled the latch at fast_hot** (comp bench, extracted: threshold
+  11.9 mV and no decision 1 mV below it, 606.1 ns at slow_cold). A transient 1 mV below the
+  threshold showed P stopped at 0.7 V with Q at 0.94 V and X at 0.47 V for over 1 us: the off
+  pull-up, short and lvt, fed P about as fast as the pair drained X through the latch NMOS. Fix:
+  0.42/0.5, which leaks half as much as the old 0.84/0.5 (623 ns at slow_cold and 157 ns at
+  fast_hot in scratch runs of the same netlist).
+- **The comp bench's energy and idle current at slow_cold are not figures of regulation with
+  the drawn CAL** (extracted: 113 fJ and 56 nA, against 45 fJ and 8 nA on the schematic). CAL
+  carries 31 fF of wiring, and the bench's kit inverter at ss, 0 C and 0.855 V takes about 130 ns
+  to lift 30 fF to half the rail, so CAL reached only 0.43 V in its 150 ns pulse, the calibrated
+  latch never set and the 2, 4 and 8 LSB groups stayed on. The logic holds CAL for whole CK
+  periods, so the whole circuit does not see this; the bench needs a longer CAL pulse for these
+  two figures. Not changed here.
+- **The comp bench's energy at fast_hot is ringing** (extracted: 300 fJ and 85 nA idle).
+  i(vddc) swings by about 2 uA from one time point to the next at the bench's 20 ns step while
+  every node stands still; a scratch run of the same deck at a 2 ns step gives 134 fJ and
+  23.9 nA. The decision times are not affected.
+- **The threshold moved with the first layout** (fast_hot, nominal: 9.1 mV extracted against
+  about 2 mV on the schematic): X carried 2.1 fF more wiring than Y, and XS 0.8 fF more than YS.
+  The hand-drawn core is mirrored (X and Y within 0.02 fF, XS and YS equal), and the nominal raw
+  offset at fast_hot is 3.0 mV extracted.
