@@ -716,6 +716,11 @@ The second column is the layout with only the narrower latch NMOS, precharge and
 fast_hot (7.56 mV nominal) is over twice the mid-code LSB; both want the 20-sample runs at
 slow_cold and fast_hot.
 
+Ten samples at fast_hot (`signoff sim -j 1 signoff/gemboost.toml offset --corner fast_hot
+--samples 10`, extracted, 19 CPU minutes) all decided: residual 0.19-1.05 mV, raw offset mean
+1.21 mV and sigma 4.96 mV, LSB 2.98-3.52 mV, DNL at most 0.122 LSB, range at least 43.1 mV, and
+steps from code 0 to 1 of 3.0-7.3 mV.
+
 ### Failures and fixes of the layout
 
 - **The extracted comparator does not decide within a strobe** (`signoff sim
