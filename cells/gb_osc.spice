@@ -78,11 +78,12 @@ XCd bd kd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMcd bd gd VH bd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsd gd sbb bd bd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMzd gd sbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* pull-up, bootstrapped by P itself
-XMu VIN gu P VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* pull-up, bootstrapped by P itself; p-well at P in deep n-well, since the body effect at
+* P = VIN cost 3-5 times its current at ss, 0 C
+XMu VIN gu P P sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XCb bt P sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XMc bt gu VH bt sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs gu SB bt bt sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc bt gu VH bt sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMs gu SB bt bt sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XMz gu SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gb_osc_drive
 
@@ -154,9 +155,10 @@ XMrc2 vn mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 
 * PMOS side; once only. Ended that early, the reference overshoots little, so the first CK pulses
 * are near the final ones
 XMs1 st main v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMs2 st vp s2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+* 1/85 set by the PMOS length, so the sense NMOS adds 3.6 um of gate to vn, not 36 um
+XMs2 st vp s2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMs2b s2 stb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMs3 st vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMs3 st vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
 XMleg vp st lgm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMlgm lgm main lgv VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 * VIN on the long gate keeps the leg near the reference's own current, so the reference

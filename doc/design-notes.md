@@ -255,6 +255,66 @@ Missed, with what was tried:
   Every v2 node costs twice its charge at VIN; the ring, its tap buffers and the doubler's own
   parasitics take most of it. Not worked on in this pass.
 
+#### Slow_cold, fourth pass
+
+The fourth pass probed v2 at slow_cold in scratch copies of `benches/osc.sp`, with 0 V sources at
+each doubler's output and at the kick capacitor, one 8 pF MIM a phase, schematic. Before the pump
+runs, the ring doubler delivers only 11-13 nA and v2 sits at 0.60-0.61 V. In their low half its
+flying nodes reach only 0.26 V, not VIN (0.38 V). Each precharge NMOS has its gate on the other
+flying node, which the transfer PMOS clamps at v2, so its gate drive is only v2 - VIN (0.2-0.3 V,
+tens of pA/um at ss, 0 C). Once the pump runs, the bootstrapped pull-ups' gate charge adds 8-10 nA
+to v2's load and v2 falls by 3-4 mV/us. The ring slows with v2 and the doubler with the ring, and
+the ring stops below about 0.5 V. The phase doubler (on P1 and P2) delivers almost nothing, for
+the same reason. Attempts, each a scratch run at slow_cold unless named:
+
+- **Larger doublers** (ring doubler 1.15 pF, NMOS 30 um, PMOS 6 um, plate drivers 8 um; phase
+  doubler 1.15 pF, NMOS 20 um, PMOS 8/1): v2 stayed at 0.60 V and the ring doubler at 11 nA, so
+  the clamp sets the limit, not the size.
+- **Switch gates on unloaded flying nodes** on the same plates: v2 0.59 V, 15-17 nA.
+- **Precharge gates on VIN plus the v2-level plate commands** (da, db) through 72 fF: v2 0.64 V
+  and 16-22 nA before the pump runs. The pump then swung P1 and P2 fully for the first cycles, but
+  v2 fell from 0.61 to 0.50 V within 30 us and the ring stopped. At typical the current with the
+  pump held rose from 124 to 149 nA (scratch), so the change was not kept. The same gate drive
+  on the phase doubler (from sb1 and sb2) made it worse: the ring stopped with P1 low and P2 high
+  at 110 us.
+- **Pull-up with its body at P** (deep n-well), 12 um instead of 8 um, bootstrap switches XMc 2/1
+  and XMs 2/2 (were 1/1 and 1/2): the first pump cycles swing fully at v2 = 0.55-0.6 V, where
+  they did not before. Kept.
+- **A lighter start-up sense and a stronger leg** (`signoff sim signoff/gemboost.toml osc
+  --corner CORNER`, with the two changes above). The sense NMOS XMs3 is 3.6 um with the PMOS
+  side 0.42/10, which keeps the 1/85 ratio and takes about 290 fF off vn. The leg was L = 2 um
+  with a 2/1 VIN-gated limiter (was 8 um and 0.42/8). At slow_cold the reference then started at
+  about 35 us and the third full-swing P1 edge came at 123.3 us (123.264 us, 0.84 % with 1 us
+  steps, oscillator_startup and osc_start_step met there). The pump then stopped with v2, so no
+  CK came after 200 us and f, edge and pulse had no value. At the other corners the leg overshot
+  again: ck_min_pulse 0.341 T at typical and 0.134 T at fast_hot. Not kept, since a VIN-gated
+  limiter is about 300 times stronger at ff, 70 C than at ss, 0 C.
+- **The lighter sense alone** (kept, figures below): the reference at slow_cold starts at about
+  160 us (scratch run), and still no CK comes within 250 us.
+
+What is left is a v2 that holds at least 0.65 V at ss, 0 C with the pump running. That takes about
+40 nA of doubler current there, from a precharge switch with more gate drive than VIN. The aux
+gate drive above does this, but its cost grows with the clock rate, and awake current at typical
+and fast_hot pays for it. A doubler that is clocked only while v2 is below a level tracking the
+lvt threshold would pay only where it is needed. A start-up leg for ss, 0 C needs a limiter
+that does not track VIN's drive of an NMOS.
+
+Figures of this pass's gb_osc, schematic (`signoff sim signoff/gemboost.toml osc --corner
+CORNER`):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| osc t_start_us | 34.9 | none | 12.6 |
+| osc f_khz | 559.8 | none | 623.6 |
+| osc edge_pct | 3.29 | none | 3.32 |
+| osc ck_min_pulse | 0.408 | none | 0.400 |
+| osc iawake_na | 124.0 | not run | 296.6 |
+| osc t_start_step_pct | 7.27 | none | 9.48 |
+
+At fast_hot ck_min_pulse is 0.400005 T, met with no margin, and the start step (9.48 %) is now
+met. At typical the start comes earlier (34.9 against 53.2 us) but moves more with the step (7.27
+against 0.67 %).
+
 ## Pump, divider, wake-up and power-on (gb_stage, gb_pump, gb_div, gb_wake, gb_por)
 
 Figures from `signoff sim` of the benches named, on the schematic.
