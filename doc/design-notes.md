@@ -305,11 +305,18 @@ CORNER`):
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | osc t_start_us | 34.9 | none | 12.6 |
-| osc f_khz | 559.8 | none | 623.6 |
+| osc f_khz | 559.8 | 156.8 (pump stopped) | 623.6 |
 | osc edge_pct | 3.29 | none | 3.32 |
-| osc ck_min_pulse | 0.408 | none | 0.400 |
-| osc iawake_na | 124.0 | not run | 296.6 |
+| osc ck_min_pulse | 0.408 | -0.013 (garbled, few CK edges) | 0.400 |
+| osc iawake_na | 124.0 | 8.5 | 296.6 |
 | osc t_start_step_pct | 7.27 | none | 9.48 |
+
+At slow_cold the ring ran at 156.8 kHz after 200 us with no pump cycle, and no third full-swing
+P1 edge came. The crossings (`--corner slow_cold --at vdd=0.5` and `--corner fast_hot --at
+vdd=0.38`) gave t_start 54.5 and 19.0 us, f 463.9 and 410.4 kHz, edge 2.07 % and none,
+ck_min_pulse 0.365 and 0.223 T, awake 106.0 and 216.3 nA, start step 4.05 and 56.5 %. At ff,
+0.38 V the pump had stopped by 200 us (40.6 nA from VIN in run 1), and the first CK pulses are
+short at both crossings. Neither was traced in this pass.
 
 At fast_hot ck_min_pulse is 0.400005 T, met with no margin, and the start step (9.48 %) is now
 met. At typical the start comes earlier (34.9 against 53.2 us) but moves more with the step (7.27
