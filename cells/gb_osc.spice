@@ -80,7 +80,7 @@ XMsd gd sbb bd bd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.
 XMzd gd sbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * pull-up, bootstrapped by P itself; p-well at P in deep n-well, since the body effect at
 * P = VIN cost 3-5 times its current at ss, 0 C
-XMu VIN gu P P sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XMu VIN gu P P sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XCb bt P sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XMc bt gu VH bt sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XMs gu SB bt bt sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
@@ -98,6 +98,24 @@ XMnb fb fa VIN VIN sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.5 ad={0.29*wn} as={0.2
 XMpa fa fb VH VH sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
 XMpb fb fa VH VH sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=7.16 ps=7.16
 .ends gb_osc_doubler
+
+* doubler with boosted precharge gates: GA rides on KA (v2 level, high only while PA is low),
+* so the precharge NMOS gets about v2 of gate drive over VIN, not v2 - VIN
+.subckt gb_osc_boost VIN PA PB KA KB KAB KBB VH c=16
+XCa fa PA sky130_fd_pr__cap_mim_m3_1 w={c} l={c}
+XCb fb PB sky130_fd_pr__cap_mim_m3_1 w={c} l={c}
+* precharge, p-well at VIN in deep n-well
+XMna fa ga VIN VIN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMnb fb gb VIN VIN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* transfer, on in the other side's precharge window with a full v2 of gate drive
+XMpa fa KBB VH VH sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb fb KAB VH VH sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate boost, rests at VIN
+XCga ga KA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XCgb gb KB sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XMga ga gb VIN VIN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgb gb ga VIN VIN sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends gb_osc_boost
 
 * level-up of a slow VIN-level signal to v2, no static current once switched
 .subckt gb_osc_up A Y YB VIN VH VSS
@@ -151,19 +169,26 @@ XMr4 vn vp v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.9
 XMrc1 vp main v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMrc2 vn mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 
-* start-up leg, on from the release until the reference's NMOS side carries about 1/85 of its
+* start-up leg, on from the release until the reference's NMOS side carries about 1/700 of its
 * PMOS side; once only. Ended that early, the reference overshoots little, so the first CK pulses
 * are near the final ones
 XMs1 st main v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
-* 1/85 set by the PMOS length, so the sense NMOS adds 3.6 um of gate to vn, not 36 um
-XMs2 st vp s2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.122 as=0.122 pd=1.98 ps=1.98
+* ratio set by the PMOS length, so the sense NMOS adds only 7.2 um of gate to vn
+XMs2 st vp s2e v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMs2e s2e vp s2d v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMs2d s2d vp s2c v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMs2c s2c vp s2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMs2b s2 stb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMs3 st vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
+XMs3 st vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.2 l=1 ad=2.09 as=2.09 pd=15.6 ps=15.6
 XMleg vp st lgm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.98 ps=1.98
 XMlgm lgm main lgv VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 * VIN on the long gate keeps the leg near the reference's own current, so the reference
 * overshoots little (L = 40 um in two devices left the reference unstarted at ss, 0 C)
 XMlgv lgv VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.98 ps=1.98
+* a v2-gated limiter beside it starts the reference at ss, 0 C, where the VIN-gated one passes
+* about 0.1 nA; it is far stronger at typical, so the leg now ends at a lower current (sense below)
+XMlgx lgv v2 lg2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMlgy lg2 v2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd=1.98 ps=1.98
 Xs4 st stb v2 VSS gb_osc_inv
 Xs5 main stb cntrst v2 VSS gb_osc_nand2
 Xs6 cntrst cntrstb v2 VSS gb_osc_inv
@@ -206,7 +231,10 @@ Xt1 tm tmb v2 VSS gb_osc_inv
 XMtf tm tmb v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 Xt2 tmb tmh v2 VSS gb_osc_inv
 Xg1 a1b gclkb v2 VSS gb_osc_inv
-Xc1 tmh a1b gclkb cntrst cntrstb ready v2 VSS gb_osc_dff
+Xc1 tmh a1b gclkb cntrst cntrstb q0 v2 VSS gb_osc_dff
+* keep ready once taken: a fast v2 step at a clock edge flipped the flop's master and dropped a CK pulse
+Xr3 q0 ready rsb v2 VSS gb_osc_nor2
+Xr4 rsb cntrst ready v2 VSS gb_osc_nor2
 Xr2 ready readyb v2 VSS gb_osc_inv
 
 * CK high while r1 is high and r0 low (0.6 T to T after CK falls); ready rises at 0.1 T, so the first CK pulse is whole
@@ -264,11 +292,29 @@ Xdr2 VIN P2 sb2 v2 VSS gb_osc_drive
 * v2 from a doubler clocked by the ring; its plates rest high while asleep
 Xq1 a0b enb da v2 VSS gb_osc_nor2
 Xq2 a0 enb db v2 VSS gb_osc_nor2
-XMqap pa da VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMqan pa da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XMqbp pb db VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMqbn pb db VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
-Xq3 VIN pa pb v2 gb_osc_doubler c=16 wn=10
+* plate supply, throttled once v2 is full (vf rising)
+XMql vq vf VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XMqap pa da vq VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMqan pa da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMqbp pb db vq VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMqbn pb db VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* precharge windows: A while r0 high and r1 low (0.08 T to 0.5 T), B while r1 high and r0 low;
+* own copies of r1: more load on a1b skewed the D flop's clocks and it dropped ready, and more
+* load on t1 shortened CK high
+Xq10 a1 c1b v2 VSS gb_osc_inv
+Xq11 c1b c1 v2 VSS gb_osc_inv
+Xq4 a0b c1 enb ka v2 VSS gb_osc_nor3
+Xq5 a0 c1b enb kb v2 VSS gb_osc_nor3
+Xq6 ka kab v2 VSS gb_osc_inv
+Xq7 kb kbb v2 VSS gb_osc_inv
+Xq3 VIN pa pb ka kb kab kbb v2 gb_osc_boost c=24
+
+* full: v2 above VIN by about an lvt PMOS threshold
+XMv1 vf VIN v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.98 ps=1.98
+XMv2 vf vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+* open the plate supply fully until the release
+XMv3 vf mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
 
 * second doubler on the phases, refills v2 while the pump runs
 Xq8 VIN P1 P2 v2 gb_osc_doubler

@@ -116,12 +116,14 @@ fast_hot, first landing).
 
 gb_osc runs everything but its phase drivers' outputs on an internal rail v2 of about 2 VIN: a PTAT
 reference (I = n Vt ln 2 / R, R an xhigh poly resistor of 1900 um), a five-stage ring starved by it,
-the release logic, the SKIP latch, the pump window and the phase commands. A cross-coupled doubler
-clocked by the ring keeps v2 up, and a second one on P1 and P2 refills it while the pump runs. On EN
+the release logic, the SKIP latch, the pump window and the phase commands. A doubler clocked by the
+ring keeps v2 up (its switches are gated by windows of the ring, see the fifth pass below), and a
+cross-coupled one on P1 and P2 refills it while the pump runs. On EN
 a 3 pF capacitor from a VIN-level kick node to v2 lifts v2 to about 1.7 VIN before anything runs
 from it. A detector then releases the ring from its held state, and a start-up leg pulls the
-reference's PMOS side until its NMOS side carries about 1/85 of it (once). The leg's current is
-limited by a long NMOS gated at VIN, so that the reference overshoots little. A mirror of the
+reference's PMOS side until its NMOS side carries about 1/700 of it (once). The leg's current is
+limited by a long NMOS gated at VIN and a longer one gated at v2, so that the reference overshoots
+little. A mirror of the
 reference then charges 130 fF to an inverter's threshold (snapped by a feedback PMOS), and a D flop
 takes ready as r1 falls, so that the first CK pulse is whole. Every latch is cleared while EN is
 low: the release latch by enb, the D flop's master and slave by the leg's reset, the SKIP latch
@@ -321,6 +323,95 @@ short at both crossings. Neither was traced in this pass.
 At fast_hot ck_min_pulse is 0.400005 T, met with no margin, and the start step (9.48 %) is now
 met. At typical the start comes earlier (34.9 against 53.2 us) but moves more with the step (7.27
 against 0.67 %).
+
+#### Slow_cold, fifth pass
+
+This pass changed the ring doubler rather than sizing it. Its precharge NMOS (0.42/0.5) now has
+its gate on a small boost node (20 fF MIM) that rests at VIN and is lifted by a v2-level window
+signal, so it sees about 0.55 V of gate drive at ss, 0 C instead of v2 - VIN (0.2-0.3 V). The
+windows come from the ring taps: side A precharges while r0 is high and r1 low (0.08 T to 0.5 T),
+side B while r1 is high and r0 low, so each precharge starts only after its plate has fallen and
+ends as the plate begins to rise. The transfer PMOS of each side is gated by the other side's
+window (0/v2), which gives it the whole flying node voltage (about 0.7 V) as gate drive; the
+cross-coupled PMOS had 0.3 V and passed 7 nA (3 um). The flying capacitors are 1.15 pF and the
+plate drivers 10/2 um. The plate drivers draw from VIN through a 40 um PMOS whose gate is a
+detector node (an lvt PMOS 0.42/4 from v2 gated at VIN against a mirror of the reference's NMOS
+side), which throttles the plates once v2 is about an lvt PMOS threshold above VIN (0.74 V at
+typical and fast_hot); at ss, 0 C the detector never trips. A start/stop (bang-bang) version of
+the same detector made v2 alternate between 0.62 and 0.72 V from period to period at fast_hot,
+and CK high between 0.383 and 0.435 T (scratch run), so the throttle is continuous.
+
+Failures met on the way, each a scratch run of run 1 of `benches/osc.sp` unless named:
+
+- **The D flop dropped ready for one period** (a missing CK pulse at fast_hot and typical), once
+  the window gates loaded a1 and a1b. Cause: a step of v2 (56 mV in 10 ns, a transfer PMOS
+  turning on) at the flop's clock edge flipped its master. Fix: the windows use their own copies
+  of r1 (from a1, not from t1, whose extra load shortened CK high to 0.39 T), and ready is held
+  by a set-reset latch once the flop has taken it. Transfer PMOS of L = 2 um alone slowed the
+  step, but a pulse was still dropped at typical.
+- **The start-up leg's VIN-gated limiter passes about 0.1 nA at ss, 0 C**, so the reference took
+  150-200 us to start there. Gated at v2 instead (0.42/8) it started at slow_cold within about
+  20 us of the release, but at typical the reference overshot and the CK period then drifted
+  from 1.64 to 1.82 us over 30 us (vn 0.321 to 0.315 V), against a flat 1.82 us with the
+  VIN-gated limiter. A v2-gated limiter of 2 x 0.42/12 beside the VIN-gated one drifted the
+  same. Ending the leg earlier (sense PMOS 0.42/40 in four devices, sense NMOS 7.2 um, a ratio
+  of about 1/700 instead of 1/85) cut the drift to about 4 % at typical; at slow_cold the
+  reference then settles from below.
+
+Attempts at the slow_cold rows in this pass (oscillator_startup, osc_frequency, osc_phase_edge,
+osc_ck_min_pulse, osc_start_step):
+
+1. **Boosted precharge gates alone** (cross-coupled transfer PMOS kept, flying capacitors 0.5
+   pF), scratch runs at slow_cold: with the VIN-gated leg the ring ran only from about 200 us
+   and v2 stayed at 0.61-0.66 V. With a v2-gated leg the pump started at 110 us, but v2 was
+   0.62 V before it and fell to 0.43 V by 240 us, and the phases stopped swinging. The flying
+   nodes then reached VIN in the precharge half, but stayed 90 mV above v2 in the transfer half.
+2. **Window-gated transfer PMOS** (1/1) with 0.5 pF flying capacitors: v2 0.67-0.69 V before
+   the pump, then 0.58 V, and P1 no longer reached 0.9 VIN after 180 us (scratch run). The
+   pull-ups then had about 0.56 V of gate drive and rose in about 1 us.
+3. **1.15 pF flying capacitors and 10/2 um plate drivers**, with the v2-gated leg, no throttle
+   (`signoff sim -j 1 signoff/gemboost.toml osc --corner CORNER`, schematic): slow_cold t_start
+   128.2 us, f 339.9 kHz, edge 8.16 %, ck_min_pulse 0.350 T, start step 0.10 %, awake 80.3 nA;
+   typical 20.7 us, 546.0 kHz, 1.99 %, 0.373 T, 3.33 %, 168.8 nA; fast_hot 8.23 us, 569.8 kHz,
+   1.73 %, 0.347 T, 0.82 %, 405.2 nA. The pump ran at slow_cold for the first time, but the
+   doubler's own switching raised the awake current by 45 nA at typical and 108 nA at fast_hot.
+
+The kept version adds the throttle, the flop fixes above, the earlier end of the leg and a
+16/0.35 pull-up (was 12/0.5). Before the earlier end of the leg, with transfer PMOS of L = 2 um
+and a 20 um throttle, the bench gave at slow_cold 136.0 us, 318.8 kHz, edge 12.95 % (P2 rose in
+0.41 us), 0.350 T, 0.54 %; at typical 22.0 us, 547.1 kHz, 1.52 %, 0.375 T, start step 45.8 %,
+awake 178.6 nA; at fast_hot 7.73 us, 629.2 kHz, 2.79 %, 0.346 T, 42.6 %, 338.8 nA. The throttle
+did not lower the awake current, since the plate drivers' gates and the window logic switch at
+v2 every period whether or not the plates swing fully.
+
+Figures of the kept version, schematic (`signoff sim -j 1 signoff/gemboost.toml osc --corner
+CORNER --out /tmp/osc5/m_CORNER`):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| osc t_start_us | 27.2 | 169.0 | 7.61 |
+| osc f_khz | 546.0 | 324.6 | 627.0 |
+| osc edge_pct | 1.40 | 8.33 | 2.64 |
+| osc ck_min_pulse | 0.398 | 0.3998 | 0.343 |
+| osc iawake_na | 171.8 | 75.1 | 335.0 |
+| osc t_start_step_pct | 24.3 | 2.10 | 12.0 |
+
+At slow_cold gb_osc now starts and clocks the pump: the third full-swing P1 edge comes at 169.0
+us, CK runs at 324.6 kHz with the pump running, and the start moves by 2.1 % with 1 us steps.
+The phase edge is missed there: P2 rises in 0.26 us (0.1 to 0.9 VIN) at the window's start,
+where P1's pull-down and the doubler's window also draw on v2, while P1 rises in 70 ns.
+ck_min_pulse misses by 0.0002 T at slow_cold and by 0.002 T at typical. Settled, CK high is
+0.415-0.418 T, so a drift of the period by more than about 4 % after the first CK edge fails the
+row. At fast_hot (0.343 T) and in the start step at typical (24.3 %) and fast_hot (12.0 %) the
+reference's settling after the leg is still the likely cause; it was not traced at fast_hot in
+this pass. This pass made typical and fast_hot worse than 2d2ada2 in ck_min_pulse (0.408 and
+0.400 T), the start step (7.27 and 9.48 %) and the awake current (124.0 and 296.6 nA; fast_hot
+now misses its 300 nA). The awake current was not worked on.
+
+Open: a start-up limiter whose current does not grow from ss, 0 C to typical (both the
+VIN-gated and the v2-gated ones change by more than ten times), a P2 pull-up that does not share
+its edge with P1's pull-down gate charge, and a doubler whose plate drivers and window gates
+switch only in the periods where v2 needs charge.
 
 ## Pump, divider, wake-up and power-on (gb_stage, gb_pump, gb_div, gb_wake, gb_por)
 
