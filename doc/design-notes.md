@@ -116,12 +116,14 @@ fast_hot, first landing).
 
 gb_osc runs everything but its phase drivers' outputs on an internal rail v2 of about 2 VIN: a PTAT
 reference (I = n Vt ln 2 / R, R an xhigh poly resistor of 1900 um), a five-stage ring starved by it,
-the release logic, the SKIP latch, the pump window and the phase commands. A cross-coupled doubler
-clocked by the ring keeps v2 up, and a second one on P1 and P2 refills it while the pump runs. On EN
+the release logic, the SKIP latch, the pump window and the phase commands. A doubler clocked by the
+ring keeps v2 up (its switches are gated by windows of the ring, see the fifth pass below), and a
+cross-coupled one on P1 and P2 refills it while the pump runs. On EN
 a 3 pF capacitor from a VIN-level kick node to v2 lifts v2 to about 1.7 VIN before anything runs
 from it. A detector then releases the ring from its held state, and a start-up leg pulls the
-reference's PMOS side until its NMOS side carries about 1/85 of it (once). The leg's current is
-limited by a long NMOS gated at VIN, so that the reference overshoots little. A mirror of the
+reference's PMOS side until its NMOS side carries about 1/700 of it (once). The leg's current is
+limited by a long NMOS gated at VIN and a longer one gated at v2, so that the reference overshoots
+little. A mirror of the
 reference then charges 130 fF to an inverter's threshold (snapped by a feedback PMOS), and a D flop
 takes ready as r1 falls, so that the first CK pulse is whole. Every latch is cleared while EN is
 low: the release latch by enb, the D flop's master and slave by the leg's reset, the SKIP latch
@@ -254,6 +256,162 @@ Missed, with what was tried:
 - **osc_awake_current at typical** (123.9 nA against 50 nA; 296.9 nA at fast_hot meets its 300 nA).
   Every v2 node costs twice its charge at VIN; the ring, its tap buffers and the doubler's own
   parasitics take most of it. Not worked on in this pass.
+
+#### Slow_cold, fourth pass
+
+The fourth pass probed v2 at slow_cold in scratch copies of `benches/osc.sp`, with 0 V sources at
+each doubler's output and at the kick capacitor, one 8 pF MIM a phase, schematic. Before the pump
+runs, the ring doubler delivers only 11-13 nA and v2 sits at 0.60-0.61 V. In their low half its
+flying nodes reach only 0.26 V, not VIN (0.38 V). Each precharge NMOS has its gate on the other
+flying node, which the transfer PMOS clamps at v2, so its gate drive is only v2 - VIN (0.2-0.3 V,
+tens of pA/um at ss, 0 C). Once the pump runs, the bootstrapped pull-ups' gate charge adds 8-10 nA
+to v2's load and v2 falls by 3-4 mV/us. The ring slows with v2 and the doubler with the ring, and
+the ring stops below about 0.5 V. The phase doubler (on P1 and P2) delivers almost nothing, for
+the same reason. Attempts, each a scratch run at slow_cold unless named:
+
+- **Larger doublers** (ring doubler 1.15 pF, NMOS 30 um, PMOS 6 um, plate drivers 8 um; phase
+  doubler 1.15 pF, NMOS 20 um, PMOS 8/1): v2 stayed at 0.60 V and the ring doubler at 11 nA, so
+  the clamp sets the limit, not the size.
+- **Switch gates on unloaded flying nodes** on the same plates: v2 0.59 V, 15-17 nA.
+- **Precharge gates on VIN plus the v2-level plate commands** (da, db) through 72 fF: v2 0.64 V
+  and 16-22 nA before the pump runs. The pump then swung P1 and P2 fully for the first cycles, but
+  v2 fell from 0.61 to 0.50 V within 30 us and the ring stopped. At typical the current with the
+  pump held rose from 124 to 149 nA (scratch), so the change was not kept. The same gate drive
+  on the phase doubler (from sb1 and sb2) made it worse: the ring stopped with P1 low and P2 high
+  at 110 us.
+- **Pull-up with its body at P** (deep n-well), 12 um instead of 8 um, bootstrap switches XMc 2/1
+  and XMs 2/2 (were 1/1 and 1/2): the first pump cycles swing fully at v2 = 0.55-0.6 V, where
+  they did not before. Kept.
+- **A lighter start-up sense and a stronger leg** (`signoff sim signoff/gemboost.toml osc
+  --corner CORNER`, with the two changes above). The sense NMOS XMs3 is 3.6 um with the PMOS
+  side 0.42/10, which keeps the 1/85 ratio and takes about 290 fF off vn. The leg was L = 2 um
+  with a 2/1 VIN-gated limiter (was 8 um and 0.42/8). At slow_cold the reference then started at
+  about 35 us and the third full-swing P1 edge came at 123.3 us (123.264 us, 0.84 % with 1 us
+  steps, oscillator_startup and osc_start_step met there). The pump then stopped with v2, so no
+  CK came after 200 us and f, edge and pulse had no value. At the other corners the leg overshot
+  again: ck_min_pulse 0.341 T at typical and 0.134 T at fast_hot. Not kept, since a VIN-gated
+  limiter is about 300 times stronger at ff, 70 C than at ss, 0 C.
+- **The lighter sense alone** (kept, figures below): the reference at slow_cold starts at about
+  160 us (scratch run), and still no CK comes within 250 us.
+
+What is left is a v2 that holds at least 0.65 V at ss, 0 C with the pump running. That takes about
+40 nA of doubler current there, from a precharge switch with more gate drive than VIN. The aux
+gate drive above does this, but its cost grows with the clock rate, and awake current at typical
+and fast_hot pays for it. A doubler that is clocked only while v2 is below a level tracking the
+lvt threshold would pay only where it is needed. A start-up leg for ss, 0 C needs a limiter
+that does not track VIN's drive of an NMOS.
+
+Figures of this pass's gb_osc, schematic (`signoff sim signoff/gemboost.toml osc --corner
+CORNER`):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| osc t_start_us | 34.9 | none | 12.6 |
+| osc f_khz | 559.8 | 156.8 (pump stopped) | 623.6 |
+| osc edge_pct | 3.29 | none | 3.32 |
+| osc ck_min_pulse | 0.408 | -0.013 (garbled, few CK edges) | 0.400 |
+| osc iawake_na | 124.0 | 8.5 | 296.6 |
+| osc t_start_step_pct | 7.27 | none | 9.48 |
+
+At slow_cold the ring ran at 156.8 kHz after 200 us with no pump cycle, and no third full-swing
+P1 edge came. The crossings (`--corner slow_cold --at vdd=0.5` and `--corner fast_hot --at
+vdd=0.38`) gave t_start 54.5 and 19.0 us, f 463.9 and 410.4 kHz, edge 2.07 % and none,
+ck_min_pulse 0.365 and 0.223 T, awake 106.0 and 216.3 nA, start step 4.05 and 56.5 %. At ff,
+0.38 V the pump had stopped by 200 us (40.6 nA from VIN in run 1), and the first CK pulses are
+short at both crossings. Neither was traced in this pass.
+
+At fast_hot ck_min_pulse is 0.400005 T, met with no margin, and the start step (9.48 %) is now
+met. At typical the start comes earlier (34.9 against 53.2 us) but moves more with the step (7.27
+against 0.67 %).
+
+#### Slow_cold, fifth pass
+
+This pass changed the ring doubler rather than sizing it. Its precharge NMOS (0.42/0.5) now has
+its gate on a small boost node (20 fF MIM) that rests at VIN and is lifted by a v2-level window
+signal, so it sees about 0.55 V of gate drive at ss, 0 C instead of v2 - VIN (0.2-0.3 V). The
+windows come from the ring taps: side A precharges while r0 is high and r1 low (0.08 T to 0.5 T),
+side B while r1 is high and r0 low, so each precharge starts only after its plate has fallen and
+ends as the plate begins to rise. The transfer PMOS of each side is gated by the other side's
+window (0/v2), which gives it the whole flying node voltage (about 0.7 V) as gate drive; the
+cross-coupled PMOS had 0.3 V and passed 7 nA (3 um). The flying capacitors are 1.15 pF and the
+plate drivers 10/2 um. The plate drivers draw from VIN through a 40 um PMOS whose gate is a
+detector node (an lvt PMOS 0.42/4 from v2 gated at VIN against a mirror of the reference's NMOS
+side), which throttles the plates once v2 is about an lvt PMOS threshold above VIN (0.74 V at
+typical and fast_hot); at ss, 0 C the detector never trips. A start/stop (bang-bang) version of
+the same detector made v2 alternate between 0.62 and 0.72 V from period to period at fast_hot,
+and CK high between 0.383 and 0.435 T (scratch run), so the throttle is continuous.
+
+Failures met on the way, each a scratch run of run 1 of `benches/osc.sp` unless named:
+
+- **The D flop dropped ready for one period** (a missing CK pulse at fast_hot and typical), once
+  the window gates loaded a1 and a1b. Cause: a step of v2 (56 mV in 10 ns, a transfer PMOS
+  turning on) at the flop's clock edge flipped its master. Fix: the windows use their own copies
+  of r1 (from a1, not from t1, whose extra load shortened CK high to 0.39 T), and ready is held
+  by a set-reset latch once the flop has taken it. Transfer PMOS of L = 2 um alone slowed the
+  step, but a pulse was still dropped at typical.
+- **The start-up leg's VIN-gated limiter passes about 0.1 nA at ss, 0 C**, so the reference took
+  150-200 us to start there. Gated at v2 instead (0.42/8) it started at slow_cold within about
+  20 us of the release, but at typical the reference overshot and the CK period then drifted
+  from 1.64 to 1.82 us over 30 us (vn 0.321 to 0.315 V), against a flat 1.82 us with the
+  VIN-gated limiter. A v2-gated limiter of 2 x 0.42/12 beside the VIN-gated one drifted the
+  same. Ending the leg earlier (sense PMOS 0.42/40 in four devices, sense NMOS 7.2 um, a ratio
+  of about 1/700 instead of 1/85) cut the drift to about 4 % at typical; at slow_cold the
+  reference then settles from below.
+
+Attempts at the slow_cold rows in this pass (oscillator_startup, osc_frequency, osc_phase_edge,
+osc_ck_min_pulse, osc_start_step):
+
+1. **Boosted precharge gates alone** (cross-coupled transfer PMOS kept, flying capacitors 0.5
+   pF), scratch runs at slow_cold: with the VIN-gated leg the ring ran only from about 200 us
+   and v2 stayed at 0.61-0.66 V. With a v2-gated leg the pump started at 110 us, but v2 was
+   0.62 V before it and fell to 0.43 V by 240 us, and the phases stopped swinging. The flying
+   nodes then reached VIN in the precharge half, but stayed 90 mV above v2 in the transfer half.
+2. **Window-gated transfer PMOS** (1/1) with 0.5 pF flying capacitors: v2 0.67-0.69 V before
+   the pump, then 0.58 V, and P1 no longer reached 0.9 VIN after 180 us (scratch run). The
+   pull-ups then had about 0.56 V of gate drive and rose in about 1 us.
+3. **1.15 pF flying capacitors and 10/2 um plate drivers**, with the v2-gated leg, no throttle
+   (`signoff sim -j 1 signoff/gemboost.toml osc --corner CORNER`, schematic): slow_cold t_start
+   128.2 us, f 339.9 kHz, edge 8.16 %, ck_min_pulse 0.350 T, start step 0.10 %, awake 80.3 nA;
+   typical 20.7 us, 546.0 kHz, 1.99 %, 0.373 T, 3.33 %, 168.8 nA; fast_hot 8.23 us, 569.8 kHz,
+   1.73 %, 0.347 T, 0.82 %, 405.2 nA. The pump ran at slow_cold for the first time, but the
+   doubler's own switching raised the awake current by 45 nA at typical and 108 nA at fast_hot.
+
+The kept version adds the throttle, the flop fixes above, the earlier end of the leg and a
+16/0.35 pull-up (was 12/0.5). Before the earlier end of the leg, with transfer PMOS of L = 2 um
+and a 20 um throttle, the bench gave at slow_cold 136.0 us, 318.8 kHz, edge 12.95 % (P2 rose in
+0.41 us), 0.350 T, 0.54 %; at typical 22.0 us, 547.1 kHz, 1.52 %, 0.375 T, start step 45.8 %,
+awake 178.6 nA; at fast_hot 7.73 us, 629.2 kHz, 2.79 %, 0.346 T, 42.6 %, 338.8 nA. The throttle
+did not lower the awake current, since the plate drivers' gates and the window logic switch at
+v2 every period whether or not the plates swing fully.
+
+Figures of the kept version, schematic (`signoff sim -j 1 signoff/gemboost.toml osc --corner
+CORNER --out /tmp/osc5/m_CORNER`):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| osc t_start_us | 27.2 | 169.0 | 7.61 |
+| osc f_khz | 546.0 | 324.6 | 627.0 |
+| osc edge_pct | 1.40 | 8.33 | 2.64 |
+| osc ck_min_pulse | 0.398 | 0.3998 | 0.343 |
+| osc iawake_na | 171.8 | 75.1 | 335.0 |
+| osc t_start_step_pct | 24.3 | 2.10 | 12.0 |
+
+At slow_cold gb_osc now starts and clocks the pump: the third full-swing P1 edge comes at 169.0
+us, CK runs at 324.6 kHz with the pump running, and the start moves by 2.1 % with 1 us steps.
+The phase edge is missed there: P2 rises in 0.26 us (0.1 to 0.9 VIN) at the window's start,
+where P1's pull-down and the doubler's window also draw on v2, while P1 rises in 70 ns.
+ck_min_pulse misses by 0.0002 T at slow_cold and by 0.002 T at typical. Settled, CK high is
+0.415-0.418 T, so a drift of the period by more than about 4 % after the first CK edge fails the
+row. At fast_hot (0.343 T) and in the start step at typical (24.3 %) and fast_hot (12.0 %) the
+reference's settling after the leg is still the likely cause; it was not traced at fast_hot in
+this pass. This pass made typical and fast_hot worse than 2d2ada2 in ck_min_pulse (0.408 and
+0.400 T), the start step (7.27 and 9.48 %) and the awake current (124.0 and 296.6 nA; fast_hot
+now misses its 300 nA). The awake current was not worked on.
+
+Open: a start-up limiter whose current does not grow from ss, 0 C to typical (both the
+VIN-gated and the v2-gated ones change by more than ten times), a P2 pull-up that does not share
+its edge with P1's pull-down gate charge, and a doubler whose plate drivers and window gates
+switch only in the periods where v2 needs charge.
 
 ## Pump, divider, wake-up and power-on (gb_stage, gb_pump, gb_div, gb_wake, gb_por)
 
