@@ -805,6 +805,17 @@ REGH/REGL for RUN between the calibrations, but RAILOK never had cause to fall (
 not found yet. The no-load run at fast_hot met the bench's 60-minute limit after 184 periods with
 VOUT at 0.81-0.83 V. The whole CI took 5,473 s.
 
+Two scratch reruns of that fast_hot deck with the logic's clock, reset and next-state nets saved
+(the same netlist, to 120 us) show what happens. With the deck's trapezoidal integration, at
+110.08 us, as CKR rises, TRIM2-0 fall from 1 to 0 and SKIP rises with no edge on the gated clock
+and with D at 0, so the calibrated 00111 becomes 00000 and VOUT settles 60-80 mV low. With
+`method=gear` the first calibration ends elsewhere, and at 116.72 us, as CKR falls, rst_n (the
+synchroniser's output) drops to 0.03 V for about 3 ns while RSTN stays at the rail, which resets
+the state to RUN and starts a new calibration 3 us later. Both are flops changing state at a clock
+edge with their inputs still; VOUT (their supply) moves by under 1 mV. Cause not found yet: a
+flop model upset by the time step at the pump's and CK's edges (a 1 ns largest step was too slow
+to finish), or a real disturbance the saved nets do not show. Open.
+
 ## Comparator (gb_comp)
 
 gb_comp is a StrongARM with an nfet_01v8_lvt pair on continuous-time gates and a 5-bit current
