@@ -152,3 +152,15 @@ landing; ``signoff sim`` is one bench run while designing.
      - a smaller logic with its SAR registers clock-gated off, fewer edges in gb_osc, the KLU solver and a 3 ns largest step, runs that stop once VOUT has stayed in the window for 40 CK periods after calibration; device bypass was tried and left out (it gave a false operating point)
      - ``top`` prints cpu_s_per_period; the README gives each run's figure and the CI time
      - typical 25.1-27.4, fast_hot 13.2-19.8 CPU s a CK period with the cores shared; the whole of ``.ci/run`` took 5,473 s (CI of 6c2c56e, schematic); pending
+   * - Layout fault
+     - major
+     - gb_comp's body taps drawn without their contacts: the wells and substrate float under the devices
+     - the layout script places an mcon under every tap
+     - ``tests/faults/layout_tap_no_mcon.patch`` in ``signoff/gb_comp.toml``, which LVS must catch
+     - caught: the patched copy fails LVS (``signoff run signoff/gb_comp.toml --only lvs`` on a copy)
+   * - Extracted offset
+     - major
+     - the drawn wiring loads X, Y, P and Q unequally and shifts the comparator's threshold
+     - a hand-drawn core mirrored about the centre line; calibration takes out the rest
+     - ``offset`` bench on the extracted gb_comp, 20 samples at each corner, raw mean and sigma beside the schematic's
+     - typical, 20 samples, extracted: raw mean 1.46 mV, sigma 5.25 mV (schematic, CI of 6c2c56e: 2.19 and 5.89 mV), residual at most 2.27 mV; slow_cold and fast_hot run nominal and with 10 samples only (``signoff sim ... offset --corner C``)
