@@ -413,6 +413,42 @@ VIN-gated and the v2-gated ones change by more than ten times), a P2 pull-up tha
 its edge with P1's pull-down gate charge, and a doubler whose plate drivers and window gates
 switch only in the periods where v2 needs charge.
 
+#### Sixth pass
+
+The CK pulse traces of the fifth pass (the ck_min_pulse measures of run 1) show two causes. At
+typical and slow_cold the period moves by only 2-5 % after the first CK edge, but CK high settled
+is only 0.407 T (slow_cold) to 0.417 T (typical), so a small drift fails the row. At fast_hot the
+period grows from 1.32 to 1.59 us over the first 25 us after the first CK edge, so the first pulse
+is 0.343 T of the settled period. CK high is four transitions of stages 2, 3, 4 and 0, the pump
+window the other four, and stage 1's two transitions lie in neither. A faster stage 1 therefore
+lengthens both as fractions of T.
+
+Attempts, each with `signoff sim -j 1 signoff/gemboost.toml osc --corner CORNER --out
+/tmp/osc6/RUN_CORNER` on the schematic:
+
+1. **Stage 1 at six times the others (10.8/15 um, was 3.6/5) and the ready wait's capacitor at
+   200 fF (10 x 10 um, was 130 fF)**, run a. Fast_hot: t_start 12.96 us, f 703.2 kHz, edge 3.00 %,
+   ck_min_pulse 0.418 T, awake 368.5 nA, start step 3.86 %. Typical: 41.19 us, 622.0 kHz, 1.59 %,
+   0.472 T, 200.7 nA, start step 70.6 % (with 1 us steps the first P1 fall comes at 12.4 us
+   against 41.4 us). Slow_cold: the first CK edge came only at 208.0 us (166.8 us before), so the
+   bench's 16 pulses did not fit in its 250 us and every row had no value. The pulses that came
+   were 0.403 T and more (the first one short), at 361 kHz. The larger capacitor was dropped.
+2. **Stage 1 at six times the others alone** (wait capacitor back at 130 fF), run b. Slow_cold:
+   t_start 178.7 us, f 337.5 kHz, edge 6.78 %, ck_min_pulse 0.425 T, start step 2.06 %, awake
+   73.9 nA. Fast_hot: 7.92 us, 703.2 kHz, 3.21 %, 0.369 T, start step 20.2 %, awake 367.9 nA.
+   Typical, from run 1 and 2 of the log: 28.27 us, 622.6 kHz, 1.72 %, 0.474 T, awake 200.0 nA.
+   Run 3 (1 us steps) gave one P1 fall at 21.3 us and no P1 rise after it, so the bench gave no
+   typical figure and the start step there has no value. Not traced.
+
+Neither attempt is kept, and gb_osc stays as the fifth pass left it: attempt 2 meets ck_min_pulse
+at slow_cold with margin and sets the settled CK high at about 0.47 T, but it leaves the typical
+bench without a figure, and at fast_hot the first pulses still come while the period drifts (0.369 T).
+Attempt 1 shows that a later first CK edge cures fast_hot (0.418 T) and costs about 40 us at
+slow_cold, where the bench then has no room for its 16 pulses. The wait would have to be longer
+at fast_hot only, or the drift itself removed. The faster stage 1 raised f by about 12 % and the
+awake current with it (fast_hot 367.9 nA against 335.0). The start step, the awake current and
+the phase edge were not worked on further in this pass.
+
 ## Pump, divider, wake-up and power-on (gb_stage, gb_pump, gb_div, gb_wake, gb_por)
 
 Figures from `signoff sim` of the benches named, on the schematic.
