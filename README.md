@@ -134,6 +134,17 @@ circuit's figures at typical with 100 nA; it takes about half an hour of one cor
 runs the start-up from zero at each corner (DR-5, DR-8; `benches/recorded.toml`) and writes its
 log under `runs/`.
 
+## The drawn comparator
+
+gb_comp is drawn by `layout/gb_comp.tcl` in Magic: rows of single kit devices, a hand-drawn core
+for the StrongARM, its pass gates, holds and steering switches mirrored about the centre line, the
+input pair as ABBA fingers with dummies, and the trim units in a common-centroid array. Every
+bench that includes gb_comp (`top`, `offset`, `noise`, `comp`, `timing`) simulates its extracted
+netlist. `signoff run signoff/gb_comp.toml` checks DRC, LVS and the extraction, times the
+extracted decision at slow_cold, and applies the layout fault.
+
+![gb_comp layout](doc/gb_comp_layout.png)
+
 ## Layout of the repository
 
 | where | what |
@@ -144,7 +155,8 @@ log under `runs/`.
 | `model/gb_model.sv` | real-number model of the analog blocks around the logic |
 | `benches/` | ngspice decks and the command benches; `topmeas.py` measures the whole-circuit runs |
 | `flow/` | gb_ctrl through the kit's stock OpenROAD flow |
-| `signoff/` | the sign-off configuration, the locked rows' copy, the pending list |
+| `layout/gb_comp.tcl` | the Magic script that draws gb_comp (`make layout`; `make layout-png` redraws `doc/gb_comp_layout.png`) |
+| `signoff/` | the sign-off configurations (`gemboost.toml` for the circuit, `gb_comp.toml` for the drawn comparator), the locked rows' copy, the pending list |
 | `tests/` | tests of the project's own measurements (`tests/cases/` holds their inputs) and planted faults (`tests/faults/`) |
 | `doc/` | design notes (failures met, attempts at missed limits) and the design-review table |
 
