@@ -852,6 +852,16 @@ edge with their inputs still; VOUT (their supply) moves by under 1 mV. Cause not
 flop model upset by the time step at the pump's and CK's edges (a 1 ns largest step was too slow
 to finish), or a real disturbance the saved nets do not show. Open.
 
+### The whole circuit with the drawn gb_comp, the fifth-pass gb_osc and the new gb_wake
+
+What ran: `signoff sim -j 1 signoff/gemboost.toml top --corner typical --at iload=1e-7` on the
+merged cells, gb_comp extracted. Decisions 0 0 1 1 1 1 (settle, then MSB first), trim 01111, in
+the window after 61 CK periods, within 32.7 mV of 0.90 V, 15.6 % efficiency at 1.73 uA from VIN
+(17.2 % before, as gb_osc awake now takes 172 nA against 124), TAP 2.28 mV above VREF at the first
+trip, VIN dips 23.4 mV, 17.0 CPU s a CK period with five other simulations on the machine.
+At slow_cold gb_osc now starts (169 us on its own bench), but gb_wake needs about 650 us to raise
+WAKE at 0.38 V, 0 C (wake_delay), so the top runs there still reach the bench's 300 us with no CK.
+
 ## Comparator (gb_comp)
 
 gb_comp is a StrongARM with an nfet_01v8_lvt pair on continuous-time gates and a 5-bit current
