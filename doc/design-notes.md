@@ -1110,6 +1110,27 @@ Ten samples at fast_hot (`signoff sim -j 1 signoff/gemboost.toml offset --corner
 1.21 mV and sigma 4.96 mV, LSB 2.98-3.52 mV, DNL at most 0.122 LSB, range at least 43.1 mV, and
 steps from code 0 to 1 of 3.0-7.3 mV.
 
+### Extracted offset over 20 samples at each corner
+
+What ran: the offset bench in the CI run of 900514b, gb_comp extracted, 20 fixed-seed samples a
+corner.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| residual (R3, <= 3 mV) | 0.11-2.27 mV | 0.11-**14.39** mV | 0.19-2.89 mV |
+| raw offset, mean and sigma | 1.46, 5.25 mV | 1.19, 4.92 mV | 1.66, 5.31 mV |
+| schematic (CI of 6c2c56e), mean and sigma | 2.19, 5.89 mV | 2.01, 5.80 mV | 2.49, 5.81 mV |
+| LSB at codes 15-16 | 2.70-3.08 mV | 2.83-3.36 mV | 2.98-3.52 mV |
+| DNL | <= 0.049 LSB | <= 0.114 LSB | <= 0.145 LSB |
+| range | >= 42.5 mV | >= **35.9** mV | >= 43.1 mV |
+
+The layout's own asymmetry moves the mean by -0.7 to -0.8 mV at every corner. At slow_cold two
+samples miss R3: sample 15 (raw -5.59 mV) ends at code 24 and sample 1 (raw +11.3 mV) at code
+9, 14.4 and 6.7 mV off, so the SAR took a wrong decision at least once in each. The extracted
+decision at slow_cold takes 626 ns of the 660 ns the clock contract gives, and a decision near
+the threshold takes longer still, so the likely cause is a decision not finished by the strobe's
+end. Five samples at slow_cold have under 40 mV of range. Not fixed.
+
 ### Failures and fixes of the layout
 
 - **The extracted comparator does not decide within a strobe** (`signoff sim
