@@ -163,4 +163,4 @@ landing; ``signoff sim`` is one bench run while designing.
      - the drawn wiring loads X, Y, P and Q unequally and shifts the comparator's threshold
      - a hand-drawn core mirrored about the centre line; calibration takes out the rest
      - ``offset`` bench on the extracted gb_comp, 20 samples at each corner, raw mean and sigma beside the schematic's
-     - typical, 20 samples, extracted: raw mean 1.46 mV, sigma 5.25 mV (schematic, CI of 6c2c56e: 2.19 and 5.89 mV), residual at most 2.27 mV; slow_cold and fast_hot run nominal and with 10 samples only (``signoff sim ... offset --corner C``)
+     - 20 samples a corner, extracted (CI of 900514b): raw mean 1.46 / 1.19 / 1.66 mV and sigma 5.25 / 4.92 / 5.31 mV against 2.19 / 2.01 / 2.49 and 5.89 / 5.80 / 5.81 mV on the schematic (CI of 6c2c56e); residual at most 2.27 / 14.39 / 2.89 mV, so R3 is missed at slow_cold (two samples with a wrong SAR decision); pending
