@@ -25,37 +25,37 @@ landing; ``signoff sim`` is one bench run while designing.
      - slow_cold, 100 nA: TAP lags VOUT by several clock periods and the loop over- and undershoots
      - an equal MIM unit across each diode of gb_div, so TAP = 2/3 VOUT at every frequency
      - ``divider_step`` bench (16 mV, 20 ns step and 24 mV/us ramp), row divider_settle <= 1 mV
-     - met: 0.42 / 0.37 / 0.31 mV (CI of 6c2c56e, schematic)
+     - met: 0.38 / 0.34 / 0.28 mV (CI of 900514b, schematic)
    * - DR-2
      - major
      - SKIP reaches gb_osc after a phase has started: runt phases, extra pulses
      - the strobe lands 0.1 T after the last toggle, gb_osc latches SKIP in the VIN domain before the period's first toggle
      - ``timing`` bench (gb_osc, gb_pump, gb_lvl, gb_rstup, gb_comp, gb_logic; TAP falling through VREF by 0.05 mV a period): rows timing_phase >= 0.40 T, timing_overlap 0 ns, timing_cycles 0
-     - fast_hot met: shortest phase 0.410 T, 0 ns overlap, 0 missed cycles; slow_cold no value, gb_osc gives no CK (CI of 6c2c56e, schematic); pending
+     - @DR2NEW@
    * - DR-3
      - critical
      - holding the pump with both phases low drains VOUT back to VIN
      - the pump rests at P1 high, P2 low
      - ``pump_hold`` bench, 100 held periods at 0.90 V (row pump_hold_droop, reported)
-     - reported: 4.9 / -0.6 / 11.5 mV over 100 held periods at 0.90 V (CI of 6c2c56e, schematic)
+     - reported: 4.9 / -0.6 / 11.5 mV over 100 held periods at 0.90 V (CI of 900514b, schematic)
    * - DR-4
      - critical
      - light lost, or a dark start with VOUT at 0.80 V: RSTN never falls, the logic keeps any state
      - fail-safe gb_rstup, asynchronous-reset flops, the comparator's latch cleared by RSTN
      - ``rstup`` bench (rows rstup_fall <= 10 us, rstup_release) and the planted fault rstup_out_on_vin
-     - met: 2.21 / 5.61 / 2.76 us, released at each; the planted fault rstup_out_on_vin caught (CI of 6c2c56e, schematic)
+     - met: 2.21 / 5.61 / 2.76 us, released at each; the planted fault rstup_out_on_vin caught (CI of 900514b, schematic)
    * - DR-5
      - critical
      - start-up from zero at slow_cold: the logic leaves reset at too low a rail and keeps a wrong trim, or the pump runs VOUT towards 5 VIN
      - RAILOK from the logic's own device types, first trip on two high decisions, OVP above about 1.0 V
      - ``por`` bench (rows railok_rise, ovp_rise); recorded start-up from zero (``make startup``, results in ``runs/``)
-     - por rows met: RAILOK 0.811 / 0.867 / 0.713 V, OVP 1.063 / 1.048 / 1.017 V (CI of 6c2c56e, schematic); the recorded start-up from zero is not recorded yet (``make startup``: at 13-27 CPU s a CK period, the 1-2 ms from dark is several CPU hours a corner); pending
+     - por rows met: RAILOK 0.811 / 0.867 / 0.713 V, OVP 1.068 / 1.041 / 1.035 V (CI of 900514b, schematic); the recorded start-up from zero is not recorded yet (``make startup``: at 16-24 CPU s a CK period, the 1-2 ms from dark is several CPU hours a corner; a typical run was started and stopped at 250 us); pending
    * - DR-6
      - major
      - cycles counted on P1, which stops while the pump is held
      - count CK periods
      - ``tests/test_topmeas.py`` (P1 gated off for 7 periods, then 3 of 4; a missing CK fails)
-     - met: the cycle-count tests of ``tests/test_topmeas.py`` pass (CI of 6c2c56e)
+     - met: the cycle-count tests of ``tests/test_topmeas.py`` pass (CI of 900514b)
    * - DR-7
      - major
      - the model's start-up uses parameters taken at the corner's input, about 20 times off at 0.38 V
@@ -67,91 +67,91 @@ landing; ``signoff sim`` is one bench run while designing.
      - a stiff photodiode hid the pump's inrush
      - a fixed-junction photodiode model, Isc = 5 uA at 0.38 V scaling with Voc, soft start of gb_osc
      - ``photodiode`` bench (rows photodiode_voc <= 1 mV, photodiode_isc <= 2 %); the recorded start-up run
-     - met: Voc error 0.0002 mV, Isc error 0.004 % at worst (CI of 6c2c56e, schematic); the recorded start-up run is not recorded yet
+     - met: Voc error 0.0002 mV, Isc error 0.004 % at worst (CI of 900514b, schematic); the recorded start-up run is not recorded yet
    * - DR-9
      - major
      - fast_hot: pump switch leakage takes R7; sized for leakage, the pump starves at slow_cold
      - the trade stated; the stage bench reports both ends
      - ``stage`` bench (rows stage_ron_c <= 10 %, stage_reverse_charge reported)
-     - R_on C 0.58 / 9.12 / 0.72 % of T (met); reverse charge 7.1 / -0.2 / 14.4 fC a period, reported (CI of 6c2c56e, schematic)
+     - R_on C 0.58 / 9.12 / 0.72 % of T (met); reverse charge 7.1 / -0.2 / 14.4 fC a period, reported (CI of 900514b, schematic)
    * - DR-10
      - major
      - the held phase drivers leak 70 nA to 0.7 uA asleep
      - phase drivers behind an EN header, NMOS-only
      - ``sleep`` bench with the real drivers (R5)
-     - met: 29.5 nA at 0.20 V, fast_hot, with the real drivers (CI of 6c2c56e, schematic)
+     - met: 29.9 nA at 0.20 V, fast_hot, with the real drivers (CI of 900514b, schematic)
    * - DR-11
      - major
      - whole-circuit runs too long for CI
      - smaller logic, runs that stop once decided, save only measured nodes
      - ``top`` prints cpu_s_per_period; the README records the CI time
-     - slow_cold: no CK, so each of the three runs ran to its 1 ms end, about 2,080 s; typical 25.1-27.4 and fast_hot 13.2-19.8 CPU s a period with the cores shared (CI of 6c2c56e, schematic); pending
+     - slow_cold: no CK within the bench's 300 us (gb_wake takes 455-813 us there), so each run stops there without a figure; typical 22.2-23.6 and fast_hot 16.2 CPU s a period with the cores shared (CI of 900514b, schematic, gb_comp extracted); pending
    * - DR-12
      - major
      - the trim's range and LSB do not track the pair's gm, and DNL was left out of the residual
      - replica-referenced trim current
      - ``offset`` bench prints the LSB at codes 15-16 and 0-1 and the end-of-range offsets
-     - met: LSB at codes 15-16 2.77-3.17 / 2.77-3.17 / 3.08-3.55 mV, range at least 41.2 / 40.7 / 41.7 mV over 20 samples; codes 0-1 and the end-of-range offsets printed (CI of 6c2c56e, schematic)
+     - LSB at codes 15-16 2.70-3.08 / 2.83-3.36 / 2.98-3.52 mV over 20 samples (met); range at least 42.5 / 35.9 / 43.1 mV (missed at slow_cold); codes 0-1 and the end-of-range offsets printed (CI of 900514b, schematic, gb_comp extracted); pending
    * - R2-1
      - major
      - the droop while the pump is held for calibration trips RAILOK and the die recalibrates without end
      - RAILOK hysteresis
      - ``por`` bench, row railok_hysteresis >= 60 mV
-     - met: 76.4 / 86.8 / 77.4 mV (CI of 6c2c56e, schematic); the fast_hot ``top`` run still calibrates four times, for a cause not found yet (design notes, the whole circuit)
+     - met: 76.4 / 86.7 / 77.3 mV (CI of 900514b, schematic, gb_comp extracted); the fast_hot ``top`` runs still recalibrate or lose their trim, through flop upsets at CK edges (design notes, the whole circuit)
    * - R2-2
      - major
      - vout_dev_mv from the final window entry cannot exceed its limit
      - deviation measured from the first moment inside after CAL falls
      - ``tests/test_topmeas.py`` (an excursion to 0.958 V after CAL gives 58 mV)
-     - met: the excursion test of ``tests/test_topmeas.py`` passes (CI of 6c2c56e)
+     - met: the excursion test of ``tests/test_topmeas.py`` passes (CI of 900514b)
    * - DR-13
      - critical
      - yosys re-encodes the state and drops its default branch; unused codes absorb; flops on two clock edges; reset released before a clean clock; a new calibration starts where the last ended
      - state register kept as written, every code to RUN with CAL = SKIP = 0, one buffered clock edge, synchronised reset release, SAR from mid code
      - ``logic`` bench: gate-level recovery from every state code and one-bit flip (row logic_recovery 0); ``seq`` bench of gb_osc, gb_lvl, gb_rstup and gb_logic against the RTL (row seq_mismatches 0)
-     - logic_recovery 0 (gate-level) met; seq_mismatches 0 of 21 edges at typical and fast_hot, no value at slow_cold, where gb_osc gives no CK (CI of 6c2c56e, schematic); pending
+     - @DR13NEW@
    * - DR-14
      - major
      - the ring starts from numerical noise and passes runt CK pulses while it builds up
      - an EN-held ring stage launches the first edge; CK and the phases wait for several ring periods
      - ``osc`` bench: rows osc_ck_min_pulse >= 0.4 T and osc_start_step <= 10 % (1 us largest step)
-     - typical met (0.446 T, 0.67 %); fast_hot 0.423 T, start step 35.0 % (missed); slow_cold no CK (CI of 6c2c56e, schematic); pending
+     - CK pulse 0.399 / 0.3999 / 0.344 T, start step 50.6 / 1.46 / 31.1 % (CI of 900514b, schematic, gb_comp extracted); pending
    * - DR-15
      - critical
      - RAILOK stays high while VOUT falls at 1 mV/us, and the logic runs at a 0.46 V rail
      - RAILOK's sense branch on nanoamperes
      - ``por`` bench with a 1.5 mV/us fall: rows railok_droop >= 0.60 V and railok_fall_delay <= 10 us
-     - met: RAILOK falls at 0.743 / 0.787 / 0.643 V, 5.67 / 4.66 / 5.04 us after the droop crosses (CI of 6c2c56e, schematic)
+     - met: RAILOK falls at 0.743 / 0.787 / 0.644 V, 5.65 / 4.56 / 5.57 us after the droop crosses (CI of 900514b, schematic, gb_comp extracted)
    * - DR-16
      - critical
      - slow_cold: no clock; fast_hot: 1.73 MHz and 15 uA running; typical: 151 nA awake
      - a self-biased PTAT starving current on gb_osc's 2 VIN rail, started by a leg that switches itself off
      - ``osc`` bench: rows osc_frequency, oscillator_startup, osc_awake_current
-     - osc_frequency 558 / no CK / 608 kHz, oscillator_startup 53.2 / no CK / 11.5 us, awake current 123.9 nA typical (missed, 50 nA) and 296.9 nA fast_hot (CI of 6c2c56e, schematic); pending
+     - met: osc_frequency 546 / 325 / 628 kHz, oscillator_startup 27.2 / 169.0 / 7.61 us; awake current 170.3 nA typical and 334.9 nA fast_hot missed (CI of 900514b, schematic, gb_comp extracted); pending
    * - DR-17
      - major
      - gb_lvl takes 135 fC a period and falls 172 ns late; no output at slow_cold
      - CK leaves gb_osc at its 2 VIN swing, so gb_lvl is an inverter chain on the rail
      - ``lvl`` bench: rows lvl_delay <= 330 ns, lvl_edge <= 5 ns, lvl_rail_charge <= 30 fC
-     - met: delay 8.6 / 54.9 / 2.9 ns, edge 0.84 / 3.65 / 0.75 ns, 13.7 / 12.5 / 20.4 fC a period (CI of 6c2c56e, schematic); the crossing sf, 0.38 V, 0 C gives a 7.86 ns edge (runs/crossings)
+     - met: delay 9.8 / 63.2 / 3.3 ns, edge 0.80 / 2.85 / 0.44 ns, 16.8 / 15.4 / 28.5 fC a period (CI of 900514b, schematic, gb_comp extracted); the crossing sf, 0.38 V, 0 C gives a 5.13 ns edge (runs/crossings)
    * - DR-18
      - major
      - a capacitor trim on sampled floating gates, right only with gear integration and 2 ns steps; the first trip 42-44 mV off in ``top``
      - the specification's current trim, replica-referenced, continuous-time inputs
      - ``offset`` bench (R3, LSB, DNL, range); ``top`` prints tap_trip_mv
-     - met: R3 1.78 / 1.91 / 1.20 mV over 20 samples, DNL at most 0.128 LSB; TAP at the first trip 1.21 mV typical and 1.07 mV fast_hot, no value at slow_cold (CI of 6c2c56e, schematic)
+     - R3 2.27 / 14.39 / 2.89 mV over 20 samples, extracted (missed at slow_cold, two wrong SAR decisions); TAP at the first trip 2.28 mV typical and 4.95 mV fast_hot, no value at slow_cold (CI of 900514b, schematic, gb_comp extracted); pending
    * - DR-19
      - minor
      - fast_hot: VIN dips 60-70 mV at every pump edge
      - a 64 pF MIM reservoir from VIN to VSS in gb_top
      - ``top`` prints vin_dip_mv
-     - met at typical (19.0 mV) and fast_hot (28.3 mV at 0.50 V); no value at slow_cold (CI of 6c2c56e, schematic)
+     - typical 23.4 mV met; fast_hot 35.3 mV at 0 nA missed; no value at slow_cold (CI of 900514b, schematic, gb_comp extracted); pending
    * - DR-20
      - major
      - a ``top`` run took 7-16 CPU s a CK period and CI about 55 minutes
      - a smaller logic with its SAR registers clock-gated off, fewer edges in gb_osc, the KLU solver and a 3 ns largest step, runs that stop once VOUT has stayed in the window for 40 CK periods after calibration; device bypass was tried and left out (it gave a false operating point)
      - ``top`` prints cpu_s_per_period; the README gives each run's figure and the CI time
-     - typical 25.1-27.4, fast_hot 13.2-19.8 CPU s a CK period with the cores shared; the whole of ``.ci/run`` took 5,473 s (CI of 6c2c56e, schematic); pending
+     - typical 22.2-23.6, fast_hot 16.2 CPU s a CK period with the cores shared; the whole of ``.ci/run`` took @CITIME@ s (CI of 900514b, schematic, gb_comp extracted); pending
    * - Layout fault
      - major
      - gb_comp's body taps drawn without their contacts: the wells and substrate float under the devices
