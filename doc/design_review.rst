@@ -109,7 +109,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - yosys re-encodes the state and drops its default branch; unused codes absorb; flops on two clock edges; reset released before a clean clock; a new calibration starts where the last ended
      - state register kept as written, every code to RUN with CAL = SKIP = 0, one buffered clock edge, synchronised reset release, SAR from mid code
      - ``logic`` bench: gate-level recovery from every state code and one-bit flip (row logic_recovery 0); ``seq`` bench of gb_osc, gb_lvl, gb_rstup and gb_logic against the RTL (row seq_mismatches 0)
-     - @DR13NEW@
+     - met: logic_recovery 0 (gate-level); seq_mismatches 0 of 21 edges at typical, slow_cold and fast_hot (CI of 900514b, schematic)
    * - DR-14
      - major
      - the ring starts from numerical noise and passes runt CK pulses while it builds up

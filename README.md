@@ -88,7 +88,7 @@ Rows of the project's own, from the same run:
 | stage_ron_c (DR-9) | <= 10 % of T | 0.58 / 9.12 / 0.72 | met |
 | stage_reverse_charge (DR-9) | reported | 7.1 / -0.2 / 14.4 fC a period | reported |
 | logic_recovery (DR-13) | 0 | 0 (gate-level) | met |
-| seq_mismatches (DR-13) | 0 | 0 / @SEQSC@ / 0 | @SEQST@ |
+| seq_mismatches (DR-13) | 0 | 0 / 0 / 0 | met |
 | osc_ck_min_pulse, osc_start_step (DR-14) | >= 0.4 T, <= 10 % | 0.399 T, 50.6 % / 0.3999 T, 1.46 % / 0.344 T, 31.1 % | pending |
 | osc_frequency (DR-16) | 300-1500 kHz | 546 / 325 / 628 | met |
 | osc_awake_current (DR-16) | <= 50 nA typical, <= 300 nA fast_hot | 170.3 / 75.1 (reported) / 334.9 | pending |
