@@ -31,7 +31,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - SKIP reaches gb_osc after a phase has started: runt phases, extra pulses
      - the strobe lands 0.1 T after the last toggle, gb_osc latches SKIP in the VIN domain before the period's first toggle
      - ``timing`` bench (gb_osc, gb_pump, gb_lvl, gb_rstup, gb_comp, gb_logic; TAP falling through VREF by 0.05 mV a period): rows timing_phase >= 0.40 T, timing_overlap 0 ns, timing_cycles 0
-     - @DR2NEW@
+     - fast_hot met: shortest phase 0.424 T, 0 ns overlap, 0 missed cycles; slow_cold no value, the run meets its 30-minute limit (CI of 900514b, schematic, gb_comp extracted); pending
    * - DR-3
      - critical
      - holding the pump with both phases low drains VOUT back to VIN

@@ -53,7 +53,7 @@ in `signoff/pending` with its reason.
 | R5 sleep_current | sleep.iin_na at 0.20 V | <= 50 nA | - / - / 29.9 | met |
 | R6 quiescent_current | top.iin_ua, no load | <= 0.6 uA | 0.935 / - / - | pending |
 | R7 efficiency_typical | top.eff_pct, 0.45 V, 100 nA | >= 8 % | 15.6 / - / - | met |
-| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / @EFFSC@ / @EFFFH@ | pending |
+| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / no CK / 8.31 | pending |
 | stretch efficiency | top.eff_pct | >= 18 % | 15.6 | missed (stretch) |
 | main_typical | top.cycles_to_window, 100 nA | <= 150 | 61 / - / - | met |
 | main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 34 and 61 / no CK / 150 at 0 nA, no value at 100 nA | pending |
@@ -77,7 +77,7 @@ Rows of the project's own, from the same run:
 | Row | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|
 | divider_settle (DR-1) | <= 1 mV | 0.38 / 0.34 / 0.28 | met |
-| timing_phase, timing_overlap, timing_cycles (DR-2) | >= 0.4 T, 0 ns, 0 | - / @TIMSC@ / @TIMFH@ | pending |
+| timing_phase, timing_overlap, timing_cycles (DR-2) | >= 0.4 T, 0 ns, 0 | - / no value (the run meets its 30-minute limit) / 0.424 T, 0 ns, 0 | pending |
 | pump_hold_droop (DR-3) | reported | 4.9 / -0.6 / 11.5 mV over 100 held periods | reported |
 | rstup_fall, rstup_release (DR-4) | <= 10 us, released | 2.21 / 5.61 / 2.76 us, released at each | met |
 | railok_rise, ovp_rise (DR-5) | 0.70-0.88 V, 0.98-1.10 V | 0.811 / 0.867 / 0.713 V and 1.068 / 1.041 / 1.035 V | met |
@@ -110,7 +110,7 @@ Rows of the project's own, from the same run:
 | top, typical, 100 nA | 22.2 | 111 periods |
 | top, fast_hot, 0 nA | 16.2 | 191 periods |
 | top, fast_hot, 100 nA | no value | stopped by the bench's 60-minute limit after 216 periods |
-| top, fast_hot, 100 nA, 0.45 V | @CPUFH45@ | |
+| top, fast_hot, 100 nA, 0.45 V | 13.6 | 132 periods |
 | top, slow_cold (three runs) | no value | no CK; each stops at the bench's 300 us (DR-11) |
 
 These were measured with the other benches of the run sharing the 8 cores, so they are above the
