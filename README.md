@@ -114,8 +114,9 @@ Rows of the project's own, from the same run:
 | top, slow_cold (three runs) | no value | no CK; each stops at the bench's 300 us (DR-11) |
 
 These were measured with the other benches of the run sharing the 8 cores, so they are above the
-4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run` took @CITIME@ s,
-against the 30-minute aim.
+4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run` on 900514b had run for 100 minutes when this table was written, with the
+slow_cold top run at 0.45 V still going (71 CK periods by 420 us, not yet calibrated); on 6c2c56e
+it took 5,473 s. Both are far over the 30-minute aim.
 
 ## Sign-off
 
