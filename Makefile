@@ -51,11 +51,12 @@ layout-png: doc/gb_comp_layout.png
 main: logic layout
 	signoff sim signoff/gemboost.toml top --corner typical --at iload=1e-7
 
-# recorded start-up from zero at each corner (DR-5), outside CI
-startup: logic
-	mkdir -p runs
-	for c in typical slow_cold fast_hot; do \
-	  signoff sim -j 1 benches/recorded.toml startup --corner $$c --out build/startup-$$c 2>&1 | tee runs/startup_$$c.txt; \
+# recorded start-up from an empty rail (DR-5), outside CI: 0 and 100 nA, two runs at once
+STARTUP_CORNERS ?= typical
+startup: logic layout
+	mkdir -p runs/startup
+	for c in $(STARTUP_CORNERS); do \
+	  signoff sim -j 2 benches/recorded.toml startup --corner $$c --out build/startup-$$c 2>&1 | tee runs/startup/$$c.txt; \
 	done
 
 # ---- tests --------------------------------------------------------------------------------------

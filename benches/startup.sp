@@ -1,6 +1,8 @@
-* startup: the whole gemboost from zero, the photodiode ramped to 0.38 V in 0.5 ms (DR-5, DR-8)
-* VOUT starts at 0 on the 100 pF load with 100 nA. The run stops once calibrated and inside
-* 0.90 V +-45 mV for 40 CK periods, or with no CK 1 ms after the ramp began, or at 3 ms.
+* startup: the whole gemboost from an empty rail, the photodiode ramped to 0.38 V in 0.5 ms (DR-5, DR-8)
+* VOUT starts at 0 V on the 100 pF load, with a resistor that draws {iload} at 0.90 V (a current
+* sink would pull the empty rail below ground). VREF 0.600 V through 10 kOhm, as in top.
+* The run stops once calibrated and inside 0.90 V +-45 mV for 40 CK periods, with no CK 1 ms after
+* the ramp began, with the rail still under 0.30 V 300 us after CK began, or at 3 ms.
 .include photodiode.inc
 .include ../cells/gb_pump.spice
 .include ../cells/gb_top.spice
@@ -11,11 +13,13 @@ XTOP  vin vout vref 0 gb_top
 Vrefs vrs 0 0.6
 Rref  vrs vref 10k
 Cload vout 0 100p
-Iload vout 0 100n
+.param iset = {iload}
+Rload vout 0 {0.9/max(iset,1e-18)}
+.ic v(vout)=0
 .option klu
 
-.save v(vin) v(vout) v(xtop.ck) v(xtop.wake) v(xtop.railok) v(xtop.cal) v(xtop.rstn) v(xtop.ovp)
-.save v(xtop.trim4) v(xtop.trim3) v(xtop.trim2) v(xtop.trim1) v(xtop.trim0)
+.save v(vin) v(vout) v(xtop.ck) v(xtop.wake) v(xtop.railok) v(xtop.ovp) v(xtop.cal) v(xtop.rstn)
+.save v(xtop.skip) v(xtop.tap) v(xtop.trim4) v(xtop.trim3) v(xtop.trim2) v(xtop.trim1) v(xtop.trim0)
 .control
 set num_threads=1
 stop when time > 50u
@@ -26,11 +30,18 @@ let nck = 0
 let calfell = 0
 let ncal = 0
 let done = 0
+let tck = 0
+let tprev = -1
 while done = 0
   let tnow = time[length(time)-1]
   if tnow > 2.99m
     break
   end
+  if tnow <= tprev
+    echo "startup: the transient stopped at $&tnow s"
+    break
+  end
+  let tprev = tnow
 
 * count CK periods; CAL has fallen once it has risen and is low again
   let up = (v(xtop.ck) gt 0.5*v(vin))
@@ -43,6 +54,23 @@ while done = 0
       break
     end
   end
+  if nck >= 2
+    if tck = 0
+      let tck = tnow
+    end
+  end
+
+* a rail that has not left the dead zone 300 us after CK began will not
+  let vnow = v(vout)[nn-1]
+  if tck > 0
+    if tnow > tck + 300u
+      if vnow < 0.3
+        echo "startup: VOUT still at $&vnow V 300 us after CK began"
+        break
+      end
+    end
+  end
+
   let ch = (v(xtop.cal) gt 0.5*v(vout))
   let re = ch[1,nn-1] * (1 - ch[0,nn-2])
   let nrise = mean(re) * length(re)
@@ -68,7 +96,7 @@ while done = 0
       end
     end
   end
-  echo "startup: t = $&tnow s, CK periods $&nck, CAL fallen $&calfell"
+  echo "startup: t = $&tnow s, VOUT $&vnow V, CK periods $&nck, CAL fallen $&calfell"
   if done = 0
     let tn = tnow + 50u
     delete all
@@ -97,6 +125,23 @@ echo "calibrated = $&calfell"
 echo "in_window = $&done"
 let tend_us = tend*1e6
 echo "t_end_us = $&tend_us"
+
+* calibrated and inside the window for good: the last of CAL falling and VOUT entering the window
+* (from below, or from above if it went over), from the start of the ramp
+if done = 1
+  meas tran t_in when v(vout)=0.855 cross=last
+  meas tran t_calfall when v(xtop.cal)=0.4 fall=last
+  let t_ok = t_in + (t_calfall - t_in)*(t_calfall gt t_in)
+  if vout_max > 0.945
+    meas tran t_over when v(vout)=0.945 cross=last
+    let t_ok = t_ok + (t_over - t_ok)*(t_over gt t_ok)
+  end
+  let t_window_ms = (t_ok - 1u)*1e3
+  echo "t_window_ms = $&t_window_ms"
+end
+* waveforms for a look by hand, in the run folder
+set wr_singlescale
+wrdata startup.dat v(vout) v(vin) v(xtop.wake) v(xtop.railok) v(xtop.ovp) v(xtop.rstn) v(xtop.cal) v(xtop.skip) v(xtop.tap)
 rusage time
 .endc
 .end

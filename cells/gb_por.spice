@@ -13,9 +13,10 @@ XCA2 HR DA1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XCA3 DA3 HR sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCA4 DA3 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * the eight stack gates on DA3 couple about 0.56 pF to their channels, which follow VOUT; these units
-* from DA3 to VSS keep the tap near VOUT/4 while VOUT moves (sized on OVP at slow_cold)
-XCA5 DA3 VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCA6 DA3 VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* from DA3 to VSS keep the tap near VOUT/4 while VOUT moves. Sized on OVP's rise at slow_cold, where
+* the diodes take about a second to correct the tap: from an empty rail the capacitors alone set it.
+XCA5 DA3 VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCA6 DA3 VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * RAILOK compares an hvt PMOS with VSG = VOUT (the logic's pull-up type, in weak inversion here)
 * against a sink mirrored from a long lvt PMOS stack in strong inversion. The sink spreads about 9
@@ -89,25 +90,33 @@ XMFN FB XR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.0
 XMPO XO DA3 VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XMNO XO DA3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=7.56 ps=7.56
 
-* VIN side, lvt devices (they switch at 0.2 V); an input at or above VIN keeps the PMOS off, and
-* without VIN every output is low. An off lvt PMOS at VSG = 0 leaks 0.7 nA at fast_hot, so the
-* gates of the PMOS that are off in operation swing to VOUT (FB, FBB, OVPB) where they can.
-XIR1P RAILOK FB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XIR1N RAILOK FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
-* FBB = RAILOK at VOUT swing, for the RSTV gate
-XFBP FBB FB VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XFBN FBB FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
-* OVP: first inverter on VOUT with a long, narrow pull-up and a small NMOS (XO's load)
+* RAILOK = not FB, on VOUT so that a dead rail reads low. Standard-threshold pull-up: an lvt one
+* leaked RAILOK to 40 % of VIN at a 0.25 V rail at fast_hot.
+XFBP RAILOK FB VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XFBN RAILOK FB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
+* OVP: two inverters on VOUT, for the same reason; the first light on XO, the second with an hvt
+* pull-up (OVPB sits at VOUT) and an lvt NMOS that holds OVP low at a low rail
 XIO1P OVPB XO VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XIO1N OVPB XO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XIO2P OVP OVPB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XIO2N OVP OVPB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XIO2P OVP OVPB VOUT VOUT sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XIO2N OVP OVPB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=2.00 ps=2.00
+
+* dead-rail clamp: DEAD, on VIN, holds XR and XO low until VOUT nears VIN (0.30 / 0.38 / 0.48 V at
+* the three corners). Below about 0.5 V the sense currents are femtoamperes at ss, 0 C, and a
+* rising VOUT couples both nodes up through their junctions. The PMOS gate sits above VIN in
+* operation, so it is hard off.
+XDP DEAD VOUT VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XDN DEAD VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=2.00 ps=2.00
+* clamps long, for a few pA off at fast_hot
+XCR XR DEAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XCO XO DEAD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=2.00 ps=2.00
+
 * RSTV = WAKE AND RAILOK: NAND (series NMOS twice as wide) and an inverter; a small output
 * inverter keeps RSTVB light for the weak pull-ups
 XNAP1 RSTVB WAKE VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
-XNAP2 RSTVB FBB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
+XNAP2 RSTVB RAILOK VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XNAN1 RSTVB WAKE NA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XNAN2 NA FBB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XNAN2 NA RAILOK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XISP RSTV RSTVB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=2.00 ps=2.00
 XISN RSTV RSTVB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.84 ps=2.84
 
@@ -121,4 +130,5 @@ CWFB FB VSS 2f
 CWXO XO VSS 3f
 CWOB OVPB VSS 3f
 CWSB RSTVB VSS 3f
+CWDD DEAD VSS 2f
 .ends gb_por

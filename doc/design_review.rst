@@ -152,6 +152,12 @@ landing; ``signoff sim`` is one bench run while designing.
      - a smaller logic with its SAR registers clock-gated off, fewer edges in gb_osc, the KLU solver and a 3 ns largest step, runs that stop once VOUT has stayed in the window for 40 CK periods after calibration; device bypass was tried and left out (it gave a false operating point)
      - ``top`` prints cpu_s_per_period; the README gives each run's figure and the CI time
      - typical 22.2-23.6, fast_hot 16.2 CPU s a CK period with the cores shared; the whole of ``.ci/run`` ran over 100 minutes (5,473 s on 6c2c56e) (CI of 900514b, schematic, gb_comp extracted); pending
+   * - Empty rail
+     - critical
+     - from an empty rail OVP and RAILOK read high, so the pump never runs
+     - both made on VOUT, active high; a VIN-side clamp holds the sense nodes until VOUT nears VIN
+     - ``por_start`` rows, fault por_ovp_on_vin, recorded ``startup``
+     - por_start rows met at each corner (signoff sim of this landing, schematic); the recorded start-up is in the design notes
    * - Layout fault
      - major
      - gb_comp's body taps drawn without their contacts: the wells and substrate float under the devices

@@ -72,7 +72,9 @@ the loop loses its trim to flops that change state at a CK edge with their input
 (`doc/design-notes.md`, the whole circuit). The crossings beyond the three corners were run once
 outside CI and are in `runs/crossings/README.md`.
 
-Rows of the project's own, from the same run:
+Rows of the project's own, from the same run but for gb_por's rows (`por` and `por_start`),
+which come from `signoff sim signoff/gemboost.toml por --corner C` (and `por_start`) on the
+schematic of this landing:
 
 | Row | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|
@@ -80,10 +82,12 @@ Rows of the project's own, from the same run:
 | timing_phase, timing_overlap, timing_cycles (DR-2) | >= 0.4 T, 0 ns, 0 | - / no value (the run meets its 30-minute limit) / 0.424 T, 0 ns, 0 | pending |
 | pump_hold_droop (DR-3) | reported | 4.9 / -0.6 / 11.5 mV over 100 held periods | reported |
 | rstup_fall, rstup_release (DR-4) | <= 10 us, released | 2.21 / 5.61 / 2.76 us, released at each | met |
-| railok_rise, ovp_rise (DR-5) | 0.70-0.88 V, 0.98-1.10 V | 0.811 / 0.867 / 0.713 V and 1.068 / 1.041 / 1.035 V | met |
-| railok_hysteresis (R2-1) | >= 60 mV | 76.4 / 86.7 / 77.3 | met |
-| railok_droop, railok_fall_delay (DR-15) | >= 0.60 V, <= 10 us | 0.743 / 0.787 / 0.644 V, 5.65 / 4.56 / 5.57 us | met |
-| por_current | <= 10 nA | 3.27 / 2.07 / 9.59 | met |
+| railok_rise, ovp_rise (DR-5) | 0.70-0.88 V, 0.98-1.10 V | 0.810 / 0.866 / 0.713 V and 1.077 / 1.056 / 1.035 V | met |
+| ovp_rise_start (DR-5), from an empty rail | 0.98-1.10 V | 1.065 / 1.003 / 1.035 V | met |
+| ovp_low_start, railok_low_start, rstv_low_start (DR-5) | <= 10 % of VIN | 0.60 / 5.64 / 0.065, 0.52 / 4.58 / 0.060, 0.0003 / 0.001 / 0.009 | met |
+| railok_hysteresis (R2-1) | >= 60 mV | 74.6 / 86.4 / 77.0 | met |
+| railok_droop, railok_fall_delay (DR-15) | >= 0.60 V, <= 10 us | 0.743 / 0.786 / 0.647 V, 4.70 / 4.78 / 7.20 us | met |
+| por_current | <= 10 nA | 3.25 / 2.06 / 9.60 | met |
 | photodiode_voc, photodiode_isc (DR-8) | <= 1 mV, <= 2 % | 0.0002 mV and 0.004 % at worst | met |
 | stage_ron_c (DR-9) | <= 10 % of T | 0.58 / 9.12 / 0.72 | met |
 | stage_reverse_charge (DR-9) | reported | 7.1 / -0.2 / 14.4 fC a period | reported |

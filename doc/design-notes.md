@@ -724,6 +724,38 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
   tests/faults/rstup_out_on_vin.patch still applies to it, and with it applied rstup_release reads
   0 at typical.
 
+- **The macro did not start from an empty rail (DR-5).** Symptom: the whole circuit at typical
+  from VOUT = 0 V, the photodiode ramped to 0.38 V in 0.5 ms (`signoff sim -j 1 ... startup
+  --corner typical`, schematic, gb_comp extracted, 0 and 100 nA): WAKE rose and CK ran, but OVP
+  stood at VIN and the pump made no cycle; 300 us after CK began VOUT was 0.084 V (0 nA) and
+  0.059 V (100 nA). Cause: OVP and RAILOK were VIN-side inverters of VOUT-side nodes (OVPB and
+  FB), which rise no higher than VOUT, so a rail under about VIN/2 read as over-voltage and as
+  ready. At slow_cold the VOUT side failed too: under about 0.5 V every sense current is
+  femtoamperes at ss, 0 C, XR and XO follow a rising VOUT through their junctions, and RSTV rose
+  at 0.30-0.45 V (`por_start` on the old cell: OVP and RAILOK at 100 % of VIN from 0 V at every
+  corner, RSTV at 100 % at slow_cold). Fix: RAILOK (not FB) and OVP (two inverters after XO) are
+  made on VOUT, active high, so a dead rail reads low; DEAD, a VIN-side inverter of VOUT, clamps
+  XR and XO to ground until VOUT nears VIN (0.30 / 0.38 / 0.48 V). RAILOK's inverter has a
+  standard-threshold pull-up, since with an lvt one RAILOK leaked to 40 % of VIN at a 0.25 V rail
+  at fast_hot. The two MIM units on DA3 are 13 um square (were 14): from an empty rail the
+  capacitors alone set DA3 at slow_cold, and OVP rose at 0.978 V there. The rows ovp_low_start,
+  railok_low_start, rstv_low_start and ovp_rise_start hold it, with the planted fault
+  por_ovp_on_vin (OVP's last inverter on VIN).
+
+| Figure (`signoff sim ... por` and `... por_start`, schematic) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| railok_rise_v / railok_fall_v (V) | 0.810 / 0.736 | 0.866 / 0.779 | 0.713 / 0.636 |
+| railok_droop_v (V), railok_fall_delay_us | 0.743, 4.70 | 0.786, 4.78 | 0.647, 7.20 |
+| ovp_rise_v from 0.50 V / from an empty rail (V) | 1.077 / 1.065 | 1.056 / 1.003 | 1.035 / 1.035 |
+| iq_na | 3.25 | 2.06 | 9.60 |
+| highest OVP / RAILOK / RSTV from an empty rail (% of VIN) | 0.60 / 0.52 / 0.0003 | 5.64 / 4.58 / 0.001 | 0.065 / 0.060 / 0.009 |
+
+- **RAILOK rises early on a fast start-up** (scratch copy of `por_start` with VOUT ramped at
+  2.3 mV/us, as the pump lifts it at typical): between 0.70 and 0.80 V at typical and 0.60-0.70
+  V at fast_hot, against 0.81 and 0.71 V on the 65 mV/ms ramp. The 40-device reference stack
+  stores channel charge as VOUT rises, so the sink lags and the sense PMOS wins early. Not
+  mended.
+
 ## The whole circuit (top)
 
 - **The transient stopped at 47.7 us (timestep too small at the photodiode's node).** Cause: the

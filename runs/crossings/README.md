@@ -23,18 +23,22 @@ were not run again. The logs are the `*.txt` files beside this one, one a run:
 | rstup | released | yes | yes | yes | yes | yes | yes | yes |
 | divider | tap_err_mv | 0.000 | 0.000 | 0.000 | 0.000 | - | - | +-3 |
 | divider | idiv_na | 0.002 | 0.24 | 1.88 | 23.9 | - | - | budget <= 30 |
-| por | railok rise / fall (V) | - | - | - | - | 0.867 / 0.780 | 0.713 / 0.636 | rise 0.70-0.88 |
-| por | ovp rise / fall (V) | - | - | - | - | 1.041 / 0.936 | 1.035 / 1.026 | rise 0.98-1.10 |
-| por | railok_fall_delay_us | - | - | - | - | 4.24 | 5.62 | <= 10 |
+| por | railok rise / fall (V) | 0.846 / 0.764 | no value | 0.851 / 0.776 | **0.696** / 0.612 | 0.866 / 0.779 | 0.713 / 0.636 | rise 0.70-0.88 |
+| por | ovp rise / fall (V) | **1.15** / 1.128 | **none** | 0.980 / 0.846 | **0.909** / 0.881 | 1.056 / 0.967 | 1.035 / 1.026 | rise 0.98-1.10 |
+| por | railok_fall_delay_us | 7.61 | no value | 1.59 | 7.95 | 5.01 | 7.03 | <= 10 |
+| por | iq_na | 0.48 | no value | 4.23 | **14.3** | 2.06 | 9.55 | <= 10 |
+| por_start | ovp / railok / rstv low (% of VIN) | 2.15 / 1.68 / 0.0001 | no value | 3.04 / 2.30 / 0.28 | 0.55 / 0.46 / 0.10 | 4.28 / 3.48 / 0.0000 | 0.085 / 0.080 / 0.083 | <= 10 |
+| por_start | ovp rise from an empty rail (V) | **1.102** | **none** | **0.969** | **0.903** | 1.003 | 1.035 | 0.98-1.10 |
 | stage | ron_c_pct | - | - | - | - | 1.02 | 1.78 | <= 10 |
 | stage | qrev_fc | - | - | - | - | -0.9 | 29.9 | reported |
 
 Bold marks a miss. gb_osc's crossings are in `doc/design-notes.md` (gb_osc section).
 
-The wake, lvl, divider and por rows are from the cells of commits 4d4fdda (gb_wake), f3c0eb5
-(gb_lvl), 2601aea (gb_por) and ee3ed4b (gb_div); the rstup and stage rows are the first run's,
-since those cells have not changed. `benches/crossings.toml` judges the wake threshold,
-hysteresis and delay after light and the divider's current at the mixed corners as rows of its own.
+The wake, lvl and divider rows are from the cells of commits 4d4fdda (gb_wake), f3c0eb5 (gb_lvl)
+and ee3ed4b (gb_div), the por and por_start rows from the gb_por that reads a dead rail as low;
+the rstup and stage rows are the first run's, since those cells have not changed.
+`benches/crossings.toml` judges the wake threshold, hysteresis and delay after light and the
+divider's current at the mixed corners as rows of its own.
 The wake bench sets the light step to the corner's own input voltage, so t_wake_us at sf and fs,
 0.38 V, 0 C is a step to 0.38 V; at ss, 0.50 V, 0 C and ff, 0.38 V, 70 C it was not run.
 
@@ -53,3 +57,12 @@ What the first run found, and what was done:
 - gb_div drew 41.2 nA at fs, 70 C. Each diode is now two devices in series: 23.9 nA.
 - gb_por's OVP fell only at 0.80 V at ss, 0.50 V, 0 C. A stronger OVP sense makes it fall at
   0.936 V, inside the regulation window.
+- gb_por was run at sf and fs here for the first time. Its OVP sense sets an hvt PMOS against an
+  nfet, so its threshold spreads across the mixed corners: OVP rises at 0.909 V at fs, 0.50 V,
+  70 C, at the ramp's top (1.15 V) at sf, 0.38 V, 0 C and not at all at sf, 0.50 V, 70 C (both
+  runs there are void, since their measures need an OVP rise), and at fs, 70 C RAILOK rises at
+  0.696 V and the block takes 14.3 nA. The cell before the dead-rail change gave the same at
+  fs, 70 C (0.908 V, 0.696 V, 14.3 nA) and 1.128 V at sf, 0 C. Not mended yet. From an empty
+  rail, OVP, RAILOK and RSTV stay under 5 % of VIN at every crossing run; at sf, 0.50 V, 70 C
+  this was read from a hand run of the same deck, RAILOK at most 0.1 % of VIN below 0.70 V of
+  VOUT.
