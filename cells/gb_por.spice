@@ -105,6 +105,7 @@ XIO2N OVP OVPB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.12
 * the three corners). Below about 0.5 V the sense currents are femtoamperes at ss, 0 C, and a
 * rising VOUT couples both nodes up through their junctions. The PMOS gate sits above VIN in
 * operation, so it is hard off.
+* strong lvt pull-up against a long NMOS, so DEAD falls only as VOUT nears VIN
 XDP DEAD VOUT VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XDN DEAD VOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=2.00 ps=2.00
 * clamps long, for a few pA off at fast_hot

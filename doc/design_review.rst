@@ -31,7 +31,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - SKIP reaches gb_osc after a phase has started: runt phases, extra pulses
      - the strobe lands 0.1 T after the last toggle, gb_osc latches SKIP in the VIN domain before the period's first toggle
      - ``timing`` bench (gb_osc, gb_pump, gb_lvl, gb_rstup, gb_comp, gb_logic; TAP falling through VREF by 0.05 mV a period): rows timing_phase >= 0.40 T, timing_overlap 0 ns, timing_cycles 0
-     - fast_hot met: shortest phase 0.424 T, 0 ns overlap, 0 missed cycles; slow_cold no value, the run meets its 30-minute limit (CI of 900514b, schematic, gb_comp extracted); pending
+     - shortest phase 0.434 / 0.424 T and 0 missed cycles at slow_cold / fast_hot (met); P1 and P2 both high for 20.7 ns at slow_cold, 0 ns at fast_hot (CI of cf460d9, schematic, gb_comp extracted); pending
    * - DR-3
      - critical
      - holding the pump with both phases low drains VOUT back to VIN
@@ -49,7 +49,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - start-up from zero at slow_cold: the logic leaves reset at too low a rail and keeps a wrong trim, or the pump runs VOUT towards 5 VIN
      - RAILOK from the logic's own device types, first trip on two high decisions, OVP above about 1.0 V
      - ``por`` bench (rows railok_rise, ovp_rise); recorded start-up from zero (``make startup``, results in ``runs/``)
-     - por rows met: RAILOK 0.811 / 0.867 / 0.713 V, OVP 1.068 / 1.041 / 1.035 V (CI of 900514b, schematic); the recorded start-up from zero is not recorded yet (``make startup``: at 16-24 CPU s a CK period, the 1-2 ms from dark is several CPU hours a corner; a typical run was started and stopped at 250 us); pending
+     - por rows met: RAILOK 0.810 / 0.866 / 0.713 V, OVP 1.077 / 1.056 / 1.035 V (CI of cf460d9, schematic); the recorded start-up from an empty rail is in the design notes
    * - DR-6
      - major
      - cycles counted on P1, which stops while the pump is held
@@ -79,13 +79,13 @@ landing; ``signoff sim`` is one bench run while designing.
      - the held phase drivers leak 70 nA to 0.7 uA asleep
      - phase drivers behind an EN header, NMOS-only
      - ``sleep`` bench with the real drivers (R5)
-     - met: 29.9 nA at 0.20 V, fast_hot, with the real drivers (CI of 900514b, schematic)
+     - met: 27.9 nA at 0.20 V, fast_hot, with the real drivers (CI of cf460d9, schematic)
    * - DR-11
      - major
      - whole-circuit runs too long for CI
      - smaller logic, runs that stop once decided, save only measured nodes
      - ``top`` prints cpu_s_per_period; the README records the CI time
-     - slow_cold: no CK within the bench's 300 us (gb_wake takes 455-813 us there), so each run stops there without a figure; typical 22.2-23.6 and fast_hot 16.2 CPU s a period with the cores shared (CI of 900514b, schematic, gb_comp extracted); pending
+     - slow_cold at 0.38 V: no CK within the bench's 300 us (gb_wake takes 455-813 us there), so each run stops there without a figure; typical 13.8-15.5, fast_hot 9.0-12.1 and slow_cold at 0.45 V 14.6 CPU s a period with the cores shared (CI of cf460d9, schematic, gb_comp extracted); pending
    * - DR-12
      - major
      - the trim's range and LSB do not track the pair's gm, and DNL was left out of the residual
@@ -97,7 +97,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - the droop while the pump is held for calibration trips RAILOK and the die recalibrates without end
      - RAILOK hysteresis
      - ``por`` bench, row railok_hysteresis >= 60 mV
-     - met: 76.4 / 86.7 / 77.3 mV (CI of 900514b, schematic, gb_comp extracted); the fast_hot ``top`` runs still recalibrate or lose their trim, through flop upsets at CK edges (design notes, the whole circuit)
+     - met: 74.6 / 86.4 / 77.0 mV (CI of cf460d9, schematic, gb_comp extracted); at fast_hot with 100 nA, VOUT leaves the window by 60.6 mV after calibration (not traced)
    * - R2-2
      - major
      - vout_dev_mv from the final window entry cannot exceed its limit
@@ -121,7 +121,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - RAILOK stays high while VOUT falls at 1 mV/us, and the logic runs at a 0.46 V rail
      - RAILOK's sense branch on nanoamperes
      - ``por`` bench with a 1.5 mV/us fall: rows railok_droop >= 0.60 V and railok_fall_delay <= 10 us
-     - met: RAILOK falls at 0.743 / 0.787 / 0.644 V, 5.65 / 4.56 / 5.57 us after the droop crosses (CI of 900514b, schematic, gb_comp extracted)
+     - met: RAILOK falls at 0.743 / 0.786 / 0.647 V, 4.70 / 4.78 / 7.20 us after the droop crosses (CI of cf460d9, schematic)
    * - DR-16
      - critical
      - slow_cold: no clock; fast_hot: 1.73 MHz and 15 uA running; typical: 151 nA awake
@@ -139,19 +139,19 @@ landing; ``signoff sim`` is one bench run while designing.
      - a capacitor trim on sampled floating gates, right only with gear integration and 2 ns steps; the first trip 42-44 mV off in ``top``
      - the specification's current trim, replica-referenced, continuous-time inputs
      - ``offset`` bench (R3, LSB, DNL, range); ``top`` prints tap_trip_mv
-     - R3 2.27 / 14.39 / 2.89 mV over 20 samples, extracted (missed at slow_cold, two wrong SAR decisions); TAP at the first trip 2.28 mV typical and 4.95 mV fast_hot, no value at slow_cold (CI of 900514b, schematic, gb_comp extracted); pending
+     - R3 2.27 / 14.39 / 2.89 mV over 20 samples, extracted (missed at slow_cold, two wrong SAR decisions); TAP at the first trip 2.83 mV typical and 2.52 mV fast_hot with 100 nA, no value at slow_cold (CI of cf460d9, schematic, gb_comp extracted); pending
    * - DR-19
      - minor
      - fast_hot: VIN dips 60-70 mV at every pump edge
      - a 64 pF MIM reservoir from VIN to VSS in gb_top
      - ``top`` prints vin_dip_mv
-     - typical 23.4 mV met; fast_hot 35.3 mV at 0 nA missed; no value at slow_cold (CI of 900514b, schematic, gb_comp extracted); pending
+     - typical 23.4 mV met; fast_hot 35.0 mV missed; no value at slow_cold (CI of cf460d9, schematic, gb_comp extracted); pending
    * - DR-20
      - major
      - a ``top`` run took 7-16 CPU s a CK period and CI about 55 minutes
      - a smaller logic with its SAR registers clock-gated off, fewer edges in gb_osc, the KLU solver and a 3 ns largest step, runs that stop once VOUT has stayed in the window for 40 CK periods after calibration; device bypass was tried and left out (it gave a false operating point)
      - ``top`` prints cpu_s_per_period; the README gives each run's figure and the CI time
-     - typical 22.2-23.6, fast_hot 16.2 CPU s a CK period with the cores shared; the whole of ``.ci/run`` ran over 100 minutes (5,473 s on 6c2c56e) (CI of 900514b, schematic, gb_comp extracted); pending
+     - typical 13.8-15.5, fast_hot 9.0-12.1 CPU s a CK period with the cores shared; the whole of ``.ci/run`` took 80 minutes (CI of cf460d9, schematic, gb_comp extracted); pending
    * - Empty rail
      - critical
      - from an empty rail OVP and RAILOK read high, so the pump never runs

@@ -36,50 +36,66 @@ from the rail on the comparator clock) sets a 5-bit current trim before regulati
 Macro ports (`cells/gb_top.spice`): `VIN VOUT VREF VSS`. A 64 pF MIM reservoir from VIN to VSS
 holds the input through the pump's edges, which a photodiode of a few microamperes cannot.
 
+## Start-up
+
+From dark, VIN rises with the light, and gb_wake raises WAKE between 0.22 and 0.37 V. gb_osc then
+starts and the pump runs freely, since gb_osc ignores SKIP while RAILOK is low. gb_por drives
+RAILOK and OVP from the rail itself, so an empty or low rail reads as neither ready nor over
+voltage, and an input-side clamp holds its sense nodes low until VOUT nears VIN. Once VOUT passes
+RAILOK's rise (0.71-0.87 V over the corners), RSTV releases the logic's reset through gb_rstup,
+the first trip starts calibration, and pulse skipping then holds VOUT in its window. OVP holds
+the pump whenever VOUT is above about 1.0 V.
+
+From an empty rail this sequence does not complete yet. After a long dark TAP sits near VREF,
+since gb_comp's CAL mux passes VREF to it while the rail is below VREF, and gb_div keeps that
+charge as the rail rises. The first trip then comes near 0.70 V and VOUT cycles between RAILOK's
+thresholds, so the recorded row startup_empty_rail (`make startup`, typical, 0 and 100 nA) is
+pending; `doc/design-notes.md` (gb_por) has the cause and the four fixes tried.
+
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 900514b
-(2026-12-25), on the **schematic** with **gb_comp extracted** from its layout (every bench that
-includes gb_comp: `top`, `offset`, `noise`, `comp`, `timing`). RTL and flow rows say so. Corners
-are typical / slow_cold / fast_hot; a dash means the row is not held there. A pending row stands
-in `signoff/pending` with its reason.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit cf460d9
+(2026-12-26), on the **schematic** with **gb_comp extracted** from its layout (every bench that
+includes gb_comp: `top`, `offset`, `noise`, `comp`, `timing`), unless the row names the run of
+900514b (2026-12-25). RTL and flow rows say so. Corners are typical / slow_cold / fast_hot; a dash
+means the row is not held there. A pending row stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|---|
-| R1 vout_window | top.vout_dev_mv, 0 and 100 nA | <= 45 mV | 14.2 and 32.7 / no CK / 80.8 at 0 nA, no value at 100 nA (60-minute limit, VOUT at 0.82-0.83 V) | pending |
-| R2 startup_model | model.t_window_ms | <= 3 ms | the model's command bench is not built | pending |
+| R1 vout_window | top.vout_dev_mv, 0 and 100 nA | <= 45 mV | 14.1 and 31.9 / no CK / 26.4 and **60.6** | pending |
+| R2 startup_model | model.t_window_ms | <= 3 ms | the model's command bench is not built; on transistors the macro does not reach its window from an empty rail yet (Start-up, above) | pending |
 | R3 offset_calibrated | offset.offset_mv, 20 samples, extracted | <= 3 mV | 2.27 / **14.39** / 2.89 | pending |
 | R4 wake_threshold | wake.vwake, 20 samples and nominal | 0.22-0.37 V | 0.265-0.275 / 0.283-0.294 / 0.300-0.311 | met |
-| R5 sleep_current | sleep.iin_na at 0.20 V | <= 50 nA | - / - / 29.9 | met |
-| R6 quiescent_current | top.iin_ua, no load | <= 0.6 uA | 0.935 / - / - | pending |
+| R5 sleep_current | sleep.iin_na at 0.20 V | <= 50 nA | - / - / 27.9 | met |
+| R6 quiescent_current | top.iin_ua, no load | <= 0.6 uA | **0.933** / - / - | pending |
 | R7 efficiency_typical | top.eff_pct, 0.45 V, 100 nA | >= 8 % | 15.6 / - / - | met |
-| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / no CK / 8.31 | pending |
+| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / 17.6 / 9.81 | met as `top` measures it |
 | stretch efficiency | top.eff_pct | >= 18 % | 15.6 | missed (stretch) |
 | main_typical | top.cycles_to_window, 100 nA | <= 150 | 61 / - / - | met |
-| main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 34 and 61 / no CK / 150 at 0 nA, no value at 100 nA | pending |
+| main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 34 and 61 / no CK / 29 and 52 | pending |
 | oscillator_startup | osc.t_start_us | <= 300 us | 27.2 / 169.0 / 7.61 | met |
 | model_agreement, model_calibration | model.* | <= 20 %, <= 3 mV | not built | pending |
 | logic_bench, logic_reset | logic.* (RTL) | 0, 0 | 0, 0 | met |
 | flow_setup, flow_hold, flow_routed | flow.* (stock OpenROAD flow) | >= 0 ns, >= 0 ns, 0 | 27.97 ns, 0.083 ns, 0 | met |
 | logic_path_margin | logic_path.margin | >= 5 | not in the configuration yet | pending |
-| offset_sigma_raw | offset.vos_raw_mv, 20 samples, extracted | reported | sigma 5.25 / 4.92 / 5.31, mean 1.46 / 1.19 / 1.66 mV | reported |
+| offset_sigma_raw | offset.vos_raw_mv, 20 samples, extracted | reported | sigma 5.25 at typical; 4.92 / 5.31 and means 1.46 / 1.19 / 1.66 mV from 900514b | reported |
 | divider_error | divider.tap_err_mv, 20 samples | reported | -1.35 to +1.19 at typical | reported |
 | comparator_noise | noise.vn_uv (.noise estimate) | reported | 500 uV rms | reported |
 
 At slow_cold gb_osc starts (169 us on its own bench), but gb_wake takes 455-813 us to raise WAKE
-at 0.38 V, 0 C, so the whole-circuit runs there reach the bench's 300 us with no CK. At fast_hot
-the loop loses its trim to flops that change state at a CK edge with their inputs still
-(`doc/design-notes.md`, the whole circuit). The crossings beyond the three corners were run once
-outside CI and are in `runs/crossings/README.md`.
+at 0.38 V, 0 C, so the whole-circuit runs at 0.38 V reach the bench's 300 us with no CK; at
+0.45 V the slow_cold run calibrates and regulates (162 CK periods, 24.5 mV). At fast_hot with
+100 nA, VOUT leaves the window by 60.6 mV after calibration. `top` takes efficiency from the
+first pump cycle after window entry to the end of the run, which includes the recharge of the
+100 pF after calibration. The crossings beyond the three corners were run once outside CI and
+are in `runs/crossings/README.md`.
 
-Rows of the project's own, from the same run but for gb_por's rows (`por` and `por_start`),
-which come from `signoff sim signoff/gemboost.toml por --corner C` (and `por_start`) on the
-schematic of this landing:
+Rows of the project's own, from the same run:
 
 | Row | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|
 | divider_settle (DR-1) | <= 1 mV | 0.38 / 0.34 / 0.28 | met |
-| timing_phase, timing_overlap, timing_cycles (DR-2) | >= 0.4 T, 0 ns, 0 | - / no value (the run meets its 30-minute limit) / 0.424 T, 0 ns, 0 | pending |
+| timing_phase, timing_overlap, timing_cycles (DR-2) | >= 0.4 T, 0 ns, 0 | - / 0.434 T, **20.7 ns**, 0 / 0.424 T, 0 ns, 0 | pending (overlap) |
 | pump_hold_droop (DR-3) | reported | 4.9 / -0.6 / 11.5 mV over 100 held periods | reported |
 | rstup_fall, rstup_release (DR-4) | <= 10 us, released | 2.21 / 5.61 / 2.76 us, released at each | met |
 | railok_rise, ovp_rise (DR-5) | 0.70-0.88 V, 0.98-1.10 V | 0.810 / 0.866 / 0.713 V and 1.077 / 1.056 / 1.035 V | met |
@@ -101,26 +117,26 @@ schematic of this landing:
 | comp_lsb, comp_dnl, comp_range (DR-12, DR-18), extracted | 2.7-3.6 mV, <= 0.25 LSB, >= 40 mV | 2.70-3.08 / 2.83-3.36 / 2.98-3.52 mV; 0.049 / 0.114 / 0.145 LSB; 42.5 / **35.9** / 43.1 mV | pending (range) |
 | comp_decision, extracted | <= 660 ns at slow_cold | 624 ns (279 ns at typical) | met |
 | comp_energy, extracted | reported | 92.4 fJ a decision at typical | reported |
-| tap_at_trip (DR-18) | <= 5 mV | 2.28 (100 nA), 2.98 (0 nA) / no CK / 4.95 (0 nA) | pending |
-| vin_dip (DR-19) | <= 30 mV | 23.4 / no CK / **35.3** (0 nA) | pending |
-| wake_hysteresis | >= 40 mV | 62.8 / 143.9 / 57.3 least over 21 runs each | met |
+| tap_at_trip (DR-18) | <= 5 mV | 2.83 / no CK / 2.52 (100 nA) | pending |
+| vin_dip (DR-19) | <= 30 mV | 23.4 / no CK / **35.0** (100 nA) | pending |
+| wake_hysteresis | >= 40 mV | 68.4 / 151.3 / 62.2 | met |
 | wake_delay | <= 20 us | 11.7-15.2 / **455-813** / 2.7-3.0 | pending |
 
 ### Run cost
 
 | Run | CPU s a CK period | Note |
 |---|---|---|
-| top, typical, 0 nA | 23.6 | 78 periods |
-| top, typical, 100 nA | 22.2 | 111 periods |
-| top, fast_hot, 0 nA | 16.2 | 191 periods |
-| top, fast_hot, 100 nA | no value | stopped by the bench's 60-minute limit after 216 periods |
-| top, fast_hot, 100 nA, 0.45 V | 13.6 | 132 periods |
-| top, slow_cold (three runs) | no value | no CK; each stops at the bench's 300 us (DR-11) |
+| top, typical, 0 nA | 15.5 | 78 periods |
+| top, typical, 100 nA | 13.8 | 111 periods |
+| top, fast_hot, 0 nA | 10.5 | 90 periods |
+| top, fast_hot, 100 nA | 12.1 | 103 periods |
+| top, fast_hot, 100 nA, 0.45 V | 9.0 | 132 periods |
+| top, slow_cold, 100 nA, 0.45 V | 14.6 | 209 periods |
+| top, slow_cold, 0 and 100 nA | no value | no CK; each stops at the bench's 300 us (DR-11) |
 
 These were measured with the other benches of the run sharing the 8 cores, so they are above the
-4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run` on 900514b had run for 100 minutes when this table was written, with the
-slow_cold top run at 0.45 V still going (71 CK periods by 420 us, not yet calibrated); on 6c2c56e
-it took 5,473 s. Both are far over the 30-minute aim.
+4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run` on cf460d9 took 80
+minutes (`make test` 4,804 s), far over the 30-minute aim.
 
 ## Sign-off
 
@@ -137,8 +153,9 @@ the pending list `signoff/pending`, which `make test` prints.
 
 `.ci/run` installs what is missing and calls `make test`. The main job prints the whole
 circuit's figures at typical with 100 nA; it takes about half an hour of one core. `make startup`
-runs the start-up from zero at each corner (DR-5, DR-8; `benches/recorded.toml`) and writes its
-log under `runs/`.
+runs the whole circuit from an empty rail at typical with 0 and 100 nA, the recorded row
+startup_empty_rail of `benches/recorded.toml` (about an hour of two cores), and writes its log
+to `runs/startup/`; `make startup STARTUP_CORNERS="slow_cold fast_hot"` runs the other corners.
 
 ## The drawn comparator
 

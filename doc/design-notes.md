@@ -756,6 +756,32 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
   stores channel charge as VOUT rises, so the sink lags and the sense PMOS wins early. Not
   mended.
 
+- **From an empty rail, TAP starts near VREF** (found once gb_por let the pump run). Symptom: the
+  typical start-up lifts the rail, takes a first trip near 0.70 V and then cycles between about
+  0.73 and 0.81 V, RAILOK's falling and rising thresholds. Cause: while the rail
+  is below VREF, the VREF-side switch of gb_comp's CAL mux (XT2, an lvt PMOS whose gate is CALB on
+  the rail) conducts, and XT1 passes VREF on to TAP; in the dark TAP sits at VREF. gb_div's
+  capacitors keep that charge as VOUT rises, and its diodes take about 250 us to remove it at
+  typical (longer at the lower rail of the cycle), microseconds at fast_hot and seconds at
+  slow_cold, so the loop trips early and regulates TAP, not VOUT. gb_comp and gb_div alone, VOUT
+  ramped from 0 to 0.90 V in 400 us, VREF 0.60 V through 10 kOhm (scratch decks, schematic): TAP
+  starts 591 / 599 / 558 mV above 2/3 VOUT and is still 179 / 261 / 4 mV above it at 0.90 V.
+  Tried on the same decks, none kept, since each moves the fault elsewhere:
+  1. XT2 as a standard-threshold PMOS in its own well on INN, its gate from an inverter on INN:
+     34 / 78 / 11 mV after a long dark (a junction leak remains), but the switch then carries
+     about 0.2 nA at VSG = 0.6 V in calibration, so GP would float there.
+  2. A reset divider in gb_div, three lvt diodes behind switches while RSTN is low: -4.9 / +165
+     / -26.7 mV at release. Its current spreads about 4000 times over the corners (0.15 nA at
+     slow_cold, 3 uA at fast_hot, which the starting pump cannot carry).
+  3. An NMOS gated by VOUT between the VREF pin and INN (0.42 um wide): TAP within 5.5 mV at
+     release, but INN reaches only 511 mV at VOUT = 0.90 V at slow_cold and stands 3 mV low at
+     fast_hot.
+  4. The same gate as two 40 um NMOS in series: INN still 593 mV at 0.90 V at slow_cold, a 10 fC
+     step on INN takes tens of us to settle there, and the dark leak leaves TAP 69 / 12 / 89 mV
+     high.
+  What remains open: TAP has no defined state after a long dark while VREF is applied, and every
+  switch that touches VREF leaks into it then, since nothing in the macro stands above VREF.
+
 ## The whole circuit (top)
 
 - **The transient stopped at 47.7 us (timestep too small at the photodiode's node).** Cause: the
