@@ -49,7 +49,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - start-up from zero at slow_cold: the logic leaves reset at too low a rail and keeps a wrong trim, or the pump runs VOUT towards 5 VIN
      - RAILOK from the logic's own device types, first trip on two high decisions, OVP above about 1.0 V
      - ``por`` bench (rows railok_rise, ovp_rise); recorded start-up from zero (``make startup``, results in ``runs/``)
-     - por rows met: RAILOK 0.810 / 0.866 / 0.713 V, OVP 1.077 / 1.056 / 1.035 V (CI of cf460d9, schematic); the recorded start-up from an empty rail is in the design notes
+     - por rows met: RAILOK 0.810 / 0.866 / 0.713 V, OVP 1.077 / 1.056 / 1.035 V (CI of cf460d9, schematic); recorded start-up from an empty rail at typical in the window at 2.03 / 2.16 ms with 0 / 100 nA (``runs/startup``, schematic, gb_comp extracted); slow_cold and fast_hot not run; pending
    * - DR-6
      - major
      - cycles counted on P1, which stops while the pump is held
@@ -67,7 +67,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - a stiff photodiode hid the pump's inrush
      - a fixed-junction photodiode model, Isc = 5 uA at 0.38 V scaling with Voc, soft start of gb_osc
      - ``photodiode`` bench (rows photodiode_voc <= 1 mV, photodiode_isc <= 2 %); the recorded start-up run
-     - met: Voc error 0.0002 mV, Isc error 0.004 % at worst (CI of 900514b, schematic); the recorded start-up run is not recorded yet
+     - met: Voc error 0.0002 mV, Isc error 0.004 % at worst (CI of 900514b, schematic); recorded start-up at typical: WAKE rises once, at 0.54 ms (the bench counts 2, since WAKE follows VIN at about half of it under 0.15 V), and VIN stays at or above 0.353 V after it (``runs/startup``)
    * - DR-9
      - major
      - fast_hot: pump switch leakage takes R7; sized for leakage, the pump starves at slow_cold
@@ -154,10 +154,10 @@ landing; ``signoff sim`` is one bench run while designing.
      - typical 13.8-15.5, fast_hot 9.0-12.1 CPU s a CK period with the cores shared; the whole of ``.ci/run`` took 80 minutes (CI of cf460d9, schematic, gb_comp extracted); pending
    * - Empty rail
      - critical
-     - from an empty rail OVP and RAILOK read high, so the pump never runs
-     - both made on VOUT, active high; a VIN-side clamp holds the sense nodes until VOUT nears VIN
-     - ``por_start`` rows, fault por_ovp_on_vin, recorded ``startup``
-     - por_start rows met at each corner (signoff sim of this landing, schematic); the recorded start-up is in the design notes
+     - empty rail: OVP and RAILOK read high, pump held
+     - both on VOUT, active high; a VIN-side clamp on the sense nodes
+     - ``por_start`` rows, fault por_ovp_on_vin, ``startup``
+     - met at each corner (CI of cf460d9); window at 2.03 / 2.16 ms, typical (recorded)
    * - Layout fault
      - major
      - gb_comp's body taps drawn without their contacts: the wells and substrate float under the devices

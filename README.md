@@ -46,11 +46,14 @@ RAILOK's rise (0.71-0.87 V over the corners), RSTV releases the logic's reset th
 the first trip starts calibration, and pulse skipping then holds VOUT in its window. OVP holds
 the pump whenever VOUT is above about 1.0 V.
 
-From an empty rail this sequence does not complete yet. After a long dark TAP sits near VREF,
-since gb_comp's CAL mux passes VREF to it while the rail is below VREF, and gb_div keeps that
-charge as the rail rises. The first trip then comes near 0.70 V and VOUT cycles between RAILOK's
-thresholds, so the recorded row startup_empty_rail (`make startup`, typical, 0 and 100 nA) is
-pending; `doc/design-notes.md` (gb_por) has the cause and the four fixes tried.
+From an empty rail at typical the macro is calibrated and inside its window 2.03 ms after the
+light starts to ramp with no load, and 2.16 ms with 100 nA (the recorded row startup_empty_rail,
+`make startup`, schematic with gb_comp extracted; `runs/startup`). About a millisecond of that
+is lost: after a long dark TAP sits near VREF, since gb_comp's CAL mux passes VREF to it while
+the rail is below VREF, and gb_div keeps that charge as the rail rises, so the loop first
+regulates VOUT low and recalibrates twice. At slow_cold, where gb_div's diodes take seconds, this
+would hold VOUT under its window; slow_cold and fast_hot were not run. `doc/design-notes.md`
+(gb_por) has the cause and the four fixes tried.
 
 ## Results
 
@@ -63,7 +66,7 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 | Row | Figure | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|---|
 | R1 vout_window | top.vout_dev_mv, 0 and 100 nA | <= 45 mV | 14.1 and 31.9 / no CK / 26.4 and **60.6** | pending |
-| R2 startup_model | model.t_window_ms | <= 3 ms | the model's command bench is not built; on transistors the macro does not reach its window from an empty rail yet (Start-up, above) | pending |
+| R2 startup_model | model.t_window_ms | <= 3 ms | the model's command bench is not built; on transistors, 2.03 and 2.16 ms at typical with 0 and 100 nA (Start-up, above) | pending |
 | R3 offset_calibrated | offset.offset_mv, 20 samples, extracted | <= 3 mV | 2.27 / **14.39** / 2.89 | pending |
 | R4 wake_threshold | wake.vwake, 20 samples and nominal | 0.22-0.37 V | 0.265-0.275 / 0.283-0.294 / 0.300-0.311 | met |
 | R5 sleep_current | sleep.iin_na at 0.20 V | <= 50 nA | - / - / 27.9 | met |
@@ -154,8 +157,8 @@ the pending list `signoff/pending`, which `make test` prints.
 `.ci/run` installs what is missing and calls `make test`. The main job prints the whole
 circuit's figures at typical with 100 nA; it takes about half an hour of one core. `make startup`
 runs the whole circuit from an empty rail at typical with 0 and 100 nA, the recorded row
-startup_empty_rail of `benches/recorded.toml` (about an hour of two cores), and writes its log
-to `runs/startup/`; `make startup STARTUP_CORNERS="slow_cold fast_hot"` runs the other corners.
+startup_empty_rail of `benches/recorded.toml` (about three CPU hours a run, two runs at once),
+and writes its log to `runs/startup/`; `make startup STARTUP_CORNERS="slow_cold fast_hot"` runs the other corners.
 
 ## The drawn comparator
 

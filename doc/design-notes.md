@@ -740,7 +740,9 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
   at fast_hot. The two MIM units on DA3 are 13 um square (were 14): from an empty rail the
   capacitors alone set DA3 at slow_cold, and OVP rose at 0.978 V there. The rows ovp_low_start,
   railok_low_start, rstv_low_start and ovp_rise_start hold it, with the planted fault
-  por_ovp_on_vin (OVP's last inverter on VIN).
+  por_ovp_on_vin (OVP's last inverter on VIN). The same start-up then meets startup_empty_rail at
+  typical, 2.03 ms with no load and 2.16 ms with 100 nA (`runs/startup`); OVP stays low
+  throughout.
 
 | Figure (`signoff sim ... por` and `... por_start`, schematic) | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -756,9 +758,12 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
   stores channel charge as VOUT rises, so the sink lags and the sense PMOS wins early. Not
   mended.
 
-- **From an empty rail, TAP starts near VREF** (found once gb_por let the pump run). Symptom: the
-  typical start-up lifts the rail, takes a first trip near 0.70 V and then cycles between about
-  0.73 and 0.81 V, RAILOK's falling and rising thresholds. Cause: while the rail
+- **From an empty rail, TAP starts near VREF** (found once gb_por let the pump run). Symptom: in
+  the recorded start-up at typical (`runs/startup`) the first trip comes at 0.93 ms, 9 us after
+  RAILOK's first rise, and VOUT is then regulated low: RAILOK falls and rises twice more, with
+  three calibrations, and VOUT enters its window only at 2.03 ms (0 nA) and 2.16 ms (100 nA), met
+  against 3 ms. TAP stands 231 mV above 2/3 VOUT at 0.9 ms, 82 mV at 1.5 ms and 30 mV at 2.0 ms.
+  Cause: while the rail
   is below VREF, the VREF-side switch of gb_comp's CAL mux (XT2, an lvt PMOS whose gate is CALB on
   the rail) conducts, and XT1 passes VREF on to TAP; in the dark TAP sits at VREF. gb_div's
   capacitors keep that charge as VOUT rises, and its diodes take about 250 us to remove it at
@@ -780,7 +785,13 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
      step on INN takes tens of us to settle there, and the dark leak leaves TAP 69 / 12 / 89 mV
      high.
   What remains open: TAP has no defined state after a long dark while VREF is applied, and every
-  switch that touches VREF leaks into it then, since nothing in the macro stands above VREF.
+  switch that touches VREF leaks into it then, since nothing in the macro stands above VREF. At
+  slow_cold, where the diodes take seconds, the loop would regulate VOUT far under its window.
+- **RSTN follows a low rail** (the same recorded start-up): from about 0.2 to 0.57 V of VOUT,
+  with RAILOK and RSTV low, RSTN stands at the rail, and it falls only near 0.6 V, 60-100 us
+  before RAILOK rises. Cause: gb_rstup's 20-device pull-up on rb carries nothing on so low a
+  rail, while the off release stack leaks rb down. The logic's flops are asynchronously cleared
+  again before RAILOK rises at typical; the rstup bench runs only at the corner's rail. Not mended.
 
 ## The whole circuit (top)
 
