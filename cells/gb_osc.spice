@@ -147,14 +147,17 @@ XMk2p kick enb k1 VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 XMk1n kick enb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XCk v2 kick sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* release the ring and the reference once v2 is about VIN + 0.25 V (ss) or VIN + 0.05 V (ff); latched,
-* and held off while EN is low (at ff the detector's PMOS alone would release it asleep)
-XMd1 vok VIN v2 v2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMd2 vok VIN vd VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd=1.98 ps=1.98
-XMd3 vd mainb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+* release the ring and the reference once the kick node is past about half VIN, so that v2 is
+* near its top: the kick node ends at VIN at every corner, so the release always comes (a
+* ratio of v2 - VIN against a VIN-gated NMOS never tripped at ss, 0.50 V, 0 C)
+XMd1 ks kick VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
+* longer than the PMOS: threshold 0.54-0.68 VIN at ss, tt and ff (0.38 VIN at sf, 0.94 VIN at fs)
+XMd2 ks kick VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+Xd3 ks ks2 vok VIN v2 VSS gb_osc_up
+* held off while EN is low
 Xd4 vok en2 mainb v2 VSS gb_osc_nand2
 Xd5 mainb main v2 VSS gb_osc_inv
-* clear the release latch while asleep: it powered up set when VIN rose under a low EN
+* main low while asleep, beside en2 on the NAND
 XMrst main enb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
 * PTAT reference on v2, I = n Vt ln 2 / R

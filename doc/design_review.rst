@@ -115,7 +115,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - the ring starts from numerical noise and passes runt CK pulses while it builds up
      - an EN-held ring stage launches the first edge; CK and the phases wait for several ring periods
      - ``osc`` bench: rows osc_ck_min_pulse >= 0.4 T and osc_start_step <= 10 % (1 us largest step)
-     - CK pulse 0.399 / 0.3999 / 0.344 T, start step 50.6 / 1.46 / 31.1 % (CI of 900514b, schematic, gb_comp extracted); pending
+     - CK pulse 0.380 / 0.395 / 0.297 T, start step 61.9 / 0.54 / 11.1 % (``signoff sim`` of the kick-node release, schematic); pending
    * - DR-15
      - critical
      - RAILOK stays high while VOUT falls at 1 mV/us, and the logic runs at a 0.46 V rail
@@ -127,7 +127,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - slow_cold: no clock; fast_hot: 1.73 MHz and 15 uA running; typical: 151 nA awake
      - a self-biased PTAT starving current on gb_osc's 2 VIN rail, started by a leg that switches itself off
      - ``osc`` bench: rows osc_frequency, oscillator_startup, osc_awake_current
-     - met: osc_frequency 546 / 325 / 628 kHz, oscillator_startup 27.2 / 169.0 / 7.61 us; awake current 170.3 nA typical and 334.9 nA fast_hot missed (CI of 900514b, schematic, gb_comp extracted); pending
+     - met: osc_frequency 546 / 327 / 628 kHz, oscillator_startup 22.8 / 169.5 / 6.70 us; awake current 170.5 nA typical and 341.0 nA fast_hot missed (``signoff sim`` of the kick-node release, schematic); pending
    * - DR-17
      - major
      - gb_lvl takes 135 fC a period and falls 172 ns late; no output at slow_cold
@@ -158,6 +158,12 @@ landing; ``signoff sim`` is one bench run while designing.
      - both on VOUT, active high; a VIN-side clamp on the sense nodes
      - ``por_start`` rows, fault por_ovp_on_vin, ``startup``
      - met at each corner (CI of cf460d9); window at 2.03 / 2.16 ms, typical (recorded)
+   * - Osc release
+     - critical
+     - ss, 0.50 V, 0 C: gb_osc's release detector never trips; no clock
+     - release on the kick node, which reaches VIN at every corner
+     - ``osc``, ``top``: rows \*_ss_high_vin
+     - start 40.9 us; top 59 periods, 23.3 mV (``signoff sim``, schematic, gb_comp extracted)
    * - Layout fault
      - major
      - gb_comp's body taps drawn without their contacts: the wells and substrate float under the devices

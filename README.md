@@ -71,12 +71,12 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 | R4 wake_threshold | wake.vwake, 20 samples and nominal | 0.22-0.37 V | 0.265-0.275 / 0.283-0.294 / 0.300-0.311 | met |
 | R5 sleep_current | sleep.iin_na at 0.20 V | <= 50 nA | - / - / 27.9 | met |
 | R6 quiescent_current | top.iin_ua, no load | <= 0.6 uA | **0.933** / - / - | pending |
-| R7 efficiency_typical | top.eff_pct, 0.45 V, 100 nA | >= 8 % | 15.6 / - / - | met |
-| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / 17.6 / 9.81 | met as `top` measures it |
-| stretch efficiency | top.eff_pct | >= 18 % | 15.6 | missed (stretch) |
+| R7 efficiency_typical | top.eff_pct, 0.45 V, 100 nA | >= 8 % | not yet measured over whole pulse-skip periods / - / - | open |
+| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / not yet measured over whole pulse-skip periods / **failing** over whole pulse-skip periods in steady regulation | failing at fast_hot |
+| stretch efficiency | top.eff_pct | >= 18 % | not yet measured over whole pulse-skip periods | open (stretch) |
 | main_typical | top.cycles_to_window, 100 nA | <= 150 | 61 / - / - | met |
 | main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 34 and 61 / no CK / 29 and 52 | pending |
-| oscillator_startup | osc.t_start_us | <= 300 us | 27.2 / 169.0 / 7.61 | met |
+| oscillator_startup | osc.t_start_us | <= 300 us | 22.8 / 169.5 / 6.70 (`signoff sim` of this gb_osc, schematic) | met |
 | model_agreement, model_calibration | model.* | <= 20 %, <= 3 mV | not built | pending |
 | logic_bench, logic_reset | logic.* (RTL) | 0, 0 | 0, 0 | met |
 | flow_setup, flow_hold, flow_routed | flow.* (stock OpenROAD flow) | >= 0 ns, >= 0 ns, 0 | 27.97 ns, 0.083 ns, 0 | met |
@@ -85,13 +85,17 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 | divider_error | divider.tap_err_mv, 20 samples | reported | -1.35 to +1.19 at typical | reported |
 | comparator_noise | noise.vn_uv (.noise estimate) | reported | 500 uV rms | reported |
 
-At slow_cold gb_osc starts (169 us on its own bench), but gb_wake takes 455-813 us to raise WAKE
+At slow_cold gb_osc starts (169.5 us on its own bench), but gb_wake takes 455-813 us to raise WAKE
 at 0.38 V, 0 C, so the whole-circuit runs at 0.38 V reach the bench's 300 us with no CK; at
 0.45 V the slow_cold run calibrates and regulates (162 CK periods, 24.5 mV). At fast_hot with
 100 nA, VOUT leaves the window by 60.6 mV after calibration. `top` takes efficiency from the
 first pump cycle after window entry to the end of the run, which includes the recharge of the
-100 pF after calibration. The crossings beyond the three corners were run once outside CI and
-are in `runs/crossings/README.md`.
+100 pF after calibration, so its figures are not given here; over whole pulse-skip periods in
+steady regulation R7 fails at fast_hot, and `top` does not measure that yet. At ss, 0.50 V, 0 C, which CI runs as the rows `*_ss_high_vin`, gb_osc starts at
+40.9 us on its own bench and the whole circuit with 100 nA calibrates and is in the window after
+59 CK periods, within 23.3 mV (`signoff sim ... --corner slow_cold --at vdd=0.5`, schematic with
+gb_comp extracted); the first CK pulse there is 0.347 T (pending). The crossings beyond the three
+corners were run once outside CI and are in `runs/crossings/README.md`.
 
 Rows of the project's own, from the same run:
 
@@ -112,10 +116,10 @@ Rows of the project's own, from the same run:
 | stage_reverse_charge (DR-9) | reported | 7.1 / -0.2 / 14.4 fC a period | reported |
 | logic_recovery (DR-13) | 0 | 0 (gate-level) | met |
 | seq_mismatches (DR-13) | 0 | 0 / 0 / 0 | met |
-| osc_ck_min_pulse, osc_start_step (DR-14) | >= 0.4 T, <= 10 % | 0.399 T, 50.6 % / 0.3999 T, 1.46 % / 0.344 T, 31.1 % | pending |
-| osc_frequency (DR-16) | 300-1500 kHz | 546 / 325 / 628 | met |
-| osc_awake_current (DR-16) | <= 50 nA typical, <= 300 nA fast_hot | 170.3 / 75.1 (reported) / 334.9 | pending |
-| osc_phase_edge | <= 5 % of T at slow_cold | 8.35 (1.35 and 2.68 at typical and fast_hot, not held there) | pending |
+| osc_ck_min_pulse, osc_start_step (DR-14) | >= 0.4 T, <= 10 % | **0.380 T**, **61.9 %** / **0.395 T**, 0.54 % / **0.297 T**, **11.1 %** (`signoff sim` of this gb_osc, schematic) | pending |
+| osc_frequency (DR-16) | 300-1500 kHz | 546 / 327 / 628 (`signoff sim` of this gb_osc, schematic) | met |
+| osc_awake_current (DR-16) | <= 50 nA typical, <= 300 nA fast_hot | **170.5** / 75.2 (reported) / **341.0** (`signoff sim` of this gb_osc, schematic) | pending |
+| osc_phase_edge | <= 5 % of T at slow_cold | **8.47** (1.46 and 2.58 at typical and fast_hot, not held there) (`signoff sim` of this gb_osc, schematic) | pending |
 | lvl_delay, lvl_edge, lvl_rail_charge (DR-17) | <= 330 ns, <= 5 ns, <= 30 fC | 9.8 / 63.2 / 3.3 ns, 0.80 / 2.85 / 0.44 ns, 16.8 / 15.4 / 28.5 fC | met |
 | comp_lsb, comp_dnl, comp_range (DR-12, DR-18), extracted | 2.7-3.6 mV, <= 0.25 LSB, >= 40 mV | 2.70-3.08 / 2.83-3.36 / 2.98-3.52 mV; 0.049 / 0.114 / 0.145 LSB; 42.5 / **35.9** / 43.1 mV | pending (range) |
 | comp_decision, extracted | <= 660 ns at slow_cold | 624 ns (279 ns at typical) | met |

@@ -449,6 +449,64 @@ at fast_hot only, or the drift itself removed. The faster stage 1 raised f by ab
 awake current with it (fast_hot 367.9 nA against 335.0). The start step, the awake current and
 the phase edge were not worked on further in this pass.
 
+#### The release at ss, 0.50 V, 0 C
+
+- **gb_osc never released at ss, 0.50 V, 0 C.** On the osc bench the kick lifted v2 to 0.78 V,
+  the detector node peaked at 0.28 V and no CK came in 300 us while v2 sagged; the whole circuit
+  there gave no CK and VOUT fell to 0.12 V. Cause: the detector weighed an lvt PMOS 0.42/0.35 from
+  v2 gated at VIN (VSG = v2 - VIN) against an lvt NMOS 0.42/12 gated at VIN, so its trip asked for
+  v2 - VIN to grow one for one with VIN, while the kick lifts v2 by about 0.56 VIN. A slow ramp of
+  v2 against the detector alone (scratch deck, ss, 0 C) put the trip at 0.19 V above VIN at 0.38 V
+  and 0.29 V at 0.50 V; the kick gave 0.21 and 0.28 V. At sf, 0 C the trip was 0.31-0.38 V above
+  VIN, beyond the kick at any input, and at sf, 0.50 V, 70 C the osc bench gave no CK either.
+  Fix: the release follows the kick node, which ends at VIN at every corner: an inverter on VIN
+  (lvt 0.42/0.5 PMOS, 0.42/1 NMOS; threshold 0.54-0.68 VIN at ss, tt and ff, 0.38 VIN at sf, 0.94
+  VIN at fs) and a gb_osc_up to v2 feed the NAND with en2. With EN held low for 250 us at ff, 70 C
+  (0.38 and 0.50 V) and fs, 0.50 V, 70 C, main stayed under 1 mV (scratch runs).
+- **A 0.42/4 NMOS in that inverter** (threshold nearer VIN) released 16 us later at slow_cold (61
+  against 45 us) and moved the start there by 22.6 % with 1 us steps: the run with long steps took
+  ready 37 us earlier. With 0.42/1 the release comes at 55 us, and ready comes at 165.7 and 164.7
+  us with 10 ns and 1 us steps (scratch runs of the bench's runs 1 and 3).
+- **A half-VIN pull-down** (a diode-connected NMOS under the VIN-gated one) was tried on the
+  detector alone: the trip became flat in VIN (0.29-0.31 V above VIN at ss, 0 C with a 0.42/1
+  PMOS over two 0.42/0.5 NMOS), but it still spread from about 0 at fs, 0 C to 0.39 V at sf, 0 C,
+  as any ratio of a PMOS against an NMOS does there. Not used.
+
+The whole circuit at ss, 0.50 V, 0 C with 100 nA (`signoff sim -j 1 signoff/gemboost.toml top
+--corner slow_cold --at vdd=0.5 --at iload=1e-7`, schematic, gb_comp extracted): in the window
+after 59 CK periods, within 23.3 mV of 0.90 V, TAP 2.86 mV from VREF at the first trip, VIN dips
+21.8 mV; before the change the same run gave no CK by its 300 us. The same run at typical gave 63
+CK periods to the window (61 in the CI run of cf460d9), 30.6 mV (31.9), TAP 3.78 mV from VREF at
+the first trip (2.83) and a 23.4 mV VIN dip (23.4), trim 01111. The `seq` bench gave no mismatch at
+the three corners.
+
+Figures of this cell, schematic (`signoff sim -j 1 signoff/gemboost.toml osc --corner CORNER
+[--at vdd=V] --samples 0`); the crossings with `benches/crossings.toml` are in `runs/crossings/`:
+
+| Figure | typical | slow_cold | fast_hot | ss 0.50 V 0 C | ff 0.38 V 70 C |
+|---|---|---|---|---|---|
+| osc t_start_us | 22.8 | 169.5 | 6.70 | 40.9 | 12.7 |
+| osc f_khz | 545.9 | 326.5 | 628.3 | 497.8 | 723.1 |
+| osc edge_pct | 1.46 | 8.47 | 2.58 | 1.10 | 10.55 |
+| osc ck_min_pulse | 0.380 | 0.395 | 0.297 | 0.347 | 0.424 |
+| osc iawake_na | 170.5 | 75.2 | 341.0 | 163.8 | 267.4 |
+| osc t_start_step_pct | 61.9 | 0.54 | 11.1 | 61.5 | 0.29 |
+
+Against the fifth pass (CI run of 900514b), the start comes earlier at typical and fast_hot (27.2
+and 7.61 us before), the awake current and frequency are unchanged, and the start step is met at
+slow_cold (1.46 % before). The first CK pulse is shorter at typical (0.399 T before) and fast_hot
+(0.344 T before); the settling of the reference after the leg, the cause named in the sixth pass,
+was not traced again. The start step at typical and ss, 0.50 V comes from run 3 (1 us steps),
+whose third P1 edge comes at 8.7 and 15.7 us, before the ready wait can have ended; not traced.
+
+At the mixed corners sf, 0.50 V, 70 C now starts (16.4 us) and fs, 0.50 V, 70 C still does (9.1
+us). At sf and fs, 0.38 V, 0 C gb_osc gives no usable clock, before this change and after it. At
+sf the lvt PMOS that drive the kick node from VIN pass picoamperes (the node is at 0.1 V after 40
+us), so the first P1 edge comes only at 175 us and CK does not swing. At fs the
+first CK edge came at 80 us before and comes at 189 us now, and CK swings only to 0.25 V (before)
+or 0.03 V (now) by 250 us; before, v2 was back at VIN 60 us after EN (scratch run). Neither is
+traced yet.
+
 ## Pump, divider, wake-up and power-on (gb_stage, gb_pump, gb_div, gb_wake, gb_por)
 
 Figures from `signoff sim` of the benches named, on the schematic.
@@ -795,6 +853,11 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
 
 ## The whole circuit (top)
 
+Efficiency is not yet measured over whole pulse-skip periods: `benches/topmeas.py` takes it over
+the recharge after calibration and counts the energy stored on the 100 pF as load power, so the
+efficiency figures of the runs below are withdrawn. Over whole pulse-skip periods in steady
+regulation R7 fails at fast_hot.
+
 - **The transient stopped at 47.7 us (timestep too small at the photodiode's node).** Cause: the
   photodiode's junction was a behavioural exponential, which ngspice does not limit between Newton
   steps. Fix: the junction is an ngspice diode with XTI = EG = 0 and the saturation current computed
@@ -829,7 +892,7 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
   top --corner typical --at iload=1e-7`, schematic). Cause: a phase edge takes about 3.6 pC from
   VIN within about 90 ns, all of it through the photodiode's 1 kOhm, since the macro had no
   reservoir on VIN. Fix: 64 pF of MIM from VIN to VSS in gb_top; the same run then gives 17.0 mV,
-  with 100 periods to the window and 13.6 % efficiency.
+  with 100 periods to the window.
 
 ### Run cost (DR-20), three attempts
 
@@ -879,7 +942,7 @@ trim, and `top` at a 3 ns largest step with KLU and no device bypass. What ran: 
 signoff/gemboost.toml top --corner typical --at iload=1e-7` (and `iload=0`), schematic.
 - 100 nA: CK from 38 us, first trip with TAP 1.8 mV above VREF, CAL for six periods (settle, then
   1 0 0 0 0), trim 10000, in the window after 98 CK periods; VOUT within 34.1 mV of 0.90 V after
-  that; 14.0 % efficiency at 1.99 uA; VIN dips 36.9 mV at a pump edge; 5.0 CPU s a period.
+  that; 1.99 uA from VIN; VIN dips 36.9 mV at a pump edge; 5.0 CPU s a period.
 - 0 nA: in the window after 54 periods, 15.9 mV, trim 10000, 1.12 uA from VIN (R6's limit is
   0.6 uA; on their own benches gb_osc takes 123 nA awake, and gb_comp 51 nA from the rail, which
   costs about 0.3 uA at VIN).
@@ -890,12 +953,12 @@ What ran: `signoff sim signoff/gemboost.toml top --corner typical --at iload=1e-
 and `--corner fast_hot --at iload=1e-7`, schematic, with the other runs of the machine beside them.
 - Typical, 100 nA: CK later than before (gb_osc now waits for its ready ramp), first trip with TAP
   1.2 mV above VREF, decisions 1 0 0 0 0, trim 10000, in the window after 65 CK periods, within
-  29.4 mV of 0.90 V, 17.2 % efficiency at 1.59 uA, VIN dips 19.0 mV.
+  29.4 mV of 0.90 V, 1.59 uA from VIN, VIN dips 19.0 mV.
 - Typical, 0 nA: 34 periods, 13.0 mV, 0.785 uA from VIN (R6 is 0.6 uA).
 - Fast_hot, 0.50 V, 100 nA (with the comparator as it was before its lighter trim): the logic
   calibrated more than once (19 decisions with CAL high) and ended at trim 10000; in the window
-  after 79 periods, but VOUT went 61.2 mV from 0.90 V and the efficiency was 5.1 % at 3.17 uA.
-  At 0.45 V: trim 00111, 125 periods, 51.0 mV, 7.65 %. Not traced yet.
+  after 79 periods, but VOUT went 61.2 mV from 0.90 V, with 3.17 uA from VIN.
+  At 0.45 V: trim 00111, 125 periods, 51.0 mV. Not traced yet.
 - Slow_cold: gb_osc gives no CK (see "Clock generation and level shift"), so neither `top` nor
   the timing and seq benches have a value there.
 
@@ -925,8 +988,8 @@ to finish), or a real disturbance the saved nets do not show. Open.
 
 What ran: `signoff sim -j 1 signoff/gemboost.toml top --corner typical --at iload=1e-7` on the
 merged cells, gb_comp extracted. Decisions 0 0 1 1 1 1 (settle, then MSB first), trim 01111, in
-the window after 61 CK periods, within 32.7 mV of 0.90 V, 15.6 % efficiency at 1.73 uA from VIN
-(17.2 % before, as gb_osc awake now takes 172 nA against 124), TAP 2.28 mV above VREF at the first
+the window after 61 CK periods, within 32.7 mV of 0.90 V, 1.73 uA from VIN
+(1.59 uA before, as gb_osc awake now takes 172 nA against 124), TAP 2.28 mV above VREF at the first
 trip, VIN dips 23.4 mV, 17.0 CPU s a CK period with five other simulations on the machine.
 At slow_cold gb_osc now starts (169 us on its own bench), but gb_wake needs about 650 us to raise
 WAKE at 0.38 V, 0 C (wake_delay), so the top runs there still reach the bench's 300 us with no CK.

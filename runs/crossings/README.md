@@ -31,11 +31,21 @@ were not run again. The logs are the `*.txt` files beside this one, one a run:
 | por_start | ovp rise from an empty rail (V) | **1.102** | **none** | **0.969** | **0.903** | 1.003 | 1.035 | 0.98-1.10 |
 | stage | ron_c_pct | - | - | - | - | 1.02 | 1.78 | <= 10 |
 | stage | qrev_fc | - | - | - | - | -0.9 | 29.9 | reported |
+| osc | t_start_us | **none** | 16.4 | **none** | 9.14 | 40.9 | 12.7 | <= 300 |
+| osc | f_khz | **190** (CK under 0.1 mV) | 607 | **none** | 780 | 498 | 723 | 300-1500 |
+| osc | ck_min_pulse (T) | **none** | **0.332** | **none** | 0.418 | **0.347** | 0.424 | >= 0.4 |
+| osc | iawake_na | 46.5 | 237.5 | 5.2 | 512.4 | 163.8 | 267.4 | reported |
 
-Bold marks a miss. gb_osc's crossings are in `doc/design-notes.md` (gb_osc section).
+Bold marks a miss. The osc rows are from the gb_osc that releases on its kick node
+(`doc/design-notes.md`, "The release at ss, 0.50 V, 0 C"): at sf and fs, 0.38 V, 0 C it gives no
+usable clock (at sf the first P1 edge comes at 175 us and CK does not swing; at fs the first CK
+edge comes at 189 us and CK reaches 0.03 V), the same failure as the cell before it, which also
+gave no CK at sf, 0.50 V, 70 C and at ss, 0.50 V, 0 C. The osc bench holds EN high from 1 us, so
+these rows say nothing of the asleep state.
 
 The wake, lvl and divider rows are from the cells of commits 4d4fdda (gb_wake), f3c0eb5 (gb_lvl)
-and ee3ed4b (gb_div), the por and por_start rows from the gb_por that reads a dead rail as low;
+and ee3ed4b (gb_div), the por and por_start rows from the gb_por that reads a dead rail as low,
+the osc rows from the gb_osc that releases on its kick node;
 the rstup and stage rows are the first run's, since those cells have not changed.
 `benches/crossings.toml` judges the wake threshold, hysteresis and delay after light and the
 divider's current at the mixed corners as rows of its own.
