@@ -31,7 +31,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - SKIP reaches gb_osc after a phase has started: runt phases, extra pulses
      - the strobe lands 0.1 T after the last toggle, gb_osc latches SKIP in the VIN domain before the period's first toggle
      - ``timing`` bench (gb_osc, gb_pump, gb_lvl, gb_rstup, gb_comp, gb_logic; TAP falling through VREF by 0.05 mV a period): rows timing_phase >= 0.40 T, timing_overlap 0 ns, timing_cycles 0
-     - shortest phase 0.434 / 0.424 T and 0 missed cycles at slow_cold / fast_hot (met); P1 and P2 both high for 20.7 ns at slow_cold, 0 ns at fast_hot (CI of cf460d9, schematic, gb_comp extracted); pending
+     - shortest phase 0.434 / 0.424 T and 0 missed cycles at slow_cold / fast_hot (met, CI of cf460d9); P1 and P2 both high for 21.1 ns at slow_cold (``signoff sim`` of the kick-node release) and 0 ns at fast_hot (CI of cf460d9), schematic, gb_comp extracted; pending
    * - DR-3
      - critical
      - holding the pump with both phases low drains VOUT back to VIN

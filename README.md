@@ -102,7 +102,7 @@ Rows of the project's own, from the same run:
 | Row | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|
 | divider_settle (DR-1) | <= 1 mV | 0.38 / 0.34 / 0.28 | met |
-| timing_phase, timing_overlap, timing_cycles (DR-2) | >= 0.4 T, 0 ns, 0 | - / 0.434 T, **20.7 ns**, 0 / 0.424 T, 0 ns, 0 | pending (overlap) |
+| timing_phase, timing_overlap, timing_cycles (DR-2) | >= 0.4 T, 0 ns, 0 | - / 0.435 T, **21.1 ns**, 0 (`signoff sim` of this gb_osc) / 0.424 T, 0 ns, 0 | pending (overlap) |
 | pump_hold_droop (DR-3) | reported | 4.9 / -0.6 / 11.5 mV over 100 held periods | reported |
 | rstup_fall, rstup_release (DR-4) | <= 10 us, released | 2.21 / 5.61 / 2.76 us, released at each | met |
 | railok_rise, ovp_rise (DR-5) | 0.70-0.88 V, 0.98-1.10 V | 0.810 / 0.866 / 0.713 V and 1.077 / 1.056 / 1.035 V | met |
