@@ -31,7 +31,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - SKIP reaches gb_osc after a phase has started: runt phases, extra pulses
      - the strobe lands 0.1 T after the last toggle, gb_osc latches SKIP in the VIN domain before the period's first toggle
      - ``timing`` bench (gb_osc, gb_pump, gb_lvl, gb_rstup, gb_comp, gb_logic; TAP falling through VREF by 0.05 mV a period): rows timing_phase >= 0.40 T, timing_overlap 0 ns, timing_cycles 0
-     - shortest phase 0.434 / 0.424 T and 0 missed cycles at slow_cold / fast_hot (met, CI of cf460d9); P1 and P2 both high for 21.1 ns at slow_cold (``signoff sim`` of the kick-node release) and 0 ns at fast_hot (CI of cf460d9), schematic, gb_comp extracted; pending
+     - shortest phase 0.435 / 0.425 T and 0 missed cycles at slow_cold / fast_hot (met); P1 and P2 both high for 21.1 ns at slow_cold, 0 ns at fast_hot (CI of 19abab5, schematic, gb_comp extracted); pending
    * - DR-3
      - critical
      - holding the pump with both phases low drains VOUT back to VIN
@@ -79,13 +79,13 @@ landing; ``signoff sim`` is one bench run while designing.
      - the held phase drivers leak 70 nA to 0.7 uA asleep
      - phase drivers behind an EN header, NMOS-only
      - ``sleep`` bench with the real drivers (R5)
-     - met: 27.9 nA at 0.20 V, fast_hot, with the real drivers (CI of cf460d9, schematic)
+     - met: 28.5 nA at 0.20 V, fast_hot, with the real drivers (CI of 19abab5, schematic)
    * - DR-11
      - major
      - whole-circuit runs too long for CI
      - smaller logic, runs that stop once decided, save only measured nodes
      - ``top`` prints cpu_s_per_period; the README records the CI time
-     - slow_cold at 0.38 V: no CK within the bench's 300 us (gb_wake takes 455-813 us there), so each run stops there without a figure; typical 13.8-15.5, fast_hot 9.0-12.1 and slow_cold at 0.45 V 14.6 CPU s a period with the cores shared (CI of cf460d9, schematic, gb_comp extracted); pending
+     - slow_cold at 0.38 V: no CK within the bench's 300 us (gb_wake takes 455-813 us there), so each run stops there without a figure; typical 14.6-15.7, fast_hot 8.1-11.8, slow_cold at 0.45 V 14.0 and at 0.50 V 13.7 CPU s a period with the cores shared (CI of 19abab5, schematic, gb_comp extracted); pending
    * - DR-12
      - major
      - the trim's range and LSB do not track the pair's gm, and DNL was left out of the residual
@@ -97,7 +97,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - the droop while the pump is held for calibration trips RAILOK and the die recalibrates without end
      - RAILOK hysteresis
      - ``por`` bench, row railok_hysteresis >= 60 mV
-     - met: 74.6 / 86.4 / 77.0 mV (CI of cf460d9, schematic, gb_comp extracted); at fast_hot with 100 nA, VOUT leaves the window by 60.6 mV after calibration (not traced)
+     - met: 74.6 / 86.4 / 77.0 mV (CI of cf460d9, schematic, gb_comp extracted); at fast_hot with 100 nA, VOUT leaves the window by 82.9 mV after calibration (CI of 19abab5; not traced)
    * - R2-2
      - major
      - vout_dev_mv from the final window entry cannot exceed its limit
@@ -115,7 +115,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - the ring starts from numerical noise and passes runt CK pulses while it builds up
      - an EN-held ring stage launches the first edge; CK and the phases wait for several ring periods
      - ``osc`` bench: rows osc_ck_min_pulse >= 0.4 T and osc_start_step <= 10 % (1 us largest step)
-     - CK pulse 0.380 / 0.395 / 0.297 T, start step 61.9 / 0.54 / 11.1 % (``signoff sim`` of the kick-node release, schematic); pending
+     - CK pulse 0.380 / 0.395 / 0.297 T, start step 61.9 / 0.54 / 11.1 % (CI of 19abab5, schematic); pending
    * - DR-15
      - critical
      - RAILOK stays high while VOUT falls at 1 mV/us, and the logic runs at a 0.46 V rail
@@ -127,7 +127,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - slow_cold: no clock; fast_hot: 1.73 MHz and 15 uA running; typical: 151 nA awake
      - a self-biased PTAT starving current on gb_osc's 2 VIN rail, started by a leg that switches itself off
      - ``osc`` bench: rows osc_frequency, oscillator_startup, osc_awake_current
-     - met: osc_frequency 546 / 327 / 628 kHz, oscillator_startup 22.8 / 169.5 / 6.70 us; awake current 170.5 nA typical and 341.0 nA fast_hot missed (``signoff sim`` of the kick-node release, schematic); pending
+     - met: osc_frequency 546 / 327 / 628 kHz, oscillator_startup 22.8 / 169.5 / 6.70 us; awake current 170.5 nA typical and 341.0 nA fast_hot missed (CI of 19abab5, schematic); pending
    * - DR-17
      - major
      - gb_lvl takes 135 fC a period and falls 172 ns late; no output at slow_cold
@@ -139,19 +139,19 @@ landing; ``signoff sim`` is one bench run while designing.
      - a capacitor trim on sampled floating gates, right only with gear integration and 2 ns steps; the first trip 42-44 mV off in ``top``
      - the specification's current trim, replica-referenced, continuous-time inputs
      - ``offset`` bench (R3, LSB, DNL, range); ``top`` prints tap_trip_mv
-     - R3 2.27 / 14.39 / 2.89 mV over 20 samples, extracted (missed at slow_cold, two wrong SAR decisions); TAP at the first trip 2.83 mV typical and 2.52 mV fast_hot with 100 nA, no value at slow_cold (CI of cf460d9, schematic, gb_comp extracted); pending
+     - R3 2.27 / 14.39 / 2.89 mV over 20 samples, extracted (missed at slow_cold, two wrong SAR decisions); TAP at the first trip 3.78 mV typical and 0.92 mV fast_hot with 100 nA, no value at slow_cold (CI of 19abab5, schematic, gb_comp extracted); pending
    * - DR-19
      - minor
      - fast_hot: VIN dips 60-70 mV at every pump edge
      - a 64 pF MIM reservoir from VIN to VSS in gb_top
      - ``top`` prints vin_dip_mv
-     - typical 23.4 mV met; fast_hot 35.0 mV missed; no value at slow_cold (CI of cf460d9, schematic, gb_comp extracted); pending
+     - typical 23.4 mV met; fast_hot 34.8 mV missed; no value at slow_cold (CI of 19abab5, schematic, gb_comp extracted); pending
    * - DR-20
      - major
      - a ``top`` run took 7-16 CPU s a CK period and CI about 55 minutes
      - a smaller logic with its SAR registers clock-gated off, fewer edges in gb_osc, the KLU solver and a 3 ns largest step, runs that stop once VOUT has stayed in the window for 40 CK periods after calibration; device bypass was tried and left out (it gave a false operating point)
      - ``top`` prints cpu_s_per_period; the README gives each run's figure and the CI time
-     - typical 13.8-15.5, fast_hot 9.0-12.1 CPU s a CK period with the cores shared; the whole of ``.ci/run`` took 80 minutes (CI of cf460d9, schematic, gb_comp extracted); pending
+     - typical 14.6-15.7, fast_hot 8.1-11.8 CPU s a CK period with the cores shared; the whole of ``.ci/run`` took 77 minutes (CI of 19abab5, schematic, gb_comp extracted); pending
    * - Empty rail
      - critical
      - empty rail: OVP and RAILOK read high, pump held
@@ -163,7 +163,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - ss, 0.50 V, 0 C: gb_osc's release detector never trips; no clock
      - release on the kick node, which reaches VIN at every corner
      - ``osc``, ``top``: rows \*_ss_high_vin
-     - start 40.9 us; top 59 periods, 23.3 mV (``signoff sim``, schematic, gb_comp extracted)
+     - met: start 40.9 us; top 59 periods, 23.3 mV (CI of 19abab5)
    * - Layout fault
      - major
      - gb_comp's body taps drawn without their contacts: the wells and substrate float under the devices

@@ -57,7 +57,7 @@ would hold VOUT under its window; slow_cold and fast_hot were not run. `doc/desi
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit cf460d9
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 19abab5
 (2026-12-26), on the **schematic** with **gb_comp extracted** from its layout (every bench that
 includes gb_comp: `top`, `offset`, `noise`, `comp`, `timing`), unless the row names the run of
 900514b (2026-12-25). RTL and flow rows say so. Corners are typical / slow_cold / fast_hot; a dash
@@ -65,18 +65,18 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 
 | Row | Figure | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|---|
-| R1 vout_window | top.vout_dev_mv, 0 and 100 nA | <= 45 mV | 14.1 and 31.9 / no CK / 26.4 and **60.6** | pending |
+| R1 vout_window | top.vout_dev_mv, 0 and 100 nA | <= 45 mV | 12.3 and 30.6 / no CK / 25.6 and **82.9** | pending |
 | R2 startup_model | model.t_window_ms | <= 3 ms | the model's command bench is not built; on transistors, 2.03 and 2.16 ms at typical with 0 and 100 nA (Start-up, above) | pending |
 | R3 offset_calibrated | offset.offset_mv, 20 samples, extracted | <= 3 mV | 2.27 / **14.39** / 2.89 | pending |
 | R4 wake_threshold | wake.vwake, 20 samples and nominal | 0.22-0.37 V | 0.265-0.275 / 0.283-0.294 / 0.300-0.311 | met |
-| R5 sleep_current | sleep.iin_na at 0.20 V | <= 50 nA | - / - / 27.9 | met |
-| R6 quiescent_current | top.iin_ua, no load | <= 0.6 uA | **0.933** / - / - | pending |
+| R5 sleep_current | sleep.iin_na at 0.20 V | <= 50 nA | - / - / 28.5 | met |
+| R6 quiescent_current | top.iin_ua, no load | <= 0.6 uA | **0.907** / - / - | pending |
 | R7 efficiency_typical | top.eff_pct, 0.45 V, 100 nA | >= 8 % | not yet measured over whole pulse-skip periods / - / - | open |
 | R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / not yet measured over whole pulse-skip periods / **failing** over whole pulse-skip periods in steady regulation | failing at fast_hot |
 | stretch efficiency | top.eff_pct | >= 18 % | not yet measured over whole pulse-skip periods | open (stretch) |
-| main_typical | top.cycles_to_window, 100 nA | <= 150 | 61 / - / - | met |
-| main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 34 and 61 / no CK / 29 and 52 | pending |
-| oscillator_startup | osc.t_start_us | <= 300 us | 22.8 / 169.5 / 6.70 (`signoff sim` of this gb_osc, schematic) | met |
+| main_typical | top.cycles_to_window, 100 nA | <= 150 | 63 / - / - | met |
+| main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 34 and 63 / no CK / 30 and 96 | pending |
+| oscillator_startup | osc.t_start_us | <= 300 us | 22.8 / 169.5 / 6.70 | met |
 | model_agreement, model_calibration | model.* | <= 20 %, <= 3 mV | not built | pending |
 | logic_bench, logic_reset | logic.* (RTL) | 0, 0 | 0, 0 | met |
 | flow_setup, flow_hold, flow_routed | flow.* (stock OpenROAD flow) | >= 0 ns, >= 0 ns, 0 | 27.97 ns, 0.083 ns, 0 | met |
@@ -87,22 +87,22 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 
 At slow_cold gb_osc starts (169.5 us on its own bench), but gb_wake takes 455-813 us to raise WAKE
 at 0.38 V, 0 C, so the whole-circuit runs at 0.38 V reach the bench's 300 us with no CK; at
-0.45 V the slow_cold run calibrates and regulates (162 CK periods, 24.5 mV). At fast_hot with
-100 nA, VOUT leaves the window by 60.6 mV after calibration. `top` takes efficiency from the
+0.45 V the slow_cold run calibrates and regulates (161 CK periods, 24.1 mV). At fast_hot with
+100 nA, VOUT leaves the window by 82.9 mV after calibration. `top` takes efficiency from the
 first pump cycle after window entry to the end of the run, which includes the recharge of the
 100 pF after calibration, so its figures are not given here; over whole pulse-skip periods in
-steady regulation R7 fails at fast_hot, and `top` does not measure that yet. At ss, 0.50 V, 0 C, which CI runs as the rows `*_ss_high_vin`, gb_osc starts at
-40.9 us on its own bench and the whole circuit with 100 nA calibrates and is in the window after
-59 CK periods, within 23.3 mV (`signoff sim ... --corner slow_cold --at vdd=0.5`, schematic with
-gb_comp extracted); the first CK pulse there is 0.347 T (pending). The crossings beyond the three
-corners were run once outside CI and are in `runs/crossings/README.md`.
+steady regulation R7 fails at fast_hot, and `top` does not measure that yet. At ss, 0.50 V, 0 C
+(the rows `*_ss_high_vin`) gb_osc starts at 40.9 us on its own bench at 498 kHz, and the whole
+circuit with 100 nA calibrates and is in the window after 59 CK periods, within 23.3 mV; the first
+CK pulse there is 0.347 T (pending). The crossings beyond the three corners were run once outside
+CI and are in `runs/crossings/README.md`.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|
 | divider_settle (DR-1) | <= 1 mV | 0.38 / 0.34 / 0.28 | met |
-| timing_phase, timing_overlap, timing_cycles (DR-2) | >= 0.4 T, 0 ns, 0 | - / 0.435 T, **21.1 ns**, 0 (`signoff sim` of this gb_osc) / 0.424 T, 0 ns, 0 | pending (overlap) |
+| timing_phase, timing_overlap, timing_cycles (DR-2) | >= 0.4 T, 0 ns, 0 | - / 0.435 T, **21.1 ns**, 0 / 0.425 T, 0 ns, 0 | pending (overlap) |
 | pump_hold_droop (DR-3) | reported | 4.9 / -0.6 / 11.5 mV over 100 held periods | reported |
 | rstup_fall, rstup_release (DR-4) | <= 10 us, released | 2.21 / 5.61 / 2.76 us, released at each | met |
 | railok_rise, ovp_rise (DR-5) | 0.70-0.88 V, 0.98-1.10 V | 0.810 / 0.866 / 0.713 V and 1.077 / 1.056 / 1.035 V | met |
@@ -116,16 +116,16 @@ Rows of the project's own, from the same run:
 | stage_reverse_charge (DR-9) | reported | 7.1 / -0.2 / 14.4 fC a period | reported |
 | logic_recovery (DR-13) | 0 | 0 (gate-level) | met |
 | seq_mismatches (DR-13) | 0 | 0 / 0 / 0 | met |
-| osc_ck_min_pulse, osc_start_step (DR-14) | >= 0.4 T, <= 10 % | **0.380 T**, **61.9 %** / **0.395 T**, 0.54 % / **0.297 T**, **11.1 %** (`signoff sim` of this gb_osc, schematic) | pending |
-| osc_frequency (DR-16) | 300-1500 kHz | 546 / 327 / 628 (`signoff sim` of this gb_osc, schematic) | met |
-| osc_awake_current (DR-16) | <= 50 nA typical, <= 300 nA fast_hot | **170.5** / 75.2 (reported) / **341.0** (`signoff sim` of this gb_osc, schematic) | pending |
-| osc_phase_edge | <= 5 % of T at slow_cold | **8.47** (1.46 and 2.58 at typical and fast_hot, not held there) (`signoff sim` of this gb_osc, schematic) | pending |
+| osc_ck_min_pulse, osc_start_step (DR-14) | >= 0.4 T, <= 10 % | **0.380 T**, **61.9 %** / **0.395 T**, 0.54 % / **0.297 T**, **11.1 %** | pending |
+| osc_frequency (DR-16) | 300-1500 kHz | 546 / 327 / 628 | met |
+| osc_awake_current (DR-16) | <= 50 nA typical, <= 300 nA fast_hot | **170.5** / 75.2 (reported) / **341.0** | pending |
+| osc_phase_edge | <= 5 % of T at slow_cold | **8.47** (1.46 and 2.58 at typical and fast_hot, not held there) | pending |
 | lvl_delay, lvl_edge, lvl_rail_charge (DR-17) | <= 330 ns, <= 5 ns, <= 30 fC | 9.8 / 63.2 / 3.3 ns, 0.80 / 2.85 / 0.44 ns, 16.8 / 15.4 / 28.5 fC | met |
 | comp_lsb, comp_dnl, comp_range (DR-12, DR-18), extracted | 2.7-3.6 mV, <= 0.25 LSB, >= 40 mV | 2.70-3.08 / 2.83-3.36 / 2.98-3.52 mV; 0.049 / 0.114 / 0.145 LSB; 42.5 / **35.9** / 43.1 mV | pending (range) |
 | comp_decision, extracted | <= 660 ns at slow_cold | 624 ns (279 ns at typical) | met |
 | comp_energy, extracted | reported | 92.4 fJ a decision at typical | reported |
-| tap_at_trip (DR-18) | <= 5 mV | 2.83 / no CK / 2.52 (100 nA) | pending |
-| vin_dip (DR-19) | <= 30 mV | 23.4 / no CK / **35.0** (100 nA) | pending |
+| tap_at_trip (DR-18) | <= 5 mV | 3.78 / no CK / 0.92 (100 nA) | pending |
+| vin_dip (DR-19) | <= 30 mV | 23.4 / no CK / **34.8** (100 nA) | pending |
 | wake_hysteresis | >= 40 mV | 68.4 / 151.3 / 62.2 | met |
 | wake_delay | <= 20 us | 11.7-15.2 / **455-813** / 2.7-3.0 | pending |
 
@@ -133,17 +133,18 @@ Rows of the project's own, from the same run:
 
 | Run | CPU s a CK period | Note |
 |---|---|---|
-| top, typical, 0 nA | 15.5 | 78 periods |
-| top, typical, 100 nA | 13.8 | 111 periods |
-| top, fast_hot, 0 nA | 10.5 | 90 periods |
-| top, fast_hot, 100 nA | 12.1 | 103 periods |
-| top, fast_hot, 100 nA, 0.45 V | 9.0 | 132 periods |
-| top, slow_cold, 100 nA, 0.45 V | 14.6 | 209 periods |
+| top, typical, 0 nA | 15.7 | 81 periods |
+| top, typical, 100 nA | 14.6 | 114 periods |
+| top, fast_hot, 0 nA | 11.8 | 80 periods |
+| top, fast_hot, 100 nA | 10.9 | 143 periods |
+| top, fast_hot, 100 nA, 0.45 V | 8.1 | 122 periods |
+| top, slow_cold, 100 nA, 0.45 V | 14.0 | 212 periods, 2,966 CPU s of its 60 minutes |
+| top, slow_cold, 100 nA, 0.50 V | 13.7 | 102 periods |
 | top, slow_cold, 0 and 100 nA | no value | no CK; each stops at the bench's 300 us (DR-11) |
 
 These were measured with the other benches of the run sharing the 8 cores, so they are above the
-4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run` on cf460d9 took 80
-minutes (`make test` 4,804 s), far over the 30-minute aim.
+4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run` on 19abab5 took 77
+minutes (`make test` 4,605 s), far over the 30-minute aim.
 
 ## Sign-off
 

@@ -479,6 +479,10 @@ after 59 CK periods, within 23.3 mV of 0.90 V, TAP 2.86 mV from VREF at the firs
 CK periods to the window (61 in the CI run of cf460d9), 30.6 mV (31.9), TAP 3.78 mV from VREF at
 the first trip (2.83) and a 23.4 mV VIN dip (23.4), trim 01111. The `seq` bench gave no mismatch at
 the three corners.
+In the CI run of 19abab5 (this cell, gb_comp extracted) the fast_hot run with 100 nA took 96 CK
+periods to the window and left it by 82.9 mV after calibration, against 52 periods and 60.6 mV in
+the CI run of cf460d9 (trim 01111 now); the first CK pulse there is now 0.297 T (0.344 T
+before). Not traced.
 
 Figures of this cell, schematic (`signoff sim -j 1 signoff/gemboost.toml osc --corner CORNER
 [--at vdd=V] --samples 0`); the crossings with `benches/crossings.toml` are in `runs/crossings/`:
