@@ -150,9 +150,11 @@ XCk v2 kick sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * release the ring and the reference once the kick node is past about half VIN, so that v2 is
 * near its top: the kick node ends at VIN at every corner, so the release always comes (a
 * ratio of v2 - VIN against a VIN-gated NMOS never tripped at ss, 0.50 V, 0 C)
+* minimum width; L=0.5, so that it outpulls the NMOS below until the kick node is well up
 XMd1 ks kick VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.98 ps=1.98
 * longer than the PMOS: threshold 0.54-0.68 VIN at ss, tt and ff (0.38 VIN at sf, 0.94 VIN at fs)
 XMd2 ks kick VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.98 ps=1.98
+* up to v2, no static current once switched
 Xd3 ks ks2 vok VIN v2 VSS gb_osc_up
 * held off while EN is low
 Xd4 vok en2 mainb v2 VSS gb_osc_nand2

@@ -122,12 +122,12 @@ Rows of the project's own, from the same run:
 | osc_phase_edge | <= 5 % of T at slow_cold | **8.47** (1.46 and 2.58 at typical and fast_hot, not held there) | pending |
 | lvl_delay, lvl_edge, lvl_rail_charge (DR-17) | <= 330 ns, <= 5 ns, <= 30 fC | 9.8 / 63.2 / 3.3 ns, 0.80 / 2.85 / 0.44 ns, 16.8 / 15.4 / 28.5 fC | met |
 | comp_lsb, comp_dnl, comp_range (DR-12, DR-18), extracted | 2.7-3.6 mV, <= 0.25 LSB, >= 40 mV | 2.70-3.08 / 2.83-3.36 / 2.98-3.52 mV; 0.049 / 0.114 / 0.145 LSB; 42.5 / **35.9** / 43.1 mV | pending (range) |
-| comp_decision, extracted | <= 660 ns at slow_cold | 624 ns (279 ns at typical) | met |
+| comp_decision, extracted | <= 660 ns at slow_cold | 624 ns (279 ns at typical in the run of 900514b) | met |
 | comp_energy, extracted | reported | 92.4 fJ a decision at typical | reported |
 | tap_at_trip (DR-18) | <= 5 mV | 3.78 / no CK / 0.92 (100 nA) | pending |
 | vin_dip (DR-19) | <= 30 mV | 23.4 / no CK / **34.8** (100 nA) | pending |
 | wake_hysteresis | >= 40 mV | 68.4 / 151.3 / 62.2 | met |
-| wake_delay | <= 20 us | 11.7-15.2 / **455-813** / 2.7-3.0 | pending |
+| wake_delay | <= 20 us | 13.5 / **647** / 2.9 nominal; 11.7-15.2 / **455-813** / 2.7-3.0 over 20 samples (`signoff sim` of 4d4fdda) | pending |
 
 ### Run cost
 

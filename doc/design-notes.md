@@ -120,14 +120,15 @@ the release logic, the SKIP latch, the pump window and the phase commands. A dou
 ring keeps v2 up (its switches are gated by windows of the ring, see the fifth pass below), and a
 cross-coupled one on P1 and P2 refills it while the pump runs. On EN
 a 3 pF capacitor from a VIN-level kick node to v2 lifts v2 to about 1.7 VIN before anything runs
-from it. A detector then releases the ring from its held state, and a start-up leg pulls the
+from it. Once the kick node is most of the way to VIN, a VIN inverter and a level-up to v2 release
+the ring from its held state, and a start-up leg pulls the
 reference's PMOS side until its NMOS side carries about 1/700 of it (once). The leg's current is
 limited by a long NMOS gated at VIN and a longer one gated at v2, so that the reference overshoots
 little. A mirror of the
 reference then charges 130 fF to an inverter's threshold (snapped by a feedback PMOS), and a D flop
 takes ready as r1 falls, so that the first CK pulse is whole. Every latch is cleared while EN is
-low: the release latch by enb, the D flop's master and slave by the leg's reset, the SKIP latch
-until ready. Stage 1 of the ring is the fastest, and the contract's timing comes from the taps r0
+low: main by enb (and the release NAND by en2), the D flop's master and slave by the leg's reset,
+the SKIP latch until ready. Stage 1 of the ring is the fastest, and the contract's timing comes from the taps r0
 and r1 (T/2 - d1 each, about 0.42 T):
 
 | Event | Taps | Time after CK falls |
@@ -453,7 +454,7 @@ the phase edge were not worked on further in this pass.
 
 - **gb_osc never released at ss, 0.50 V, 0 C.** On the osc bench the kick lifted v2 to 0.78 V,
   the detector node peaked at 0.28 V and no CK came in 300 us while v2 sagged; the whole circuit
-  there gave no CK and VOUT fell to 0.12 V. Cause: the detector weighed an lvt PMOS 0.42/0.35 from
+  there gave no CK by the top bench's 300 us. Cause: the detector weighed an lvt PMOS 0.42/0.35 from
   v2 gated at VIN (VSG = v2 - VIN) against an lvt NMOS 0.42/12 gated at VIN, so its trip asked for
   v2 - VIN to grow one for one with VIN, while the kick lifts v2 by about 0.56 VIN. A slow ramp of
   v2 against the detector alone (scratch deck, ss, 0 C) put the trip at 0.19 V above VIN at 0.38 V
@@ -475,14 +476,20 @@ the phase edge were not worked on further in this pass.
 The whole circuit at ss, 0.50 V, 0 C with 100 nA (`signoff sim -j 1 signoff/gemboost.toml top
 --corner slow_cold --at vdd=0.5 --at iload=1e-7`, schematic, gb_comp extracted): in the window
 after 59 CK periods, within 23.3 mV of 0.90 V, TAP 2.86 mV from VREF at the first trip, VIN dips
-21.8 mV; before the change the same run gave no CK by its 300 us. The same run at typical gave 63
+21.8 mV; before the change the same run gave no CK by its 300 us. The same bench at typical gave 63
 CK periods to the window (61 in the CI run of cf460d9), 30.6 mV (31.9), TAP 3.78 mV from VREF at
 the first trip (2.83) and a 23.4 mV VIN dip (23.4), trim 01111. The `seq` bench gave no mismatch at
 the three corners.
 In the CI run of 19abab5 (this cell, gb_comp extracted) the fast_hot run with 100 nA took 96 CK
 periods to the window and left it by 82.9 mV after calibration, against 52 periods and 60.6 mV in
 the CI run of cf460d9 (trim 01111 now); the first CK pulse there is now 0.297 T (0.344 T
-before). Not traced.
+before). Its waveforms show CAL high four times (from 59.7, 78.7, 154.9 and 163.0 us, 15 decisions
+in all), so calibration was restarted three times; RAILOK is not in the saved waveforms, and the
+restarts are not traced. The typical runs calibrate once (settle, then 0 1 1 1 1), pulse-skip
+after it (27 pump cycles in 51 CK periods at 100 nA), and never hold SKIP high outside calibration
+while VOUT is under the window (read from the same run's waveforms). Their trim, code 15, is the
+code that the offset bench reaches with nominal devices at typical (raw offset 3.0 mV; `signoff
+sim -j 1 signoff/gemboost.toml offset --corner typical --samples 0`, gb_comp extracted).
 
 Figures of this cell, schematic (`signoff sim -j 1 signoff/gemboost.toml osc --corner CORNER
 [--at vdd=V] --samples 0`); the crossings with `benches/crossings.toml` are in `runs/crossings/`:
