@@ -3,7 +3,9 @@
 * The start is an operating point with VOUT held by .ic, not uic: an all-zero start leaves the
 * capacitive dividers of gb_div and gb_por at 0 V and RSTN released.
 * The run stops once its figures are decided: 40 CK periods after CAL has fallen with VOUT inside
-* 0.90 V +-45 mV over all of them, or 250 CK periods, or no CK by 300 us, or 1 ms.
+* 0.90 V +-45 mV over all of them and eight SKIP rises since CAL fell (the first ends the recovery,
+* one period settles, six whole pulse-skip periods for efficiency), or 250 CK periods, or no CK by
+* 300 us, or 1 ms.
 * benches/topmeas.py (post) reads the waveforms.
 .include photodiode.inc
 .include ../cells/gb_pump.spice
@@ -18,15 +20,14 @@ XTOP  vin vout vref 0 gb_top
 Vrefs vrs 0 0.6
 Rref  vrs vref 10k
 
-* load and its copies for the measurement (1 V per A, 1 V per pF)
+* load and a copy of its current for the measurement (1 V per A)
 Cload vout 0 100p
 Iload vout 0 {iload}
 Vpiload piload 0 {iload}
-Vpcload pcload 0 100
 .ic v(vout)=0.80
 
 
-.save v(vout) v(vin) v(vref) v(xtop.ck) v(xtop.cal) v(xtop.p1) i(vpin) v(piload) v(pcload)
+.save v(vout) v(vin) v(vref) v(xtop.ck) v(xtop.cal) v(xtop.p1) i(vpin) v(piload)
 .save v(xtop.cmp) v(xtop.trim4) v(xtop.trim3) v(xtop.trim2) v(xtop.trim1) v(xtop.trim0)
 .save v(xtop.tap) v(xtop.skip) v(xtop.railok) v(xtop.rstn) v(xtop.wake)
 
@@ -44,6 +45,7 @@ let tnow = 0
 let nstop = 250
 let calfell = 0
 let ncal = 0
+let nskcal = 0
 let decided = 0
 let tprev = -1
 let stuck = 0
@@ -69,7 +71,7 @@ while nck < nstop
   end
   let tprev = tnow
 
-* count CK periods; CAL has fallen once it has risen and is low again
+* count CK periods; CAL has fallen once it has risen and is low again; SKIP rises while CAL is low
   let up = (v(xtop.ck) gt 0.5*v(vin))
   let nn = length(up)
   let e = up[1,nn-1] * (1 - up[0,nn-2])
@@ -78,31 +80,38 @@ while nck < nstop
   let re = ch[1,nn-1] * (1 - ch[0,nn-2])
   let nrise = mean(re) * length(re)
   let calnow = ch[nn-1]
+  let sk = (v(xtop.skip) gt 0.5*v(vout))
+  let sr = sk[1,nn-1] * (1 - sk[0,nn-2]) * (1 - ch[1,nn-1])
+  let nsk = mean(sr) * length(sr)
   if calfell = 0
     if nrise > 0
       if calnow = 0
         let calfell = 1
         let ncal = nck
+        let nskcal = nsk
       end
     end
   end
 
-* stop once VOUT has stayed in the window for the last 40 periods after calibration
+* stop once VOUT has stayed in the window for the last 40 periods after calibration and SKIP has
+* risen eight times since
   if calfell = 1
     if nck >= ncal + 41
-      let kfrom = nck - 40
-      meas tran tk when up=0.5 rise=$&kfrom
-      meas tran vlo min v(vout) from=$&tk
-      meas tran vhi max v(vout) from=$&tk
-      if vlo >= 0.855
-        if vhi <= 0.945
-          let decided = 1
-          let nstop = nck
+      if nsk >= nskcal + 8
+        let kfrom = nck - 40
+        meas tran tk when up=0.5 rise=$&kfrom
+        meas tran vlo min v(vout) from=$&tk
+        meas tran vhi max v(vout) from=$&tk
+        if vlo >= 0.855
+          if vhi <= 0.945
+            let decided = 1
+            let nstop = nck
+          end
         end
       end
     end
   end
-  echo "top: t = $&tnow s, CK periods $&nck, CAL fallen $&calfell, decided $&decided"
+  echo "top: t = $&tnow s, CK periods $&nck, CAL fallen $&calfell, SKIP rises $&nsk, decided $&decided"
 
   if nck < nstop
     let tn = tnow + 20u
@@ -120,7 +129,6 @@ let cal = v(xtop.cal)
 let p1 = v(xtop.p1)
 let ipin = i(vpin)
 let iload = v(piload)
-let cload_pf = v(pcload)
 let cmp = v(xtop.cmp)
 let tap = v(xtop.tap)
 let skip = v(xtop.skip)
@@ -132,7 +140,7 @@ let trim0 = v(xtop.trim0)
 set wr_singlescale
 set wr_vecnames
 if stuck = 0
-  wrdata top.dat vout vin vref ck cal p1 ipin iload cload_pf cmp tap skip trim4 trim3 trim2 trim1 trim0
+  wrdata top.dat vout vin vref ck cal p1 skip ipin iload cmp tap trim4 trim3 trim2 trim1 trim0
 end
 
 * CPU time of the run, read by the post script

@@ -3,7 +3,7 @@
 
 Run by signoff after each run of top.sp (post = ...), in the project's root, with SIGNOFF_DIR set;
 reads $SIGNOFF_DIR/top.dat (ngspice wrdata with one time column and the named vectors vout, vin,
-vref, tap, ck, cal, p1, ipin (the VIN-pin current), iload (A) and cload_pf (pF), plus optional
+vref, tap, ck, cal, p1, skip, ipin (the VIN-pin current) and iload (A), plus optional
 trim4..trim0 and cmp for the calibration log) and the CPU time that ngspice wrote in
 $SIGNOFF_DIR/run.log, and prints:
 
@@ -12,10 +12,14 @@ $SIGNOFF_DIR/run.log, and prints:
                     fallen) and VOUT stays inside 0.90 V +-45 mV to the end of the run.
   vout_dev_mv       largest |VOUT - 0.90 V| from the first moment after CAL falls at which VOUT is
                     inside the window, to the end: every later excursion counts.
-  eff_pct           load power over VIN-pin power, over whole pulse-skip periods after the later of
-                    CAL falling and window entry (from one pump cycle's start to a later one's), the
-                    change of the energy on the 100 pF load counted as delivered.
+  eff_pct           load power over VIN-pin power in steady regulation, over whole pulse-skip periods
+                    (SKIP rise to SKIP rise): from the later of CAL's last fall and window entry, the
+                    first SKIP rise ends the recovery, one whole period is let settle, and at least
+                    MIN_PERIODS whole periods to the run's last SKIP rise are averaged. Load power is
+                    the sink's current times VOUT; the energy on the 100 pF is not counted.
   iin_ua            average VIN-pin current over the same whole pulse-skip periods.
+                    Where fewer whole periods were run, or VOUT ends outside the window, these two
+                    are not printed and a line says why, so the rows that judge them fail.
   tap_trip_mv       |TAP - VREF| at the first trip, midway between the last low and the first high
                     strobe before CAL rises (the comparator's threshold at mid code, to a half
                     step); tap_trip_signed_mv keeps its sign.
@@ -23,15 +27,17 @@ $SIGNOFF_DIR/run.log, and prints:
                     has fallen, against VIN a twentieth of a period before that start.
   cpu_s_per_period  ngspice's CPU time over the CK periods run.
 
-Anything it cannot decide (a missing file or column, an unparsed number, no CK, no calibration,
-fewer than two pump cycles to measure over, no CPU time in the log) stops it with a non-zero exit and a reason: a figure is
-never made up.
+Anything else it cannot decide (a missing file or column, an unparsed number, no CK, no
+calibration, no pump cycle after it, no CPU time in the log) stops it with a non-zero exit and a
+reason: a figure is never made up.
 """
 import os
 import sys
 
 TARGET = 0.90
 HALF_WINDOW = 0.045
+SETTLE_PERIODS = 1     # whole pulse-skip periods let pass after the recovery
+MIN_PERIODS = 6        # whole pulse-skip periods that efficiency and input current need
 
 
 class MeasureError(Exception):
@@ -189,7 +195,26 @@ def cpu_seconds(log_path):
     return found
 
 
-def figures(cols, iload, cload):
+def steady_periods(t, vout, cal, skip, t_good):
+    """Boundaries of the whole pulse-skip periods in steady regulation (SKIP rises), or a reason
+    why there are not enough of them."""
+    half_rail = [0.5 * x for x in vout]
+    cal_up = crossings(t, cal, half_rail, rising=True)
+    cal_down = crossings(t, cal, half_rail, rising=False)
+    if not cal_down or cal_up[-1] > cal_down[-1]:
+        return None, "CAL is high at the end of the run"
+    if t_good is None:
+        return None, "VOUT ends outside the window"
+    t_from = max(cal_down[-1], t_good)
+    rises = [x for x in crossings(t, skip, half_rail, rising=True) if x > t_from]
+    bounds = rises[SETTLE_PERIODS:]
+    if len(bounds) - 1 < MIN_PERIODS:
+        return None, (f"{max(len(bounds) - 1, 0)} whole pulse-skip periods in steady regulation, "
+                      f"{MIN_PERIODS} needed")
+    return bounds, None
+
+
+def figures(cols, iload):
     t = column(cols, "time")
     vout = column(cols, "vout")
     vin = column(cols, "vin")
@@ -221,34 +246,40 @@ def figures(cols, iload, cload):
     dev_from = t_first if t_first is not None else t_cal
     dev_mv = 1000 * max_deviation(t, vout, dev_from, TARGET)
 
-    # whole pulse-skip periods: from one pump cycle's first toggle (P1 falling) to a later one's
+    # pump cycles (P1's first toggle) after calibration and window entry, for the VIN dip
     t_meas = t_good if t_good is not None else t_cal
     fires = [x for x in crossings(t, p1, half_vin, rising=False) if x >= t_meas]
-    if len(fires) < 2:
-        raise MeasureError(f"fewer than two pump cycles after calibration and window entry ({len(fires)})")
-    ta, tb = fires[0], fires[-1]
-    p_in = average(t, [a * b for a, b in zip(vin, iin)], ta, tb)
-    i_in = average(t, iin, ta, tb)
-    p_load = iload * average(t, vout, ta, tb)
-    va, vb = value_at(t, vout, ta), value_at(t, vout, tb)
-    p_load += 0.5 * cload * (vb * vb - va * va) / (tb - ta)
-    if p_in <= 0:
-        raise MeasureError("VIN-pin power is not positive")
+    if not fires:
+        raise MeasureError("no pump cycle after calibration and window entry")
     tap_trip = first_trip(t, ck, half_vin, cal, half_rail, column(cols, "tap"), column(cols, "vref"))
     dip = worst_dip(t, vin, fires, ck_up)
-    return {
+
+    # efficiency and input current over whole pulse-skip periods in steady regulation
+    bounds, why = steady_periods(t, vout, cal, column(cols, "skip"), t_good)
+    steady = {}
+    if bounds:
+        ta, tb = bounds[0], bounds[-1]
+        p_in = average(t, [a * b for a, b in zip(vin, iin)], ta, tb)
+        if p_in <= 0:
+            raise MeasureError("VIN-pin power is not positive")
+        steady = {
+            "eff_pct": 100 * iload * average(t, vout, ta, tb) / p_in,
+            "iin_ua": 1e6 * average(t, iin, ta, tb),
+            "eff_periods": len(bounds) - 1,
+            "eff_span_us": 1e6 * (tb - ta),
+        }
+    figs = {
         "cycles_to_window": cycles,
         "vout_dev_mv": dev_mv,
-        "eff_pct": 100 * p_load / p_in,
-        "iin_ua": 1e6 * i_in,
+        **steady,
         "ck_periods": len(ck_up),
         "t_cal_us": 1e6 * t_cal,
-        "skip_periods_us": 1e6 * (tb - ta),
-        "pump_cycles": len(fires) - 1,
         "tap_trip_mv": 1000 * abs(tap_trip),
         "tap_trip_signed_mv": 1000 * tap_trip,
         "vin_dip_mv": 1000 * dip,
     }
+    notes = [] if bounds else [f"topmeas: eff_pct and iin_ua not decided: {why}"]
+    return figs, notes
 
 
 def calibration_log(cols):
@@ -283,15 +314,14 @@ def main():
     try:
         cols = read_wrdata(os.path.join(run_dir, "top.dat"))
         iload = column(cols, "iload")[-1]      # the bench's load current, A
-        cload = column(cols, "cload_pf")[-1] * 1e-12   # the bench's load capacitance
-        figs = figures(cols, iload, cload)
+        figs, notes = figures(cols, iload)
         log, code = calibration_log(cols)
         figs["cpu_s_per_period"] = cpu_seconds(os.path.join(run_dir, "run.log")) / figs["ck_periods"]
     except MeasureError as e:
         print(f"topmeas: {e}", file=sys.stderr)
         print(f"topmeas: {e}")
         return 1
-    for line in log:
+    for line in log + notes:
         print(line)
     if code is not None:
         figs["trim_code"] = code

@@ -12,12 +12,18 @@ T = 2e-6          # CK period of the synthetic signals
 DT = T / 40       # sample step
 
 
+def every_third(k):
+    """SKIP high in one period of three after calibration."""
+    return k % 3 == 0
+
+
 def synthetic(n_periods=100, t_cal_rise=20.1e-6, t_cal_fall=36.1e-6, vout_of=None, p1_runs=None,
-              vin=0.45, iin=2e-6, vin_of=None, tap_of=None):
+              vin=0.45, iin=2e-6, iin_of=None, vin_of=None, tap_of=None, skip_of=every_third):
     """Columns as top.dat has them: CK high in the third quarter, CAL at rail swing, P1 falling at
-    the start of each period in which p1_runs(k) is true."""
-    cols = {k: [] for k in ("time", "vout", "vin", "vref", "tap", "ck", "cal", "p1", "ipin",
-                            "iload", "cload_pf")}
+    the start of each period in which p1_runs(k) is true, SKIP high from CAL's rise to its fall
+    and, after it, in each period in which skip_of(k) is true."""
+    cols = {k: [] for k in ("time", "vout", "vin", "vref", "tap", "ck", "cal", "p1", "skip",
+                            "ipin", "iload")}
     n = int(n_periods * T / DT) + 1
     for i in range(n):
         t = i * DT
@@ -32,10 +38,15 @@ def synthetic(n_periods=100, t_cal_rise=20.1e-6, t_cal_fall=36.1e-6, vout_of=Non
         cols["cal"].append(vo if t_cal_rise <= t < t_cal_fall else 0.0)
         runs = p1_runs(k) if p1_runs else True
         cols["p1"].append(0.0 if (runs and (t % T) / T < 0.25) else vin)
-        cols["ipin"].append(iin)
+        in_cal = t_cal_rise <= t < t_cal_fall
+        cols["skip"].append(vo if in_cal or (t >= t_cal_fall and skip_of(k)) else 0.0)
+        cols["ipin"].append(iin_of(t) if iin_of else iin)
         cols["iload"].append(1e-7)
-        cols["cload_pf"].append(100.0)
     return cols
+
+
+def figs(cols):
+    return tm.figures(cols, 1e-7)[0]
 
 
 class Crossings(unittest.TestCase):
@@ -54,43 +65,43 @@ class CycleCount(unittest.TestCase):
     def test_counts_ck_periods_to_window(self):
         # VOUT below the window until 50 us, then inside; CAL falls at 36.1 us
         vout = lambda t: 0.80 if t < 50e-6 else 0.90
-        f = tm.figures(synthetic(vout_of=vout), 1e-7, 100e-12)
+        f = figs(synthetic(vout_of=vout))
         # CK rises at 1, 3, 5, ... us: 25 rising edges at or before 50 us
         self.assertEqual(f["cycles_to_window"], 25)
         self.assertEqual(f["ck_periods"], 100)
 
     def test_cal_later_than_window(self):
         # inside from the start: the count ends where CAL falls (36.1 us -> 18 edges)
-        f = tm.figures(synthetic(), 1e-7, 100e-12)
+        f = figs(synthetic())
         self.assertEqual(f["cycles_to_window"], 18)
 
     def test_count_ignores_a_gated_p1(self):
         # DR-6: P1 off for 7 periods, then 3 of every 4: the count is still CK's
         runs = lambda k: k >= 7 and k % 4 != 3
         vout = lambda t: 0.80 if t < 50e-6 else 0.90
-        f = tm.figures(synthetic(vout_of=vout, p1_runs=runs), 1e-7, 100e-12)
+        f = figs(synthetic(vout_of=vout, p1_runs=runs))
         self.assertEqual(f["cycles_to_window"], 25)
 
     def test_never_in_window(self):
         # never inside: the count is one more than the periods run, so it cannot pass
-        f = tm.figures(synthetic(vout_of=lambda t: 0.80), 1e-7, 100e-12)
+        f = figs(synthetic(vout_of=lambda t: 0.80))
         self.assertEqual(f["cycles_to_window"], 101)
         # and with no pump cycle after calibration nothing can be averaged: it fails
         with self.assertRaises(tm.MeasureError):
-            tm.figures(synthetic(vout_of=lambda t: 0.80, p1_runs=lambda k: False), 1e-7, 100e-12)
+            figs(synthetic(vout_of=lambda t: 0.80, p1_runs=lambda k: False))
 
     def test_missing_ck_fails(self):
         cols = synthetic()
         cols["ck"] = [0.0] * len(cols["time"])
         with self.assertRaises(tm.MeasureError):
-            tm.figures(cols, 1e-7, 100e-12)
+            figs(cols)
         del cols["ck"]
         with self.assertRaises(tm.MeasureError):
-            tm.figures(cols, 1e-7, 100e-12)
+            figs(cols)
 
     def test_no_calibration_fails(self):
         with self.assertRaises(tm.MeasureError):
-            tm.figures(synthetic(t_cal_rise=1.0, t_cal_fall=2.0), 1e-7, 100e-12)
+            figs(synthetic(t_cal_rise=1.0, t_cal_fall=2.0))
 
 
 class Deviation(unittest.TestCase):
@@ -102,7 +113,7 @@ class Deviation(unittest.TestCase):
             if 46e-6 <= t < 70e-6:
                 return 0.958 - (t - 46e-6) / 24e-6 * 0.048
             return 0.91
-        f = tm.figures(synthetic(vout_of=vout), 1e-7, 100e-12)
+        f = figs(synthetic(vout_of=vout))
         self.assertAlmostEqual(f["vout_dev_mv"], 58.0, delta=0.5)
         # above 0.945 V from 44.4 to 52.5 us: in the window for good after 52.5 us, 26 CK edges
         self.assertEqual(f["cycles_to_window"], 26)
@@ -118,28 +129,71 @@ class Deviation(unittest.TestCase):
 class Efficiency(unittest.TestCase):
     def test_known_efficiency_and_current(self):
         # 100 nA at 0.9 V from 2 uA at 0.45 V: 10 %
-        f = tm.figures(synthetic(iin=2e-6), 1e-7, 100e-12)
+        f = figs(synthetic(iin=2e-6))
+        self.assertAlmostEqual(f["eff_pct"], 10.0, delta=0.01)
+        self.assertAlmostEqual(f["iin_ua"], 2.0, delta=1e-6)
+        # after CAL falls at 36.1 us SKIP rises every 6 us from 42 us; the first whole period
+        # (42-48 us) settles, so whole periods run from 48 to 198 us (to a sample)
+        self.assertEqual(f["eff_periods"], 25)
+        self.assertAlmostEqual(f["eff_span_us"], 150.0, delta=0.1)
+
+    def test_recovery_is_not_counted(self):
+        # after CAL falls VOUT droops to 0.86 V (inside the window) and the pump runs every period,
+        # 6 uA at VIN, until 60 us; then pulse skipping at 2 uA. Measured from window entry, the
+        # recovery would count; in steady regulation it is 10 %.
+        def vout(t):
+            if 36.1e-6 <= t < 60e-6:
+                return 0.86 + 0.04 * (t - 36.1e-6) / 23.9e-6
+            return 0.90
+        iin = lambda t: 6e-6 if t < 60e-6 else 2e-6
+        skip = lambda k: k >= 30 and k % 3 == 0
+        f = figs(synthetic(vout_of=vout, iin_of=iin, skip_of=skip))
         self.assertAlmostEqual(f["eff_pct"], 10.0, delta=0.01)
         self.assertAlmostEqual(f["iin_ua"], 2.0, delta=1e-6)
 
-    def test_charge_on_the_load_counts(self):
-        # VOUT rising 10 mV over the measured periods on 100 pF adds C dV V / dt of output power
+    def test_charge_on_the_load_is_not_counted(self):
+        # VOUT rising 10 mV over the run on 100 pF: only the sink's power counts
         vout = lambda t: 0.9 + 0.010 * t / 200e-6
-        f = tm.figures(synthetic(vout_of=vout, iin=2e-6), 1e-7, 100e-12)
-        self.assertGreater(f["eff_pct"], 10.5)
-        self.assertLess(f["eff_pct"], 11.5)
+        f = figs(synthetic(vout_of=vout, iin=2e-6))
+        mean_vout = 0.9 + 0.010 * 123e-6 / 200e-6      # mid-span, 48 to 198 us
+        self.assertAlmostEqual(f["eff_pct"], 100 * 1e-7 * mean_vout / 0.9e-6, delta=0.01)
+
+    def test_too_few_periods_leave_it_undecided(self):
+        # SKIP rises every 30 us: four whole periods after the settling one, six needed. The
+        # other figures stand; efficiency and input current are not given, and a line says why.
+        f, notes = tm.figures(synthetic(skip_of=lambda k: k % 15 == 0), 1e-7)
+        self.assertNotIn("eff_pct", f)
+        self.assertNotIn("iin_ua", f)
+        self.assertIn("cycles_to_window", f)
+        self.assertEqual(len(notes), 1)
+        self.assertIn("not decided", notes[0])
+
+    def test_outside_the_window_at_the_end_leaves_it_undecided(self):
+        f, notes = tm.figures(synthetic(vout_of=lambda t: 0.80), 1e-7)
+        self.assertNotIn("eff_pct", f)
+        self.assertIn("outside the window", notes[0])
+
+    def test_calibration_running_at_the_end_leaves_it_undecided(self):
+        cols = synthetic()
+        n = len(cols["time"])
+        for i in range(n - 200, n):             # CAL rises again for the last 10 us
+            cols["cal"][i] = cols["vout"][i]
+            cols["skip"][i] = cols["vout"][i]
+        f, notes = tm.figures(cols, 1e-7)
+        self.assertNotIn("eff_pct", f)
+        self.assertIn("CAL is high", notes[0])
 
 
 class FirstTrip(unittest.TestCase):
     def test_tap_between_last_low_and_first_high_strobe(self):
         # strobes at 15 and 17 us (the third and second before CAL at 20.1 us): 605 and 607 mV
         tap = lambda t: 0.590 + 1000 * t
-        f = tm.figures(synthetic(tap_of=tap), 1e-7, 100e-12)
+        f = figs(synthetic(tap_of=tap))
         self.assertAlmostEqual(f["tap_trip_mv"], 6.0, delta=0.05)
 
     def test_sign_below_vref(self):
         tap = lambda t: 0.570 + 1000 * t
-        f = tm.figures(synthetic(tap_of=tap), 1e-7, 100e-12)
+        f = figs(synthetic(tap_of=tap))
         self.assertAlmostEqual(f["tap_trip_signed_mv"], -14.0, delta=0.05)
         self.assertAlmostEqual(f["tap_trip_mv"], 14.0, delta=0.05)
 
@@ -147,7 +201,7 @@ class FirstTrip(unittest.TestCase):
         cols = synthetic()
         del cols["tap"]
         with self.assertRaises(tm.MeasureError):
-            tm.figures(cols, 1e-7, 100e-12)
+            figs(cols)
 
 
 class InputDip(unittest.TestCase):
@@ -165,11 +219,11 @@ class InputDip(unittest.TestCase):
         return vin
 
     def test_worst_dip_after_calibration(self):
-        f = tm.figures(synthetic(vin_of=self.dipping(0.050, 0.020)), 1e-7, 100e-12)
+        f = figs(synthetic(vin_of=self.dipping(0.050, 0.020)))
         self.assertAlmostEqual(f["vin_dip_mv"], 20.0, delta=0.05)
 
     def test_late_fall_is_not_a_dip(self):
-        f = tm.figures(synthetic(vin_of=self.dipping(0.0, 0.010, late=0.040)), 1e-7, 100e-12)
+        f = figs(synthetic(vin_of=self.dipping(0.0, 0.010, late=0.040)))
         self.assertAlmostEqual(f["vin_dip_mv"], 10.0, delta=0.05)
 
     def test_worst_in_both_orders(self):
