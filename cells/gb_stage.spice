@@ -1,8 +1,8 @@
 * gb_stage: cross-coupled charge-pump stage
 
 * At rest (P1 high, P2 low) A sits at OUT and B at IN. The PMOS gates are on their own coupled
-* nodes AX and BX, which swing from IN to about IN + 0.8 VIN and are never clamped at OUT, so the
-* off PMOS has VSG = step - 0.8 VIN, not 0. With its gate on A (at OUT) MP2 leaked about 0.4 uA
+* nodes AX and BX, which swing from IN to about IN + 0.9 VIN and are never clamped at OUT, so the
+* off PMOS has VSG = step - 0.9 VIN, not 0. With its gate on A (at OUT) MP2 leaked about 0.4 uA
 * at ff, 70 C against MN2's VGS of one step, and filled B to OUT within a CK period.
 * The NMOS is the starving switch at ss, 0 C (about 4 nA/um at VGS = 0.38 V against 25 nA/um for
 * the lvt PMOS) and leaks little at ff, 70 C (11 pA/um against 15-17 nA/um), so it is wide and
@@ -38,7 +38,7 @@ XMP2d B AX OUT OUT sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=15.
 * flying node so that the bottom plate's parasitic loads the phase driver, not the pump.
 XCA A P1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCB B P2 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* PMOS gate nodes: 16 um x 16 um, 0.5 pF, about four times the PMOS gates and wiring on them
+* PMOS gate nodes: 16 um x 16 um, 0.5 pF, about ten times the PMOS gates and wiring on them
 XCAX AX P1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCBX BX P2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * their low level at IN; minimum-size, as they only make up leakage (the charge on AX and BX

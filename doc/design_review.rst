@@ -31,13 +31,13 @@ landing; ``signoff sim`` is one bench run while designing.
      - SKIP reaches gb_osc after a phase has started: runt phases, extra pulses
      - the strobe lands 0.1 T after the last toggle, gb_osc latches SKIP in the VIN domain before the period's first toggle
      - ``timing`` bench (gb_osc, gb_pump, gb_lvl, gb_rstup, gb_comp, gb_logic; TAP falling through VREF by 0.05 mV a period): rows timing_phase >= 0.40 T, timing_overlap 0 ns, timing_cycles 0
-     - shortest phase 0.435 / 0.425 T and 0 missed cycles at slow_cold / fast_hot (met); P1 and P2 both high for 21.1 ns at slow_cold, 0 ns at fast_hot (CI of 19abab5, schematic, gb_comp extracted); pending
+     - shortest phase 0.435 / 0.429 T and 0 missed cycles at slow_cold / fast_hot (met); P1 and P2 both high for 21.2 ns at slow_cold, 0 ns at fast_hot (CI of 788e550, schematic, gb_comp extracted); pending
    * - DR-3
      - critical
      - holding the pump with both phases low drains VOUT back to VIN
      - the pump rests at P1 high, P2 low
      - ``pump_hold`` bench, 100 held periods at 0.90 V (row pump_hold_droop, reported)
-     - reported: 4.9 / -0.6 / 11.5 mV over 100 held periods at 0.90 V (CI of 900514b, schematic)
+     - reported: -0.2 / -1.9 / 0.6 mV over 100 held periods at 0.90 V (CI of 788e550, schematic)
    * - DR-4
      - critical
      - light lost, or a dark start with VOUT at 0.80 V: RSTN never falls, the logic keeps any state
@@ -73,7 +73,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - fast_hot: pump switch leakage takes R7; sized for leakage, the pump starves at slow_cold
      - the trade stated; the stage bench reports both ends
      - ``stage`` bench (rows stage_ron_c <= 10 %, stage_reverse_charge reported)
-     - R_on C 0.58 / 9.12 / 0.72 % of T (met); reverse charge 7.1 / -0.2 / 14.4 fC a period, reported (CI of 900514b, schematic)
+     - R_on C 0.57 / 9.04 / 0.99 % of T (met); reverse charge -0.03 / -2.9 / 0.56 fC a period, reported, with the PMOS gates on coupled nodes of their own; R7 9.0 % at fast_hot, 0.45 V (CI of 788e550, schematic, gb_comp extracted)
    * - DR-10
      - major
      - the held phase drivers leak 70 nA to 0.7 uA asleep
@@ -85,7 +85,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - whole-circuit runs too long for CI
      - smaller logic, runs that stop once decided, save only measured nodes
      - ``top`` prints cpu_s_per_period; the README records the CI time
-     - slow_cold at 0.38 V: no CK within the bench's 300 us (gb_wake takes 455-813 us there), so each run stops there without a figure; typical 14.6-15.7, fast_hot 8.1-11.8, slow_cold at 0.45 V 14.0 and at 0.50 V 13.7 CPU s a period with the cores shared (CI of 19abab5, schematic, gb_comp extracted); pending
+     - slow_cold at 0.38 V: no CK within the bench's 300 us (gb_wake takes 455-813 us there), so each run stops there without a figure; at 0.45 V the run reaches the 250-period limit before R7 is decided; typical 12.4-12.8, fast_hot 8.7-9.6, slow_cold at 0.45 V 14.5 and at 0.50 V 14.0 CPU s a period with the cores shared (CI of 788e550, schematic, gb_comp extracted); pending
    * - DR-12
      - major
      - the trim's range and LSB do not track the pair's gm, and DNL was left out of the residual
@@ -97,7 +97,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - the droop while the pump is held for calibration trips RAILOK and the die recalibrates without end
      - RAILOK hysteresis
      - ``por`` bench, row railok_hysteresis >= 60 mV
-     - met: 74.6 / 86.4 / 77.0 mV (CI of cf460d9, schematic, gb_comp extracted); at fast_hot with 100 nA, VOUT leaves the window by 82.9 mV after calibration (CI of 19abab5; not traced)
+     - met: 74.6 / 86.4 / 77.0 mV (CI of cf460d9, schematic, gb_comp extracted); at fast_hot VOUT leaves the window by 54.6 mV with no load and 79.8 mV with 100 nA after calibration (CI of 788e550; not traced)
    * - R2-2
      - major
      - vout_dev_mv from the final window entry cannot exceed its limit
@@ -139,13 +139,13 @@ landing; ``signoff sim`` is one bench run while designing.
      - a capacitor trim on sampled floating gates, right only with gear integration and 2 ns steps; the first trip 42-44 mV off in ``top``
      - the specification's current trim, replica-referenced, continuous-time inputs
      - ``offset`` bench (R3, LSB, DNL, range); ``top`` prints tap_trip_mv
-     - R3 2.27 / 14.39 / 2.89 mV over 20 samples, extracted (missed at slow_cold, two wrong SAR decisions); TAP at the first trip 3.78 mV typical and 0.92 mV fast_hot with 100 nA, no value at slow_cold (CI of 19abab5, schematic, gb_comp extracted); pending
+     - R3 2.27 / 14.39 / 2.89 mV over 20 samples, extracted (missed at slow_cold, two wrong SAR decisions; CI of 900514b); TAP at the first trip 2.30 mV typical and 9.12 mV fast_hot with 100 nA (missed), no value at slow_cold (CI of 788e550, schematic, gb_comp extracted); pending
    * - DR-19
      - minor
      - fast_hot: VIN dips 60-70 mV at every pump edge
      - a 64 pF MIM reservoir from VIN to VSS in gb_top
      - ``top`` prints vin_dip_mv
-     - typical 23.4 mV met; fast_hot 34.8 mV missed; no value at slow_cold (CI of 19abab5, schematic, gb_comp extracted); pending
+     - typical 19.2 mV met; fast_hot 30.3 mV missed; no value at slow_cold (CI of 788e550, schematic, gb_comp extracted); pending
    * - DR-20
      - major
      - a ``top`` run took 7-16 CPU s a CK period and CI about 55 minutes
@@ -164,6 +164,12 @@ landing; ``signoff sim`` is one bench run while designing.
      - release on the kick node, which reaches VIN at every corner
      - ``osc``, ``top``: rows \*_ss_high_vin
      - met: start 40.9 us; top 59 periods, 23.3 mV (CI of 19abab5)
+   * - R7 fast_hot
+     - major
+     - R7 taken over the recharge after calibration; at ff, 70 C flying nodes leak full between pump cycles (6.5 %)
+     - whole-period measure; PMOS gates on own coupled nodes
+     - ``top``, ``tests/test_topmeas.py``
+     - 14.1 / undecided / 9.0 % (CI of 788e550); pending
    * - Layout fault
      - major
      - gb_comp's body taps drawn without their contacts: the wells and substrate float under the devices

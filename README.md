@@ -48,7 +48,8 @@ the pump whenever VOUT is above about 1.0 V.
 
 From an empty rail at typical the macro is calibrated and inside its window 2.03 ms after the
 light starts to ramp with no load, and 2.16 ms with 100 nA (the recorded row startup_empty_rail,
-`make startup`, schematic with gb_comp extracted; `runs/startup`). About a millisecond of that
+`make startup`, schematic with gb_comp extracted; `runs/startup`, recorded at 519e149, before
+gb_stage's PMOS gate nodes, and not run since). About a millisecond of that
 is lost: after a long dark TAP sits near VREF, since gb_comp's CAL mux passes VREF to it while
 the rail is below VREF, and gb_div keeps that charge as the rail rises, so the loop first
 regulates VOUT low and recalibrates twice. At slow_cold, where gb_div's diodes take seconds, this
@@ -57,7 +58,7 @@ would hold VOUT under its window; slow_cold and fast_hot were not run. `doc/desi
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 19abab5
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 788e550
 (2026-12-26), on the **schematic** with **gb_comp extracted** from its layout (every bench that
 includes gb_comp: `top`, `offset`, `noise`, `comp`, `timing`), unless the row names the run of
 900514b (2026-12-25). RTL and flow rows say so. Corners are typical / slow_cold / fast_hot; a dash
@@ -65,17 +66,17 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 
 | Row | Figure | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|---|
-| R1 vout_window | top.vout_dev_mv, 0 and 100 nA | <= 45 mV | 12.3 and 30.6 / no CK / 25.6 and **82.9** | pending |
+| R1 vout_window | top.vout_dev_mv, 0 and 100 nA | <= 45 mV | 12.3 and 30.4 / no CK / **54.6** and **79.8** | pending |
 | R2 startup_model | model.t_window_ms | <= 3 ms | the model's command bench is not built; on transistors, 2.03 and 2.16 ms at typical with 0 and 100 nA (Start-up, above) | pending |
 | R3 offset_calibrated | offset.offset_mv, 20 samples, extracted | <= 3 mV | 2.27 / **14.39** / 2.89 | pending |
 | R4 wake_threshold | wake.vwake, 20 samples and nominal | 0.22-0.37 V | 0.265-0.275 / 0.283-0.294 / 0.300-0.311 | met |
-| R5 sleep_current | sleep.iin_na at 0.20 V | <= 50 nA | - / - / 28.5 | met |
-| R6 quiescent_current | top.iin_ua, no load | <= 0.6 uA | **0.907** / - / - | pending |
-| R7 efficiency_typical | top.eff_pct, 0.45 V, 100 nA | >= 8 % | not yet measured over whole pulse-skip periods / - / - | open |
-| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / not yet measured over whole pulse-skip periods / **failing** over whole pulse-skip periods in steady regulation | failing at fast_hot |
-| stretch efficiency | top.eff_pct | >= 18 % | not yet measured over whole pulse-skip periods | open (stretch) |
-| main_typical | top.cycles_to_window, 100 nA | <= 150 | 63 / - / - | met |
-| main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 34 and 63 / no CK / 30 and 96 | pending |
+| R5 sleep_current | sleep.iin_na at 0.20 V | <= 50 nA | - / - / 28.6 | met |
+| R6 quiescent_current | top.iin_ua, no load | <= 0.6 uA | **0.771** / - / - | pending |
+| R7 efficiency_typical | top.eff_pct, 0.45 V, 100 nA | >= 8 % | 14.1 / - / - | met |
+| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / **not decided** (one whole pulse-skip period within 250 CK periods, six needed) / 9.0 | pending |
+| stretch efficiency | top.eff_pct | >= 18 % | 14.1 at typical | open (stretch) |
+| main_typical | top.cycles_to_window, 100 nA | <= 150 | 60 / - / - | met |
+| main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 33 and 60 / no CK / 39 and 91 | pending |
 | oscillator_startup | osc.t_start_us | <= 300 us | 22.8 / 169.5 / 6.70 | met |
 | model_agreement, model_calibration | model.* | <= 20 %, <= 3 mV | not built | pending |
 | logic_bench, logic_reset | logic.* (RTL) | 0, 0 | 0, 0 | met |
@@ -87,23 +88,27 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 
 At slow_cold gb_osc starts (169.5 us on its own bench), but gb_wake takes 455-813 us to raise WAKE
 at 0.38 V, 0 C, so the whole-circuit runs at 0.38 V reach the bench's 300 us with no CK; at
-0.45 V the slow_cold run calibrates and regulates (161 CK periods, 24.1 mV). At fast_hot with
-100 nA, VOUT leaves the window by 82.9 mV after calibration. `top` takes efficiency from the
-first pump cycle after window entry to the end of the run, which includes the recharge of the
-100 pF after calibration, so its figures are not given here; over whole pulse-skip periods in
-steady regulation R7 fails at fast_hot, and `top` does not measure that yet. At ss, 0.50 V, 0 C
-(the rows `*_ss_high_vin`) gb_osc starts at 40.9 us on its own bench at 498 kHz, and the whole
-circuit with 100 nA calibrates and is in the window after 59 CK periods, within 23.3 mV; the first
-CK pulse there is 0.347 T (pending). The crossings beyond the three corners were run once outside
-CI and are in `runs/crossings/README.md`.
+0.45 V the slow_cold run calibrates and regulates (215 CK periods to the window, 25.3 mV), but
+calibration ends at 728 us, so the run reaches its 250 CK periods with one whole pulse-skip
+period in steady regulation, and R7 there is not decided. `top` takes efficiency and input
+current over whole pulse-skip periods in steady regulation (from the second SKIP rise after
+calibration and window entry, at least six whole periods, load power only); at fast_hot, 0.45 V,
+100 nA that is 9.0 % and 2.29 uA since gb_stage's PMOS gates sit on coupled nodes of their own
+(6.5 % and 3.21 uA before, on the waveforms of the CI run of 19abab5). At fast_hot VOUT leaves the
+window by 54.6 mV with no load (calibration ended at trim 00000) and 79.8 mV with 100 nA (not
+traced). At ss, 0.50 V, 0 C (the rows `*_ss_high_vin`) gb_osc starts at 40.9 us on its own bench
+at 498 kHz, and the whole circuit with 100 nA calibrates and is in the window after 68 CK
+periods, within 23.1 mV; the first CK pulse there is 0.347 T (pending). The crossings beyond the
+three corners were run once outside CI, before gb_stage's PMOS gate nodes, and are in
+`runs/crossings/README.md`.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|
 | divider_settle (DR-1) | <= 1 mV | 0.38 / 0.34 / 0.28 | met |
-| timing_phase, timing_overlap, timing_cycles (DR-2) | >= 0.4 T, 0 ns, 0 | - / 0.435 T, **21.1 ns**, 0 / 0.425 T, 0 ns, 0 | pending (overlap) |
-| pump_hold_droop (DR-3) | reported | 4.9 / -0.6 / 11.5 mV over 100 held periods | reported |
+| timing_phase, timing_overlap, timing_cycles (DR-2) | >= 0.4 T, 0 ns, 0 | - / 0.435 T, **21.2 ns**, 0 / 0.429 T, 0 ns, 0 | pending (overlap) |
+| pump_hold_droop (DR-3) | reported | -0.2 / -1.9 / 0.6 mV over 100 held periods | reported |
 | rstup_fall, rstup_release (DR-4) | <= 10 us, released | 2.21 / 5.61 / 2.76 us, released at each | met |
 | railok_rise, ovp_rise (DR-5) | 0.70-0.88 V, 0.98-1.10 V | 0.810 / 0.866 / 0.713 V and 1.077 / 1.056 / 1.035 V | met |
 | ovp_rise_start (DR-5), from an empty rail | 0.98-1.10 V | 1.065 / 1.003 / 1.035 V | met |
@@ -112,8 +117,8 @@ Rows of the project's own, from the same run:
 | railok_droop, railok_fall_delay (DR-15) | >= 0.60 V, <= 10 us | 0.743 / 0.786 / 0.647 V, 4.70 / 4.78 / 7.20 us | met |
 | por_current | <= 10 nA | 3.25 / 2.06 / 9.60 | met |
 | photodiode_voc, photodiode_isc (DR-8) | <= 1 mV, <= 2 % | 0.0002 mV and 0.004 % at worst | met |
-| stage_ron_c (DR-9) | <= 10 % of T | 0.58 / 9.12 / 0.72 | met |
-| stage_reverse_charge (DR-9) | reported | 7.1 / -0.2 / 14.4 fC a period | reported |
+| stage_ron_c (DR-9) | <= 10 % of T | 0.57 / 9.04 / 0.99 | met |
+| stage_reverse_charge (DR-9) | reported | -0.03 / -2.9 / 0.56 fC a period | reported |
 | logic_recovery (DR-13) | 0 | 0 (gate-level) | met |
 | seq_mismatches (DR-13) | 0 | 0 / 0 / 0 | met |
 | osc_ck_min_pulse, osc_start_step (DR-14) | >= 0.4 T, <= 10 % | **0.380 T**, **61.9 %** / **0.395 T**, 0.54 % / **0.297 T**, **11.1 %** | pending |
@@ -124,8 +129,8 @@ Rows of the project's own, from the same run:
 | comp_lsb, comp_dnl, comp_range (DR-12, DR-18), extracted | 2.7-3.6 mV, <= 0.25 LSB, >= 40 mV | 2.70-3.08 / 2.83-3.36 / 2.98-3.52 mV; 0.049 / 0.114 / 0.145 LSB; 42.5 / **35.9** / 43.1 mV | pending (range) |
 | comp_decision, extracted | <= 660 ns at slow_cold | 624 ns (279 ns at typical in the run of 900514b) | met |
 | comp_energy, extracted | reported | 92.4 fJ a decision at typical | reported |
-| tap_at_trip (DR-18) | <= 5 mV | 3.78 / no CK / 0.92 (100 nA) | pending |
-| vin_dip (DR-19) | <= 30 mV | 23.4 / no CK / **34.8** (100 nA) | pending |
+| tap_at_trip (DR-18) | <= 5 mV | 2.30 / no CK / **9.12** (100 nA) | pending |
+| vin_dip (DR-19) | <= 30 mV | 19.2 / no CK / **30.3** (100 nA) | pending |
 | wake_hysteresis | >= 40 mV | 68.4 / 151.3 / 62.2 | met |
 | wake_delay | <= 20 us | 13.5 / **647** / 2.9 nominal; 11.7-15.2 / **455-813** / 2.7-3.0 over 20 samples (`signoff sim` of 4d4fdda) | pending |
 
@@ -133,13 +138,13 @@ Rows of the project's own, from the same run:
 
 | Run | CPU s a CK period | Note |
 |---|---|---|
-| top, typical, 0 nA | 15.7 | 81 periods |
-| top, typical, 100 nA | 14.6 | 114 periods |
-| top, fast_hot, 0 nA | 11.8 | 80 periods |
-| top, fast_hot, 100 nA | 10.9 | 143 periods |
-| top, fast_hot, 100 nA, 0.45 V | 8.1 | 122 periods |
-| top, slow_cold, 100 nA, 0.45 V | 14.0 | 212 periods, 2,966 CPU s of its 60 minutes |
-| top, slow_cold, 100 nA, 0.50 V | 13.7 | 102 periods |
+| top, typical, 0 nA | 12.8 | 92 periods |
+| top, typical, 100 nA | 12.4 | 114 periods |
+| top, fast_hot, 0 nA | 9.6 | 117 periods |
+| top, fast_hot, 100 nA | 9.4 | 143 periods |
+| top, fast_hot, 100 nA, 0.45 V | 8.7 | 108 periods |
+| top, slow_cold, 100 nA, 0.45 V | 14.5 | 258 periods (the limit), 3,730 CPU s of its 90 minutes |
+| top, slow_cold, 100 nA, 0.50 V | 14.0 | 132 periods |
 | top, slow_cold, 0 and 100 nA | no value | no CK; each stops at the bench's 300 us (DR-11) |
 
 These were measured with the other benches of the run sharing the 8 cores, so they are above the

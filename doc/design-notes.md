@@ -538,7 +538,8 @@ Figures from `signoff sim` of the benches named, on the schematic.
 - **The pump's current at slow_cold plateaus near 120 nA at 300 kHz** (184 nA at 500 kHz; `stage`
   iout_na) whatever the switch width: at the end of each transfer the switches' gate drive falls
   to the stage step (about 0.12 V), so R_on C (9.1% of T there) is not the limit. The architecture
-  expected about 300 nA; the load and the rail's overhead need about 155 nA. Open.
+  expected about 300 nA; the load and the rail's overhead need about 155 nA. Open. With the PMOS
+  gates on their own nodes (under "The whole circuit", R7 at fast_hot) it is 151 nA at 500 kHz.
 - **DR-9's trade:** sizes that meet R_on C <= T/10 at slow_cold cost 11% of the typical current and
   about 28% more reverse charge at fast_hot than a smaller stage (4 x 12 / 2 x 5 um: 406 nA typical,
   7.8 fC a held period, R_on C 22% of T). The larger stage is kept; R7 at fast_hot judges it.
@@ -864,10 +865,78 @@ Figures from `signoff sim signoff/gemboost.toml por` and `... rstup` at each cor
 
 ## The whole circuit (top)
 
-Efficiency is not yet measured over whole pulse-skip periods: `benches/topmeas.py` takes it over
-the recharge after calibration and counts the energy stored on the 100 pF as load power, so the
-efficiency figures of the runs below are withdrawn. Over whole pulse-skip periods in steady
-regulation R7 fails at fast_hot.
+The efficiency figures of the older runs below counted the recharge after calibration and are
+withdrawn; see "Efficiency over whole pulse-skip periods".
+
+### Efficiency over whole pulse-skip periods (R7 at fast_hot)
+
+- **`top` measured efficiency over the recharge after calibration.** Symptom: R7 passed at
+  fast_hot (9.2 % in the CI run of 19abab5) while the same waveforms, averaged over whole
+  pulse-skip periods in steady regulation, gave 6.5 %. Cause: `benches/topmeas.py` averaged from
+  the first pump cycle after window entry (just after the calibration droop) to the run's end and
+  credited the energy stored on the 100 pF, and `top` stopped 40 periods later. Fix: the average
+  now runs from the second SKIP rise after CAL's last fall and window entry (the first ends the
+  recovery, one period settles) to the last SKIP rise, over at least six whole periods, with the
+  sink's power only; `top` runs until eight SKIP rises since CAL fell. On the CI waveforms of
+  19abab5: 13.3 % at typical (15.3 before), 6.5 % at fast_hot (9.2), 0.846 uA with no load at
+  typical (0.907); at slow_cold, 0.45 V, that run stopped four whole periods short.
+- **Where the input current goes at fast_hot.** A scratch copy of the fast_hot `top` deck (ff,
+  0.45 V, 70 C, 100 nA, gb_comp extracted) with a zero-volt source in each block's supply pin,
+  averaged over 29 whole pulse-skip periods (161 us). In this run VOUT regulated near 0.867 V
+  until about 165 us and near 0.925 V from 200 us, with no calibration between: the comparator's
+  threshold moved by about 58 mV in regulation (not traced; the CI run of the same deck
+  regulated near 0.90 V).
+
+  | Pin | nA |
+  |---|---|
+  | VIN pin | 3494 |
+  | gb_osc (phase drivers, v2 doublers, ring) | 3168 |
+  | gb_pump input | 322 |
+  | gb_wake, gb_por, gb_lvl, gb_rstup at VIN | 4 |
+  | gb_pump output | 320 |
+  | gb_comp, gb_logic, gb_lvl, gb_div, gb_por, gb_rstup at the rail | 106, 36, 18, 10, 8, 8 |
+
+  A scratch bench of gb_osc and gb_pump alone (photodiode model at 0.45 V, 64 pF on VIN, SKIP from
+  VOUT > 0.905 V, 286 nA on 100 pF, the load and the rail's draw above) gives 18.7 % from VIN to
+  VOUT at fast_hot and 27.9 % at typical (200 nA). Of its 3.20 uA at fast_hot the phase drivers take
+  2.51 uA, 2.7 pC at each phase rise, 96 % of which enters the pump, against 1.38 pC that the
+  output current needs; at typical the phase charge matches the output (1.67 against 1.63 pC).
+  Zero-volt sources on each switch show why: at rest the low flying node sits at OUT, not at IN.
+  Its PMOS, gate on the high flying node, which is clamped at OUT at light load, has VSG = 0 and
+  leaks about 0.4 uA at ff, 70 C (15 nA/um), while its precharge NMOS has only one stage step
+  (0.11 V) of gate drive; the node is at OUT again at the start of every pump cycle of the run,
+  so each cycle the drivers pay a stage step of charge on every flying node (DR-9's leakage).
+- **Attempt 1, v2 held higher (scratch bench, fast_hot):** the full detector of gb_osc's v2 rail
+  behind two lvt thresholds instead of one (v2 0.726 V against 0.646 V): the drivers' gates get
+  more drive, the gap with both phases low shrinks from 23 and 47 ns to 10 and 28 ns, but the
+  bench's VIN power falls only from 1387 to 1363 nW (19.0 %). Not kept. Plain inverters in place
+  of gb_osc's two starved gap stages left the gaps at 20 and 40 ns and the power at 1381-1386 nW:
+  the gaps come from the drivers, and they are not where the charge goes.
+- **Attempt 2, the PMOS gates on coupled nodes of their own (DR-9's boosted PMOS drive), kept:**
+  each flying node's PMOS takes its gate from a 0.5 pF MIM node on the same phase, held low at IN
+  by a minimum lvt NMOS and never clamped at OUT, so it swings from IN to about IN + 0.9 VIN
+  (0.46 V at 0.50 V in the stage bench at fast_hot) and the off PMOS sees VSG = step - 0.9 VIN.
+  Scratch bench: 28.9 % at fast_hot (VIN power 897 nW), 29.7 % at typical. Stage bench by hand: R_on C 9.04 % of T at slow_cold (9.12), reverse charge
+  0.56 fC a period at fast_hot (14.4), delivered current at 500 kHz 151 / 354 / 464 nA (184 / 366
+  / 545 before; a wider PMOS gave no more at slow_cold, where the gate node's low level is IN and
+  the old gate dipped below it early in each half cycle). Whole circuit (CI run of 788e550,
+  schematic, gb_comp extracted): R7 at fast_hot, 0.45 V, is met at 9.0 % with 2.29 uA at VIN
+  (6.5 % and 3.21 uA before); typical 14.1 % and 1.45 uA with 100 nA, 0.771 uA with no load;
+  main_typical 60 periods. At slow_cold, 0.45 V, calibration ended at 728 us against 611 us
+  before, so the run reached its 250 CK periods with one whole pulse-skip period in steady
+  regulation, and R7 there is not decided (pending). At ss, 0.50 V, 0 C: 68 periods to the
+  window (59 before), 14.0 %.
+- **Attempt 3, the gate node's low level following its flying node (scratch):** the gate node's
+  NMOS to the flying node instead of IN, so the PMOS gate also dips below IN early in each half
+  cycle, as it did on the flying node. Stage bench by hand: 192 nA at 500 kHz at slow_cold (184
+  with the old gate), R_on C 9.17 %, reverse charge 2.28 fC at fast_hot; the scratch bench of
+  gb_osc and gb_pump gives 26.1 % at fast_hot against 28.9 % for attempt 2, which scales to about
+  8.1 % for the whole circuit there. Not landed, so R7 at slow_cold stays undecided with attempt
+  2; after three attempts the row stays pending.
+- **Seen in the CI run of 788e550, not traced:** at fast_hot with no load the decisions logged
+  with CAL high were 0 0 1 1 and the trim ended at 00000, so VOUT went 54.6 mV from 0.90 V (25.6
+  mV in the CI run of 19abab5, trim 01111); at fast_hot with 100 nA TAP was 9.12 mV above VREF at
+  the first trip (0.92 mV before). Both are in the pending reasons of vout_window and tap_at_trip.
 
 - **The transient stopped at 47.7 us (timestep too small at the photodiode's node).** Cause: the
   photodiode's junction was a behavioural exponential, which ngspice does not limit between Newton

@@ -29,8 +29,8 @@ were not run again. The logs are the `*.txt` files beside this one, one a run:
 | por | iq_na | 0.48 | no value | 4.23 | **14.3** | 2.06 | 9.55 | <= 10 |
 | por_start | ovp / railok / rstv low (% of VIN) | 2.15 / 1.68 / 0.0001 | no value | 3.04 / 2.30 / 0.28 | 0.55 / 0.46 / 0.10 | 4.28 / 3.48 / 0.0000 | 0.085 / 0.080 / 0.083 | <= 10 |
 | por_start | ovp rise from an empty rail (V) | **1.102** | **none** | **0.969** | **0.903** | 1.003 | 1.035 | 0.98-1.10 |
-| stage | ron_c_pct | - | - | - | - | 1.02 | 1.78 | <= 10 |
-| stage | qrev_fc | - | - | - | - | -0.9 | 29.9 | reported |
+| stage | ron_c_pct | - | - | - | - | 1.00 | 1.43 | <= 10 |
+| stage | qrev_fc | - | - | - | - | -3.2 | 5.4 | reported |
 | osc | t_start_us | **none** | 16.4 | **none** | 9.14 | 40.9 | 12.7 | <= 300 |
 | osc | f_khz | **190** (CK under 0.1 mV) | 607 | **none** | 780 | 498 | 723 | 300-1500 |
 | osc | ck_min_pulse (T) | **none** | **0.332** | **none** | 0.418 | **0.347** | 0.424 | >= 0.4 |
@@ -46,7 +46,8 @@ these rows say nothing of the asleep state.
 The wake, lvl and divider rows are from the cells of commits 4d4fdda (gb_wake), f3c0eb5 (gb_lvl)
 and ee3ed4b (gb_div), the por and por_start rows from the gb_por that reads a dead rail as low,
 the osc rows from the gb_osc that releases on its kick node;
-the rstup and stage rows are the first run's, since those cells have not changed.
+the stage rows from the gb_stage with its PMOS gates on coupled nodes of their own (1.02 / 1.78 %
+and -0.9 / 29.9 fC before), and the rstup rows are the first run's, since that cell has not changed.
 `benches/crossings.toml` judges the wake threshold, hysteresis and delay after light and the
 divider's current at the mixed corners as rows of its own.
 The wake bench sets the light step to the corner's own input voltage, so t_wake_us at sf and fs,
