@@ -151,7 +151,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - a ``top`` run took 7-16 CPU s a CK period and CI about 55 minutes
      - a smaller logic with its SAR registers clock-gated off, fewer edges in gb_osc, the KLU solver and a 3 ns largest step, runs that stop once VOUT has stayed in the window for 40 CK periods after calibration; device bypass was tried and left out (it gave a false operating point)
      - ``top`` prints cpu_s_per_period; the README gives each run's figure and the CI time
-     - typical 14.6-15.7, fast_hot 8.1-11.8 CPU s a CK period with the cores shared; the whole of ``.ci/run`` took 77 minutes (CI of 19abab5, schematic, gb_comp extracted); pending
+     - typical 12.4-12.8, fast_hot 8.7-9.6 CPU s a CK period with the cores shared; ``make test`` took 5,872 s (CI of 8863841, schematic, gb_comp extracted); pending
    * - Empty rail
      - critical
      - empty rail: OVP and RAILOK read high, pump held

@@ -58,8 +58,9 @@ would hold VOUT under its window; slow_cold and fast_hot were not run. `doc/desi
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 788e550
-(2026-12-26), on the **schematic** with **gb_comp extracted** from its layout (every bench that
+Every figure below comes from the `signoff run` of `.ci/run` on clean clones of commits 788e550
+and 8863841 (2026-12-26; the second changes only documents and the pending list, and gave the
+same figures), on the **schematic** with **gb_comp extracted** from its layout (every bench that
 includes gb_comp: `top`, `offset`, `noise`, `comp`, `timing`), unless the row names the run of
 900514b (2026-12-25). RTL and flow rows say so. Corners are typical / slow_cold / fast_hot; a dash
 means the row is not held there. A pending row stands in `signoff/pending` with its reason.
@@ -148,8 +149,9 @@ Rows of the project's own, from the same run:
 | top, slow_cold, 0 and 100 nA | no value | no CK; each stops at the bench's 300 us (DR-11) |
 
 These were measured with the other benches of the run sharing the 8 cores, so they are above the
-4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run` on 19abab5 took 77
-minutes (`make test` 4,605 s), far over the 30-minute aim.
+4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run` on 8863841 took about
+100 minutes (`make test` 5,872 s), far over the 30-minute aim; the slow_cold run at 0.45 V, which
+now runs to the 250-period limit, is the longest.
 
 ## Sign-off
 

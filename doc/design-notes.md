@@ -937,6 +937,12 @@ withdrawn; see "Efficiency over whole pulse-skip periods".
   with CAL high were 0 0 1 1 and the trim ended at 00000, so VOUT went 54.6 mV from 0.90 V (25.6
   mV in the CI run of 19abab5, trim 01111); at fast_hot with 100 nA TAP was 9.12 mV above VREF at
   the first trip (0.92 mV before). Both are in the pending reasons of vout_window and tap_at_trip.
+  By-hand reruns of that no-load fast_hot deck (`ngspice -b` on the run's own netlist): with the
+  new gb_stage the same 0 0 1 1, trim 00000 and 54.6 mV; with the old gb_stage swapped in, seven
+  decisions, trim 01111 and 25.6 mV. So the short calibration comes with the new stage in that run.
+  TAP at the first trip is not a steady figure at fast_hot: TAP climbs 3-4 mV a strobe there,
+  and the trip fell between +7.5 and +10.7 mV (new stage, 100 nA), -2.2 and +0.4 mV (old, 100
+  nA), +4.6 and +8.0 mV (old, no load) and -2.4 and +1.8 mV (new, no load).
 
 - **The transient stopped at 47.7 us (timestep too small at the photodiode's node).** Cause: the
   photodiode's junction was a behavioural exponential, which ngspice does not limit between Newton
