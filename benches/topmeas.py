@@ -18,8 +18,9 @@ $SIGNOFF_DIR/run.log, and prints:
                     MIN_PERIODS whole periods to the run's last SKIP rise are averaged. Load power is
                     the sink's current times VOUT; the energy on the 100 pF is not counted.
   iin_ua            average VIN-pin current over the same whole pulse-skip periods.
-                    Where fewer whole periods were run, or VOUT ends outside the window, these two
-                    are not printed and a line says why, so the rows that judge them fail.
+                    Where fewer whole periods were run, VOUT ends outside the window or CAL is high
+                    at the end, these two are not printed and a line says why, so the rows that
+                    judge them fail.
   tap_trip_mv       |TAP - VREF| at the first trip, midway between the last low and the first high
                     strobe before CAL rises (the comparator's threshold at mid code, to a half
                     step); tap_trip_signed_mv keeps its sign.

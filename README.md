@@ -100,7 +100,7 @@ window by 54.6 mV with no load (calibration ended at trim 00000) and 79.8 mV wit
 traced). At ss, 0.50 V, 0 C (the rows `*_ss_high_vin`) gb_osc starts at 40.9 us on its own bench
 at 498 kHz, and the whole circuit with 100 nA calibrates and is in the window after 68 CK
 periods, within 23.1 mV; the first CK pulse there is 0.347 T (pending). The crossings beyond the
-three corners were run once outside CI, before gb_stage's PMOS gate nodes, and are in
+three corners were run once outside CI (the stage rows again with the new gb_stage) and are in
 `runs/crossings/README.md`.
 
 Rows of the project's own, from the same run:
