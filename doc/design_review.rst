@@ -73,7 +73,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - fast_hot: pump switch leakage takes R7; sized for leakage, the pump starves at slow_cold
      - the trade stated; the stage bench reports both ends
      - ``stage`` bench (rows stage_ron_c <= 10 %, stage_reverse_charge reported)
-     - R_on C 0.57 / 9.04 / 0.99 % of T (met); reverse charge -0.03 / -2.9 / 0.56 fC a period, reported, with the PMOS gates on coupled nodes of their own; R7 9.0 % at fast_hot, 0.45 V (CI of 788e550, schematic, gb_comp extracted)
+     - R_on C 0.57 / 9.04 / 0.99 % of T (met); reverse charge -0.03 / -2.9 / 0.56 fC a period, reported, with the PMOS gates on coupled nodes of their own; R7 9.0 % at fast_hot, 0.45 V (CI of 788e550, schematic, gb_comp extracted); at slow_cold, 0.38 V, the pump gives less than 100 nA plus the rail's own draw, so R1 and main_corners fail there with 100 nA (design notes); pending
    * - DR-10
      - major
      - the held phase drivers leak 70 nA to 0.7 uA asleep

@@ -67,7 +67,7 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 
 | Row | Figure | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|---|
-| R1 vout_window | top.vout_dev_mv, 0 and 100 nA | <= 45 mV | 12.3 and 30.4 / no CK / **54.6** and **79.8** | pending |
+| R1 vout_window | top.vout_dev_mv, 0 and 100 nA | <= 45 mV | 12.3 and 30.4 / not decided with no load (no CK), **failing** with 100 nA (the pump is too weak; below) / **54.6** and **79.8** | pending |
 | R2 startup_model | model.t_window_ms | <= 3 ms | the model's command bench is not built; on transistors, 2.03 and 2.16 ms at typical with 0 and 100 nA (Start-up, above) | pending |
 | R3 offset_calibrated | offset.offset_mv, 20 samples, extracted | <= 3 mV | 2.27 / **14.39** / 2.89 | pending |
 | R4 wake_threshold | wake.vwake, 20 samples and nominal | 0.22-0.37 V | 0.265-0.275 / 0.283-0.294 / 0.300-0.311 | met |
@@ -77,7 +77,7 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 | R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / **not decided** (one whole pulse-skip period within 250 CK periods, six needed) / 9.0 | pending |
 | stretch efficiency | top.eff_pct | >= 18 % | 14.1 at typical | open (stretch) |
 | main_typical | top.cycles_to_window, 100 nA | <= 150 | 60 / - / - | met |
-| main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 33 and 60 / no CK / 39 and 91 | pending |
+| main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 33 and 60 / not decided with no load (no CK), **failing** with 100 nA (the pump is too weak; below) / 39 and 91 | pending |
 | oscillator_startup | osc.t_start_us | <= 300 us | 22.8 / 169.5 / 6.70 | met |
 | model_agreement, model_calibration | model.* | <= 20 %, <= 3 mV | not built | pending |
 | logic_bench, logic_reset | logic.* (RTL) | 0, 0 | 0, 0 | met |
@@ -87,20 +87,23 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 | divider_error | divider.tap_err_mv, 20 samples | reported | -1.35 to +1.19 at typical | reported |
 | comparator_noise | noise.vn_uv (.noise estimate) | reported | 500 uV rms | reported |
 
-At slow_cold gb_osc starts (169.5 us on its own bench), but gb_wake takes 455-813 us to raise WAKE
-at 0.38 V, 0 C, so the whole-circuit runs at 0.38 V reach the bench's 300 us with no CK; at
-0.45 V the slow_cold run calibrates and regulates (215 CK periods to the window, 25.3 mV), but
-calibration ends at 728 us, so the run reaches its 250 CK periods with one whole pulse-skip
-period in steady regulation, and R7 there is not decided. `top` takes efficiency and input
-current over whole pulse-skip periods in steady regulation (from the second SKIP rise after
-calibration and window entry, at least six whole periods, load power only); at fast_hot, 0.45 V,
-100 nA that is 9.0 % and 2.29 uA since gb_stage's PMOS gates sit on coupled nodes of their own
+At slow_cold (ss, 0.38 V, 0 C) with 100 nA, R1 and main_corners are failing: gb_pump there delivers
+less current than the load and the rail's own blocks draw together (`doc/design-notes.md`, "The
+pump's current at slow_cold"), so VOUT cannot stay in its window however long a run lasts. With no
+load they are not decided. Both whole-circuit runs at 0.38 V stop at the bench's 300 us with no CK
+and give no value: gb_osc starts there (169.5 us on its own bench), but gb_wake takes 455-813 us to
+raise WAKE at 0.38 V, 0 C. At 0.45 V the slow_cold run calibrates and regulates (215 CK periods to
+the window, 25.3 mV), but calibration ends at 728 us, so the run reaches its 250 CK periods with one
+whole pulse-skip period in steady regulation, and R7 there is not decided. `top` takes efficiency
+and input current over whole pulse-skip periods in steady regulation (from the second SKIP rise
+after calibration and window entry, at least six whole periods, load power only); at fast_hot,
+0.45 V, 100 nA that is 9.0 % and 2.29 uA since gb_stage's PMOS gates sit on coupled nodes of their own
 (6.5 % and 3.21 uA before, on the waveforms of the CI run of 19abab5). At fast_hot VOUT leaves the
 window by 54.6 mV with no load (calibration ended at trim 00000) and 79.8 mV with 100 nA (not
-traced). At ss, 0.50 V, 0 C (the rows `*_ss_high_vin`) gb_osc starts at 40.9 us on its own bench
-at 498 kHz, and the whole circuit with 100 nA calibrates and is in the window after 68 CK
-periods, within 23.1 mV; the first CK pulse there is 0.347 T (pending). The crossings beyond the
-three corners were run once outside CI (the stage rows again with the new gb_stage) and are in
+traced). At ss, 0.50 V, 0 C (the rows `*_ss_high_vin`) gb_osc starts at 40.9 us on its own bench at
+498 kHz, and the whole circuit with 100 nA calibrates and is in the window after 68 CK periods,
+within 23.1 mV; the first CK pulse there is 0.347 T (pending). The crossings beyond the three
+corners were run once outside CI (the stage rows again with the new gb_stage) and are in
 `runs/crossings/README.md`.
 
 Rows of the project's own, from the same run:

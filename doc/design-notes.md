@@ -539,7 +539,9 @@ Figures from `signoff sim` of the benches named, on the schematic.
   iout_na) whatever the switch width: at the end of each transfer the switches' gate drive falls
   to the stage step (about 0.12 V), so R_on C (9.1% of T there) is not the limit. The architecture
   expected about 300 nA; the load and the rail's overhead need about 155 nA. Open. With the PMOS
-  gates on their own nodes (under "The whole circuit", R7 at fast_hot) it is 151 nA at 500 kHz.
+  gates on their own nodes (under "The whole circuit", R7 at fast_hot) it is 151 nA at 500 kHz,
+  and gb_osc runs at 327 kHz there. So with 100 nA at slow_cold (0.38 V) R1 and main_corners fail;
+  the top runs there stop at 300 us before CK comes (wake_delay), so none of them shows it yet.
 - **DR-9's trade:** sizes that meet R_on C <= T/10 at slow_cold cost 11% of the typical current and
   about 28% more reverse charge at fast_hot than a smaller stage (4 x 12 / 2 x 5 um: 406 nA typical,
   7.8 fC a held period, R_on C 22% of T). The larger stage is kept; R7 at fast_hot judges it.
