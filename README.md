@@ -155,7 +155,7 @@ These were measured with the other benches of the run sharing the 8 cores, so th
 4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run` on 8863841 took about
 100 minutes (`make test` 5,872 s), far over the 30-minute aim; the slow_cold run at 0.45 V, which
 now runs to the 250-period limit, is the longest. On a6e91eb, on a slower machine (2 GHz EPYC), the
-same runs took 22-33 CPU s a CK period (28.0 at typical, 0 nA; 32.7 at slow_cold, 0.45 V, up to
+same runs took 20-33 CPU s a CK period (28.0 at typical, 0 nA; about 33 at slow_cold, 0.45 V, up to
 its time-out), and the `timing` run at slow_cold and that `top` run were stopped at their 30 and
 90 minutes; `signoff/gemboost.toml` has tripled every time-out since (`patience = 3`).
 
