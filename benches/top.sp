@@ -4,8 +4,9 @@
 * capacitive dividers of gb_div and gb_por at 0 V and RSTN released.
 * The run stops once its figures are decided: 40 CK periods after CAL has fallen with VOUT inside
 * 0.90 V +-45 mV over all of them and eight SKIP rises since CAL fell (the first ends the recovery,
-* one period settles, six whole pulse-skip periods for efficiency), or 250 CK periods, or no CK by
-* 300 us, or 1 ms.
+* one period settles, six whole pulse-skip periods for efficiency), or at 190 CK periods (150, the
+* main rows' limit, and the 40 of the window check), or at 149 with CAL still high, or with no
+* CK by 300 us, or at 1 ms.
 * benches/topmeas.py (post) reads the waveforms.
 .include photodiode.inc
 .include ../cells/gb_pump.spice
@@ -36,19 +37,50 @@ Vpiload piload 0 {iload}
 
 .control
 set num_threads=1
-stop when time > 20u
 
+* WAKE first, in steps of up to 50 ns: gb_osc runs only while WAKE is high, and until then every
+* flop of gb_logic is held in reset. A run whose WAKE stays low for 300 us has no CK by then and
+* ends here with those waveforms.
+let woken = 0
+stop when time > 20u
+tran 20n 300u 0 50n
+while woken = 0
+  let tnow = time[length(time)-1]
+  let wk = (v(xtop.wake) gt 0.5*v(vin))
+  let nwk = mean(wk) * length(wk)
+  if nwk > 0
+    let woken = 1
+    break
+  end
+  if tnow >= 299.9u
+    break
+  end
+  let tn = tnow + 20u
+  delete all
+  stop when time > $&tn
+  resume
+end
+let stuck = 0
+if woken = 0
+  echo "top: no WAKE by 300 us, so no CK"
+  let nck = 0
+  let nstop = 0
+else
+  echo "top: WAKE by $&tnow s; the run starts again from 0 with a 3 ns largest step"
+  delete all
+  destroy all
+  let nck = 0
+  let nstop = 190
+  stop when time > 20u
 * largest step 3 ns: the kit flops' latches jumped state in longer steps (doc/design-notes.md)
-tran 20n 1m 0 3n
-let nck = 0
+  tran 20n 1m 0 3n
+end
 let tnow = 0
-let nstop = 250
 let calfell = 0
 let ncal = 0
 let nskcal = 0
 let decided = 0
 let tprev = -1
-let stuck = 0
 while nck < nstop
   let tnow = time[length(time)-1]
   if tnow > 0.99m
@@ -90,6 +122,14 @@ while nck < nstop
         let ncal = nck
         let nskcal = nsk
       end
+    end
+  end
+
+* nothing more to decide: CAL still high with fewer than the window check's 41 periods left
+  if calfell = 0
+    if nck >= nstop - 41
+      echo "top: CAL still high after $&nck CK periods, too few of the $&nstop left for the window check"
+      break
     end
   end
 

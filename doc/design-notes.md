@@ -998,6 +998,40 @@ equations, 3.2 iterations).
 The 3 ns step is kept because 5 ns let the kit flops jump state (see "Logic and flow"). The row
 top_cpu is reported; the last figure is in the README.
 
+### CI time on a slower machine (DR-11, DR-20)
+
+Symptom: `.ci/run` on a6e91eb took 2 h 38 min on a 2 GHz EPYC with 8 cores, with two runs stopped
+at their time-outs, and the CI of the next stop did not end within two hours. Cause, from the run
+folders of that run: about 55,000 CPU s in all, of which `top` took 27,300 (nine runs at 8-13 CPU
+s a simulated us with the 3 ns step, one stopped at its time-out), `offset` 16,100 (60 samples of
+about 77 decisions), `timing` about 4,000 (two runs stopped at 30 minutes), `osc` 3,900 and `seq`
+2,200. The two slow_cold runs at 0.38 V took 2,300-2,400 s each to show that no CK came by 300
+us. `signoff` starts runs in the order of the rows, so the efficiency runs (slow_cold and fast_hot
+at 0.45 V) started only after the 60 offset samples, at 67 minutes. Scratch runs (`ngspice -b`, or
+`signoff sim -j 1` on a scratch copy), one thread each, five to seven at once on the machine:
+- 10 ns largest step with the default tolerances: 116.7 CPU s for the first 40 us of the typical
+  `top` deck (before CK) against 295.3 s at 3 ns, but the seq deck at fast_hot then gave 16
+  mismatches against the RTL. In the first, nodes of the state flop alternated by about 10 mV from
+  step to step, then its slave node fell from 0.94 to 0.01 V in one step of 3.8 ns with the clock
+  low, and at the next point the node between its two feedback PMOS was at -0.44 V. The default
+  charge tolerance (10 fC) is about ten times such a node's charge, so the truncation check does
+  not see the jump. A damped trapezoidal rule (xmu = 0.3) still gave mismatches from the fourth
+  edge.
+- A charge tolerance of 0.1 fC (chgtol 1e-16, trtol 1) with steps up to 10-50 ns: no mismatch at
+  any corner (seq at fast_hot with 10 and 20 ns, at typical and slow_cold with 50 ns; at slow_cold
+  t_out 313.46 ns against 313.61), and half the time of the seq run at slow_cold (546 s against
+  1,237 in the CI run), but no saving in `top` once CK runs: about 15 CPU s a simulated us at
+  slow_cold, and at typical more than 1,110 CPU s for 100 us against 865 at 3 ns. Not taken.
+- A square wave of XSPICE whose corners are breakpoints, to keep 3 ns only while RSTN is high: 1,238
+  CPU s for the first 100 us at typical with 100 nA, against 865 with the plain 3 ns step and no
+  load, since the circuit's own steps fall out of step with the breakpoints. Not taken.
+- Kept: `top` first runs in steps of up to 50 ns until WAKE rises, and a run whose WAKE stays low
+  for 300 us ends there, since gb_osc's EN is WAKE and no CK can come: 119.7 s of analysis at
+  slow_cold, 0.38 V, no load, against 2,362 s in the CI run of a6e91eb. A run that wakes
+  starts again from 0 with the 3 ns step, so its figures are those of the old bench.
+  And the limit is 190 CK periods (150, the main rows' limit, and the window check's 40), with a
+  stop at 149 when CAL is still high, since the window check's 41 periods no longer fit.
+
 ### main_typical, attempt 1 (CI run of the first landing, schematic): missed
 
 What ran: `top` at typical, 0 and 100 nA, and at slow_cold and fast_hot, from 0.80 V.
