@@ -60,7 +60,6 @@ while woken = 0
   stop when time > $&tn
   resume
 end
-let stuck = 0
 if woken = 0
   echo "top: no WAKE by 300 us, so no CK"
   let nck = 0
@@ -75,6 +74,8 @@ else
 * largest step 3 ns: the kit flops' latches jumped state in longer steps (doc/design-notes.md)
   tran 20n 1m 0 3n
 end
+* (destroy all took the vectors made before the second transient)
+let stuck = 0
 let tnow = 0
 let calfell = 0
 let ncal = 0

@@ -74,7 +74,7 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 | R5 sleep_current | sleep.iin_na at 0.20 V | <= 50 nA | - / - / 28.6 | met |
 | R6 quiescent_current | top.iin_ua, no load | <= 0.6 uA | **0.771** / - / - | pending |
 | R7 efficiency_typical | top.eff_pct, 0.45 V, 100 nA | >= 8 % | 14.1 / - / - | met |
-| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / **not decided** (one whole pulse-skip period within 250 CK periods, six needed) / 9.0 | pending |
+| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / **not decided** (calibration ends after 149 CK periods, where `top` stops; below) / 9.0 | pending |
 | stretch efficiency | top.eff_pct | >= 18 % | 14.1 at typical | open (stretch) |
 | main_typical | top.cycles_to_window, 100 nA | <= 150 | 60 / - / - | met |
 | main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 33 and 60 / not decided with no load (no CK), **failing** with 100 nA (the pump is too weak; below) / 39 and 91 | pending |
@@ -90,11 +90,13 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 At slow_cold (ss, 0.38 V, 0 C) with 100 nA, R1 and main_corners are failing: gb_pump there delivers
 less current than the load and the rail's own blocks draw together (`doc/design-notes.md`, "The
 pump's current at slow_cold"), so VOUT cannot stay in its window however long a run lasts. With no
-load they are not decided. Both whole-circuit runs at 0.38 V stop at the bench's 300 us with no CK
-and give no value: gb_osc starts there (169.5 us on its own bench), but gb_wake takes 455-813 us to
-raise WAKE at 0.38 V, 0 C. At 0.45 V the slow_cold run calibrates and regulates (215 CK periods to
-the window, 25.3 mV), but calibration ends at 728 us, so the run reaches its 250 CK periods with one
-whole pulse-skip period in steady regulation, and R7 there is not decided. `top` takes efficiency
+load they are not decided. Both whole-circuit runs at 0.38 V end at the bench's 300 us with no WAKE,
+so with no CK, and give no value: gb_osc starts there (169.5 us on its own bench), but gb_wake takes
+455-813 us to raise WAKE at 0.38 V, 0 C. At 0.45 V the slow_cold run calibrates late: in the CI run
+of 788e550 calibration ended at 728 us and VOUT was in the window after 215 CK periods (25.3 mV).
+`top` now stops at 149 periods when CAL is still high, since the window check's 41 periods no
+longer fit under its limit of 190 (150 for the main rows and 40 for the check), so R7 at slow_cold
+is not decided. `top` takes efficiency
 and input current over whole pulse-skip periods in steady regulation (from the second SKIP rise
 after calibration and window entry, at least six whole periods, load power only); at fast_hot,
 0.45 V, 100 nA that is 9.0 % and 2.29 uA since gb_stage's PMOS gates sit on coupled nodes of their own
