@@ -149,17 +149,22 @@ Rows of the project's own, from the same run:
 | top, fast_hot, 0 nA | 9.6 | 117 periods |
 | top, fast_hot, 100 nA | 9.4 | 143 periods |
 | top, fast_hot, 100 nA, 0.45 V | 8.7 | 108 periods |
-| top, slow_cold, 100 nA, 0.45 V | 14.5 | 258 periods (the limit), 3,730 CPU s of its 90 minutes |
+| top, slow_cold, 100 nA, 0.45 V | 14.5 | 258 periods (the limit then), 3,730 CPU s of its 90 minutes |
 | top, slow_cold, 100 nA, 0.50 V | 14.0 | 132 periods |
-| top, slow_cold, 0 and 100 nA | no value | no CK; each stops at the bench's 300 us (DR-11) |
+| top, slow_cold, 0 and 100 nA | no value | no CK; each stopped at the bench's 300 us (DR-11) |
 
-These were measured with the other benches of the run sharing the 8 cores, so they are above the
-4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run` on 8863841 took about
-100 minutes (`make test` 5,872 s), far over the 30-minute aim; the slow_cold run at 0.45 V, which
-now runs to the 250-period limit, is the longest. On a6e91eb, on a slower machine (2 GHz EPYC), the
-same runs took 20-33 CPU s a CK period (28.0 at typical, 0 nA; about 33 at slow_cold, 0.45 V, up to
-its time-out), and the `timing` run at slow_cold and that `top` run were stopped at their 30 and
-90 minutes; `signoff/gemboost.toml` has tripled every time-out since (`patience = 3`).
+These were measured in the CI run of 788e550 with the other benches of the run sharing the 8 cores,
+so they are above the 4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run`
+on 8863841 took about 100 minutes (`make test` 5,872 s), far over the 30-minute aim. On a6e91eb, on
+a slower machine (2 GHz EPYC, 8 cores), the same runs took 20-33 CPU s a CK period and the whole
+run 2 h 38 min, with the `timing` run at slow_cold and the slow_cold `top` run at 0.45 V stopped at
+their 30 and 90 minutes; `signoff/gemboost.toml` has tripled every time-out since (`patience = 3`).
+Since 61136f8 `top` looks for WAKE first in steps of up to 50 ns and ends a run with no WAKE by
+300 us, as at slow_cold, 0.38 V: those two runs took 178 and 132 s of analysis in the CI run of
+61136f8 on the slower machine, against 2,362 and 2,318 before. It also stops at 149 CK periods when
+CAL is still high; since calibration there ended after 215 periods in the CI run of 788e550, the
+slow_cold run at 0.45 V stops at 149 periods instead of 258. That run is still the longest, and
+`signoff` starts it only after the 60 offset samples.
 
 ## Sign-off
 

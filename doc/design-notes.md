@@ -1031,6 +1031,12 @@ at 0.45 V) started only after the 60 offset samples, at 67 minutes. Scratch runs
   starts again from 0 with the 3 ns step, so its figures are those of the old bench.
   And the limit is 190 CK periods (150, the main rows' limit, and the window check's 40), with a
   stop at 149 when CAL is still high, since the window check's 41 periods no longer fit.
+- **The first cut wrote no waveforms for a run that woke** (CI run of 61136f8, stopped by hand
+  once its first runs that woke had ended with no top.dat): `destroy all` before the second
+  transient also took the vector `stuck`, made before it, so `if stuck = 0` failed and `wrdata`
+  never ran. Fix: `stuck` is made after the second transient starts; a scratch run at fast_hot cut
+  to three CK periods wrote top.dat and its post script read it, and in the CI run of 51bb455 the
+  typical and fast_hot runs with no load printed the same figures as in that of a6e91eb.
 
 ### main_typical, attempt 1 (CI run of the first landing, schematic): missed
 
