@@ -5,8 +5,8 @@
 * The run stops once its figures are decided: 40 CK periods after CAL has fallen with VOUT inside
 * 0.90 V +-45 mV over all of them and eight SKIP rises since CAL fell (the first ends the recovery,
 * one period settles, six whole pulse-skip periods for efficiency), or at 190 CK periods (150, the
-* main rows' limit, and the 40 of the window check), or at 149 with CAL still high, or with no
-* CK by 300 us, or at 1 ms.
+* main rows' limit, and the 40 of the window check), or once 149 have passed with CAL still high
+* (the checks come every 20 us), or with no CK by 300 us, or at 1 ms.
 * benches/topmeas.py (post) reads the waveforms.
 .include photodiode.inc
 .include ../cells/gb_pump.spice

@@ -85,7 +85,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - whole-circuit runs too long for CI
      - smaller logic, runs that stop once decided, save only measured nodes
      - ``top`` prints cpu_s_per_period; the README records the CI time
-     - slow_cold at 0.38 V: no CK within the bench's 300 us (gb_wake takes 455-813 us there), so each run stops there without a figure; at 0.45 V calibration ended after 215 CK periods (CI of 788e550), and the run now stops at 149 with CAL still high, so R7 there is not decided; typical 12.4-12.8, fast_hot 8.7-9.6, slow_cold at 0.50 V 14.0 CPU s a period with the cores shared (CI of 788e550, schematic, gb_comp extracted); pending
+     - slow_cold at 0.38 V: no CK within the bench's 300 us (gb_wake takes 455-813 us there), so each run stops there without a figure; at 0.45 V calibration ended at 728 us, after more than 149 CK periods (215 to the window; CI of 788e550), and the run now stops once 149 have passed with CAL still high (156, CI of 51bb455), so R7 there is not decided; typical 12.4-12.8, fast_hot 8.7-9.6, slow_cold at 0.50 V 14.0 CPU s a period with the cores shared (CI of 788e550, schematic, gb_comp extracted); pending
    * - DR-12
      - major
      - the trim's range and LSB do not track the pair's gm, and DNL was left out of the residual
@@ -151,7 +151,7 @@ landing; ``signoff sim`` is one bench run while designing.
      - a ``top`` run took 7-16 CPU s a CK period and CI about 55 minutes
      - a smaller logic with its SAR registers clock-gated off, fewer edges in gb_osc, the KLU solver and a 3 ns largest step, runs that stop once VOUT has stayed in the window for 40 CK periods after calibration; device bypass was tried and left out (it gave a false operating point); WAKE found first in steps of up to 50 ns, a run with no WAKE by 300 us ends there, and runs stop at 149 CK periods with CAL still high
      - ``top`` prints cpu_s_per_period; the README gives each run's figure and the CI time
-     - typical 12.4-12.8, fast_hot 8.7-9.6 CPU s a CK period with the cores shared; ``make test`` took 5,872 s (CI of 8863841, schematic, gb_comp extracted); pending
+     - typical 12.4-12.8, fast_hot 8.7-9.6 CPU s a CK period with the cores shared; ``make test`` took 5,872 s (CI of 8863841, schematic, gb_comp extracted) and 6,990 s on a 2 GHz EPYC (CI of 51bb455); pending
    * - Empty rail
      - critical
      - empty rail: OVP and RAILOK read high, pump held

@@ -61,9 +61,9 @@ would hold VOUT under its window; slow_cold and fast_hot were not run. `doc/desi
 Every figure below comes from the `signoff run` of `.ci/run` on clean clones of commits 788e550
 and 8863841 (2026-12-26; the second changes only documents and the pending list, and gave the
 same figures), on the **schematic** with **gb_comp extracted** from its layout (every bench that
-includes gb_comp: `top`, `offset`, `noise`, `comp`, `timing`), unless the row names the run of
-900514b (2026-12-25). RTL and flow rows say so. Corners are typical / slow_cold / fast_hot; a dash
-means the row is not held there. A pending row stands in `signoff/pending` with its reason.
+includes gb_comp: `top`, `offset`, `noise`, `comp`, `timing`), unless the row names another run
+(900514b, 2026-12-25; 51bb455, 2026-12-27). RTL and flow rows say so. Corners are typical /
+slow_cold / fast_hot; a dash means the row is not held there. A pending row stands in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ means the row is not held there. A pending row stands in `signoff/pending` with 
 | R5 sleep_current | sleep.iin_na at 0.20 V | <= 50 nA | - / - / 28.6 | met |
 | R6 quiescent_current | top.iin_ua, no load | <= 0.6 uA | **0.771** / - / - | pending |
 | R7 efficiency_typical | top.eff_pct, 0.45 V, 100 nA | >= 8 % | 14.1 / - / - | met |
-| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / **not decided** (calibration ends after 149 CK periods, where `top` stops; below) / 9.0 | pending |
+| R7 efficiency | top.eff_pct, 0.45 V, 100 nA | >= 8 % | - / **not decided** (CAL still high when `top` stopped, after 156 CK periods, CI of 51bb455; below) / 9.0 | pending |
 | stretch efficiency | top.eff_pct | >= 18 % | 14.1 at typical | open (stretch) |
 | main_typical | top.cycles_to_window, 100 nA | <= 150 | 60 / - / - | met |
 | main_corners | top.cycles_to_window, 0 and 100 nA | <= 150 | 33 and 60 / not decided with no load (no CK), **failing** with 100 nA (the pump is too weak; below) / 39 and 91 | pending |
@@ -94,8 +94,9 @@ load they are not decided. Both whole-circuit runs at 0.38 V end at the bench's 
 so with no CK, and give no value: gb_osc starts there (169.5 us on its own bench), but gb_wake takes
 455-813 us to raise WAKE at 0.38 V, 0 C. At 0.45 V the slow_cold run calibrates late: in the CI run
 of 788e550 calibration ended at 728 us and VOUT was in the window after 215 CK periods (25.3 mV).
-`top` now stops at 149 periods when CAL is still high, since the window check's 41 periods no
-longer fit under its limit of 190 (150 for the main rows and 40 for the check), so R7 at slow_cold
+`top` now stops once 149 periods have passed with CAL still high, since the window check's 41
+periods no longer fit under its limit of 190 (150 for the main rows and 40 for the check); in the CI
+run of 51bb455 that run stopped after 156 periods (the checks come every 20 us), so R7 at slow_cold
 is not decided. `top` takes efficiency
 and input current over whole pulse-skip periods in steady regulation (from the second SKIP rise
 after calibration and window entry, at least six whole periods, load power only); at fast_hot,
@@ -142,29 +143,27 @@ Rows of the project's own, from the same run:
 
 ### Run cost
 
-| Run | CPU s a CK period | Note |
-|---|---|---|
-| top, typical, 0 nA | 12.8 | 92 periods |
-| top, typical, 100 nA | 12.4 | 114 periods |
-| top, fast_hot, 0 nA | 9.6 | 117 periods |
-| top, fast_hot, 100 nA | 9.4 | 143 periods |
-| top, fast_hot, 100 nA, 0.45 V | 8.7 | 108 periods |
-| top, slow_cold, 100 nA, 0.45 V | 14.5 | 258 periods (the limit then), 3,730 CPU s of its 90 minutes |
-| top, slow_cold, 100 nA, 0.50 V | 14.0 | 132 periods |
-| top, slow_cold, 0 and 100 nA | no value | no CK; each stopped at the bench's 300 us (DR-11) |
+| Run | CPU s a CK period, 788e550 | CPU s a CK period, 51bb455 | Note |
+|---|---|---|---|
+| top, typical, 0 nA | 12.8 | 23.8 | 92 periods |
+| top, typical, 100 nA | 12.4 | 22.9 | 114 periods |
+| top, fast_hot, 0 nA | 9.6 | 18.0 | 117 periods |
+| top, fast_hot, 100 nA | 9.4 | 18.5 | 143 periods |
+| top, fast_hot, 100 nA, 0.45 V | 8.7 | 15.9 | 108 periods |
+| top, slow_cold, 100 nA, 0.45 V | 14.5 | no value | 258 periods (the limit then), 3,730 CPU s; then 156 periods with CAL still high |
+| top, slow_cold, 100 nA, 0.50 V | 14.0 | 21.5 | 132 periods |
+| top, slow_cold, 0 and 100 nA | no value | no value | no CK by the bench's 300 us (DR-11); then 162 and 135 s of analysis with no WAKE, against about 2,300 each |
 
-These were measured in the CI run of 788e550 with the other benches of the run sharing the 8 cores,
-so they are above the 4 CPU s a period that DR-20 asks for on an idle core. The whole of `.ci/run`
-on 8863841 took about 100 minutes (`make test` 5,872 s), far over the 30-minute aim. On a6e91eb, on
-a slower machine (2 GHz EPYC, 8 cores), the same runs took 20-33 CPU s a CK period and the whole
-run 2 h 38 min, with the `timing` run at slow_cold and the slow_cold `top` run at 0.45 V stopped at
-their 30 and 90 minutes; `signoff/gemboost.toml` has tripled every time-out since (`patience = 3`).
-Since 61136f8 `top` looks for WAKE first in steps of up to 50 ns and ends a run with no WAKE by
-300 us, as at slow_cold, 0.38 V: those two runs took 178 and 132 s of analysis in the CI run of
-61136f8 on the slower machine, against 2,362 and 2,318 before. It also stops at 149 CK periods when
-CAL is still high; since calibration there ended after 215 periods in the CI run of 788e550, the
-slow_cold run at 0.45 V stops at 149 periods instead of 258. That run is still the longest, and
-`signoff` starts it only after the 60 offset samples.
+Both columns come from CI runs, with the other benches of the run sharing the 8 cores, so they are
+above the 4 CPU s a period that DR-20 asks for on an idle core. The CI run of 788e550 was on a
+faster machine, where `.ci/run` on 8863841 took about 100 minutes (`make test` 5,872 s). That of
+51bb455 was on a 2 GHz EPYC with 8 cores, where `make test` took 6,990 s; on a6e91eb the same
+machine took 2 h 38 min, with the `timing` run at slow_cold and the slow_cold `top` run at 0.45 V
+stopped at their 30 and 90 minutes (`signoff/gemboost.toml` has tripled every time-out since,
+`patience = 3`). Since 61136f8 `top` looks for WAKE first in steps of up to 50 ns and ends a run with
+no WAKE by 300 us, and stops once 149 CK periods have passed with CAL still high. The slow_cold run
+at 0.45 V is still the longest, and `signoff` starts it only after the 60 offset samples: in the CI
+run of 51bb455 it started 50 minutes in and ended 66 minutes later.
 
 ## Sign-off
 

@@ -1030,7 +1030,10 @@ at 0.45 V) started only after the 60 offset samples, at 67 minutes. Scratch runs
   slow_cold, 0.38 V, no load, against 2,362 s in the CI run of a6e91eb. A run that wakes
   starts again from 0 with the 3 ns step, so its figures are those of the old bench.
   And the limit is 190 CK periods (150, the main rows' limit, and the window check's 40), with a
-  stop at 149 when CAL is still high, since the window check's 41 periods no longer fit.
+  stop once 149 have passed with CAL still high, since the window check's 41 periods no longer
+  fit. CI run of 51bb455 on the same machine: `make test` 6,990 s; the runs at 0.38 V 162 and 135 s
+  of analysis; the slow_cold run at 0.45 V started 50 minutes in (67 before) and stopped after 156
+  CK periods with CAL still high.
 - **The first cut wrote no waveforms for a run that woke** (CI run of 61136f8, stopped by hand
   once its first runs that woke had ended with no top.dat): `destroy all` before the second
   transient also took the vector `stuck`, made before it, so `if stuck = 0` failed and `wrdata`
