@@ -149,7 +149,7 @@ landing; ``signoff sim`` is one bench run while designing.
    * - DR-20
      - major
      - a ``top`` run took 7-16 CPU s a CK period and CI about 55 minutes
-     - a smaller logic with its SAR registers clock-gated off, fewer edges in gb_osc, the KLU solver and a 3 ns largest step, runs that stop once VOUT has stayed in the window for 40 CK periods after calibration; device bypass was tried and left out (it gave a false operating point); WAKE found first in steps of up to 50 ns, a run with no WAKE by 300 us ends there, and runs stop at 149 CK periods with CAL still high
+     - a smaller logic with its SAR registers clock-gated off, fewer edges in gb_osc, the KLU solver and a 3 ns largest step, runs that stop once VOUT has stayed in the window for 40 CK periods after calibration; device bypass was tried and left out (it gave a false operating point); WAKE found first in steps of up to 50 ns, a run with no WAKE by 300 us ends there, and runs stop once 149 CK periods have passed with CAL still high
      - ``top`` prints cpu_s_per_period; the README gives each run's figure and the CI time
      - typical 12.4-12.8, fast_hot 8.7-9.6 CPU s a CK period with the cores shared; ``make test`` took 5,872 s (CI of 8863841, schematic, gb_comp extracted) and 6,990 s on a 2 GHz EPYC (CI of 51bb455); pending
    * - Empty rail

@@ -63,7 +63,8 @@ and 8863841 (2026-12-26; the second changes only documents and the pending list,
 same figures), on the **schematic** with **gb_comp extracted** from its layout (every bench that
 includes gb_comp: `top`, `offset`, `noise`, `comp`, `timing`), unless the row names another run
 (900514b, 2026-12-25; 51bb455, 2026-12-27). RTL and flow rows say so. Corners are typical /
-slow_cold / fast_hot; a dash means the row is not held there. A pending row stands in `signoff/pending` with its reason.
+slow_cold / fast_hot; a dash means the row is not held there. A pending row stands in
+`signoff/pending` with its reason.
 
 | Row | Figure | Limit | typical / slow_cold / fast_hot | Status |
 |---|---|---|---|---|
